@@ -1,0 +1,91 @@
+# ----------------------------------------------------------------------------
+# stimulus.tcl
+# Whole-stage deck text for the command benches
+# ----------------------------------------------------------------------------
+
+namespace eval stimulus {}
+
+proc stimulus::weaver_tones {} {
+    return "xtones if_i_p if_i_n if_q_p if_q_n weaver_tones"
+}
+
+proc stimulus::image_tones {frequency} {
+    return "xtones if_i_p if_i_n if_q_p if_q_n image_tone frequency=$frequency"
+}
+
+proc stimulus::top_ports {root} {
+    set handle [open [file join $root circuits kolweave.spice]]
+    set text [read $handle]
+    close $handle
+    if {![regexp {\.subckt kolweave ([^\n]+(\n\+[^\n]+)*)} $text -> ports]} {
+        error "no kolweave subcircuit in circuits/kolweave.spice"
+    }
+    return [string map {"\n+" " "} $ports]
+}
+
+# Preset code lines from a schedule of {edge_ns phase gain offset}. Each code
+# is in place 20 ns before its clock edge.
+proc stimulus::presets {vdd schedule} {
+    set lines {}
+    foreach name {phase gain offset} column {1 2 3} {
+        for {set bit 0} {$bit < 11} {incr bit} {
+            set points {}
+            foreach entry $schedule {
+                set edge [lindex $entry 0]
+                set level [expr {(([lindex $entry $column] >> $bit) & 1) ? $vdd : 0}]
+                if {$points eq ""} {
+                    set points "0 $level"
+                } else {
+                    set change [expr {$edge - 20}]
+                    append points " ${change}n [lindex $points end] [expr {$change + 0.2}]n $level"
+                }
+            }
+            lappend lines "vpreset_$name$bit preset_$name$bit 0 pwl($points)"
+        }
+    }
+    return [join $lines \n]
+}
+
+# A whole deck: the stage, LO2, the given tones, clock and controls. With
+# calibrate 0 the preset line stays high, so each scheduled code holds from
+# its edge. With calibrate 1 the first code is preset and the engine runs.
+proc stimulus::deck {root dir vdd tones schedule calibrate stop controls {engine engine.vvp}} {
+    global env
+    set preset_end [expr {$calibrate ? "[expr {[lindex $schedule 0 0] + 100}]n" : "1"}]
+    set calibrate_level [expr {$calibrate ? $vdd : 0}]
+    return [join [list \
+        "* kolweave whole stage" \
+        ".include $env(SIGNOFF_HEADER)" \
+        ".include $env(SIGNOFF_NETLIST)" \
+        ".include [file join $root circuits kolweave.spice]" \
+        ".include [file join $root rtl sslms_logic.spice]" \
+        ".include [file join $root benches sources.spice]" \
+        ".model sslms_vvp d_cosim simulation=\"ivlng\" sim_args=\[\"[file join $dir $engine]\"\]" \
+        ".options reltol=1e-4" \
+        "" \
+        "xdut [top_ports $root] kolweave" \
+        "vdd       vdd 0 {vdd}" \
+        "vss       vss 0 0" \
+        "iref      vdd iref dc 20u" \
+        "xlo       lo2_i_p lo2_i_n lo2_q_p lo2_q_n lo2_source common={vdd/2}" \
+        $tones \
+        "* next stage at bb" \
+        "cnext_p   bb_p 0 0.2p" \
+        "cnext_n   bb_n 0 0.2p" \
+        "vclock    clock_source 0 pulse(0 {vdd} 49.5n 1n 1n 99n 200n)" \
+        "rclock    clock_source clk 50" \
+        "vreset    reset_n 0 pwl(0 0 20n 0 20.2n {vdd})" \
+        "vcalibrate calibrate 0 dc $calibrate_level" \
+        "vpreset   preset 0 pwl(0 {vdd} $preset_end {vdd} [expr {$calibrate ? "[expr {[lindex $schedule 0 0] + 100.2}]n 0" : "2 {vdd}"}])" \
+        [presets $vdd $schedule] \
+        "" \
+        ".control" \
+        "save v(bb_p) v(bb_n) v(xdut.e_p) v(xdut.e_n) i(vdd)" \
+        "op" \
+        "let op_offset = v(bb_p) - v(bb_n)" \
+        "print op_offset" \
+        "tran 0.05n $stop 0 0.1n" \
+        $controls \
+        ".endc" \
+        ".end"] \n]
+}

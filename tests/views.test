@@ -1,0 +1,49 @@
+# ----------------------------------------------------------------------------
+# views.test
+# Committed generated netlists equal their generators' output
+# ----------------------------------------------------------------------------
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+proc committed {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+test logic_view_current {} -body {
+    expr {[exec tclsh [file join $root scripts logic_view.tcl]] eq
+          [string trimright [committed [file join $root rtl sslms_logic.spice]] \n]}
+} -result 1
+
+test top_cell_current {} -body {
+    expr {[exec tclsh [file join $root scripts topcell.tcl]] eq
+          [string trimright [committed [file join $root circuits kolweave.spice]] \n]}
+} -result 1
+
+test top_cell_has_no_devices {the top cell holds instances of project cells only} -body {
+    set cells {ifin ifmix bbload vdelay regmix antialias strongarm dac11 bias sslms_logic}
+    set text [string map {"\n+" " "} [committed [file join $root circuits kolweave.spice]]]
+    set strays {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\*|$|\.subckt|\.ends)} $line]} {
+            continue
+        }
+        if {![string match x* $line] || [lindex $line end] ni $cells} {
+            lappend strays [lindex $line 0]
+        }
+    }
+    set strays
+} -result {}
+
+test unknown_corner_stops_make {} -body {
+    catch {exec make -C $root -n typ CORNER=nokit 2>@1} output
+    regexp {unknown corner 'nokit'; the known corners are: tt ss ss_hot ff} $output
+} -result 1
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
