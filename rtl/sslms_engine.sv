@@ -5,10 +5,14 @@
 `timescale 1ns/1ps
 
 module sslms_engine #(
-    // Update polarities, +1 or -1. The derivation from the circuit is kept in
-    // doc/datasheet.rst, section 4, and is shown on transistors by the stage bench.
-    parameter int PHASE_POLARITY  = 1,
-    parameter int GAIN_POLARITY   = 1,
+    // Update polarities, +1 steps up when the error and the regressor agree.
+    // A higher phase code delays LO_I and advances LO_Q, and a higher gain code
+    // raises the Q mixer's gain, so at the pilot both raise y along x1 and x2:
+    // they must step down on agreement. A higher offset code adds a positive
+    // comparator offset, so it must step down on a high error sign. The
+    // derivation is written out in the datasheet, section 4.
+    parameter int PHASE_POLARITY  = -1,
+    parameter int GAIN_POLARITY   = -1,
     parameter int OFFSET_POLARITY = 1,
 
     parameter int CAL_CLOCKS     = 6000,
