@@ -61,7 +61,7 @@ proc stimulus::deck {root dir vdd tones schedule calibrate stop controls {engine
         ".include [file join $root rtl sslms_logic.spice]" \
         ".include [file join $root benches sources.spice]" \
         ".model sslms_vvp d_cosim simulation=\"ivlng\" sim_args=\[\"[file join $dir $engine]\"\]" \
-        ".options reltol=1e-4" \
+        ".options reltol=1e-4 bypass=1" \
         "" \
         "xdut [top_ports $root] kolweave" \
         "vdd       vdd 0 {vdd}" \
@@ -81,10 +81,11 @@ proc stimulus::deck {root dir vdd tones schedule calibrate stop controls {engine
         "" \
         ".control" \
         "save v(bb_p) v(bb_n) v(xdut.e_p) v(xdut.e_n) i(vdd)" \
-        "op" \
-        "let op_offset = v(bb_p) - v(bb_n)" \
+        "tran 0.05n $stop 0 0.2n" \
+        "* The tones are AC coupled, so the bb offset at the operating point" \
+        "* depends on the circuit and its mismatch draw alone." \
+        "let op_offset = v(bb_p)\[0\] - v(bb_n)\[0\]" \
         "print op_offset" \
-        "tran 0.05n $stop 0 0.1n" \
         $controls \
         ".endc" \
         ".end"] \n]
