@@ -78,16 +78,16 @@ xaa_load_2   vcm_aa_2 vss vss sky130_fd_pr__res_high_po_0p35 l=21.4
 * ============================================================================
 * DAC string ends
 * ============================================================================
-* 15 uA into each string top, the bottom on 0.10 V of res_high_po
+* 25 uA into each string top, the bottom on 0.10 V of res_high_po
 
-xdac_source_phase  dac_top_phase  pref vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=2
-+ ad=0.87 as=0.87 pd=8.58 ps=8.58
-xdac_foot_phase    dac_bottom_phase vss vss sky130_fd_pr__res_high_po_0p35 l=6.2
-xdac_source_gain   dac_top_gain   pref vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=2
-+ ad=0.87 as=0.87 pd=8.58 ps=8.58
-xdac_foot_gain     dac_bottom_gain vss vss sky130_fd_pr__res_high_po_0p35 l=6.2
-xdac_source_offset dac_top_offset pref vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=2
-+ ad=0.87 as=0.87 pd=8.58 ps=8.58
-xdac_foot_offset   dac_bottom_offset vss vss sky130_fd_pr__res_high_po_0p35 l=6.2
+xdac_source_phase  dac_top_phase  pref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2
++ ad=1.45 as=1.45 pd=12.58 ps=12.58
+xdac_foot_phase    dac_bottom_phase vss vss sky130_fd_pr__res_high_po_0p35 l=3.6
+xdac_source_gain   dac_top_gain   pref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2
++ ad=1.45 as=1.45 pd=12.58 ps=12.58
+xdac_foot_gain     dac_bottom_gain vss vss sky130_fd_pr__res_high_po_0p35 l=3.6
+xdac_source_offset dac_top_offset pref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2
++ ad=1.45 as=1.45 pd=12.58 ps=12.58
+xdac_foot_offset   dac_bottom_offset vss vss sky130_fd_pr__res_high_po_0p35 l=3.6
 
 .ends bias

@@ -259,7 +259,7 @@ xfine1_60 fine60 select_b0 fine1_30 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 a
 xfine1_61 fine61 select0   fine1_30 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfine1_62 fine62 select_b0 fine1_31 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfine1_63 fine63 select0   fine1_31 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* level 2, select1
+* level 2, select1, lvt 1/0.15
 xfine2_0  fine1_0  select_b1 fine2_0  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfine2_1  fine1_1  select1   fine2_0  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfine2_2  fine1_2  select_b1 fine2_1  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -318,12 +318,12 @@ xfine4_4 fine3_4 select_b3 fine4_2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad
 xfine4_5 fine3_5 select3   fine4_2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfine4_6 fine3_6 select_b3 fine4_3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfine4_7 fine3_7 select3   fine4_3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* level 5, select4
+* level 5, select4, lvt 4/0.15
 xfine5_0 fine4_0 select_b4 fine5_0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfine5_1 fine4_1 select4   fine5_0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfine5_2 fine4_2 select_b4 fine5_1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfine5_3 fine4_3 select4   fine5_1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* level 6, select5
+* level 6, select5, lvt 4/0.15
 xfine6_0 fine5_0 select_b5 out vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfine6_1 fine5_1 select5   out vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

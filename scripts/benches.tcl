@@ -8,26 +8,28 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts netlist.tcl]
+source [file join $root scripts stimulus.tcl]
 
 # ------------------------------------------------------------------ schedules
 # Each window is {code start_ns stop_ns measure_from_ns}. Phase windows hold
 # eight LO periods (39.024 ns), gain windows two 20 MHz periods.
 set phase_windows {
-    {1024    0 100  60.976}
-    {0     100 160 120.976}
-    {2047  160 220 180.976}
-    {1016  220 280 240.976}
-    {1032  280 340 300.976}
+    {1024    0 200 160.976}
+    {1016  200 320 280.976}
+    {1032  320 440 400.976}
+    {0     440 600 560.976}
+    {2047  600 760 720.976}
 }
 set gain_windows {
     {1024    0 200 100}
-    {0     200 350 250}
-    {2047  350 500 400}
+    {0     200 400 300}
+    {2047  400 600 500}
 }
 
-# calmode: clock edges at 49.5 ns + 200 ns k, codes read 150 ns after each
+# calmode: clock edges at 49.5 ns + 200 ns k; codes are read 150 ns after
+# each edge and power is averaged over ten whole clocks
 set calmode_stop 2500
-set calmode_clocks 12
+set calmode_clocks 11
 set power_from 449.5n
 set power_to 2449.5n
 
@@ -92,7 +94,7 @@ proc phase_deck {} {
         incr index
     }
     lappend controls "let pair_margin = v(xmix.drain_p) - v(xmix.tail_main) - @m.xmix.xin_p.msky130_fd_pr__nfet_01v8_lvt\[vdsat\]"
-    lappend controls "meas tran least_pair_margin min pair_margin from=60n to=340n"
+    lappend controls "meas tran least_pair_margin min pair_margin from=[lindex $phase_windows 0 3]n to=[lindex $phase_windows end 2]n"
     set last [lindex $phase_windows end 2]
     return [join [list \
         [banner phase.sp "kolweave phase bench"] \
@@ -162,6 +164,38 @@ proc gain_deck {} {
         ".end"] \n]
 }
 
+# ------------------------------------------------------------------ calmode deck
+proc calmode_read_time {clock} {
+    return [format %.1fn [expr {49.5 + 200.0 * $clock + 150.0}]]
+}
+
+proc calmode_deck {} {
+    global root calmode_stop calmode_clocks power_from power_to
+    set controls [list \
+        [measure::power supply_power vdd vdd $power_from $power_to] \
+        [measure::sample supply_level v(vdd) 100n]]
+    set saves {}
+    for {set clock 0} {$clock <= $calmode_clocks} {incr clock} {
+        foreach name {phase gain offset} {
+            foreach node [bus code_$name 11] {
+                lappend controls [measure::sample ${node}_$clock v($node) [calmode_read_time $clock]]
+            }
+        }
+    }
+    foreach name {phase gain offset} {
+        lappend saves {*}[lmap node [bus code_$name 11] {string cat v( $node )}]
+    }
+    return [join [list \
+        [banner calmode.sp "kolweave calibration-mode bench"] \
+        "* The whole stage calibrates on the pilot from mid codes. The engine is" \
+        "* built with its chop window counter starting at 10, so the run sees a" \
+        "* chop toggle within its twelve clocks." \
+        [join [lrange [split [stimulus::deck $root {} {} \
+            "xtones if_i_p if_i_n if_q_p if_q_n image_tone frequency=211.1e6" \
+            {{49.5 1024 1024 1024}} 1 ${calmode_stop}n [join $controls \n] \
+            {$ROOT/build/engine/sslms_engine_calmode.vvp} $saves] \n] 1 end] \n]] \n]
+}
+
 # ------------------------------------------------------------------ posts
 proc read_log {} {
     global env
@@ -228,6 +262,30 @@ proc gain_figures {log} {
         tail_current_spread_pct [expr {100.0 * $spread}]]
 }
 
+proc calmode_figures {log} {
+    global calmode_clocks power_from power_to
+    set half [expr {0.5 * [measure::value $log supply_level]}]
+    set figures [list power_mw [measure::power_mw $log supply_power]]
+    foreach name {phase gain offset} {
+        set sequence {}
+        for {set clock 0} {$clock <= $calmode_clocks} {incr clock} {
+            set code 0
+            for {set bit 10} {$bit >= 0} {incr bit -1} {
+                set level [measure::value $log code_$name${bit}_$clock]
+                set code [expr {2 * $code + ($level > $half)}]
+            }
+            lappend sequence $code
+        }
+        set moves 0
+        foreach before [lrange $sequence 0 end-1] after [lrange $sequence 1 end] {
+            incr moves [expr {$after != $before}]
+        }
+        puts "$name codes by clock: $sequence"
+        lappend figures ${name}_moves $moves ${name}_change [expr {[lindex $sequence end] - [lindex $sequence 0]}]
+    }
+    return $figures
+}
+
 proc print_figures {figures} {
     foreach {name value} $figures {
         puts [format "%s = %.4f" $name $value]
@@ -238,7 +296,7 @@ proc print_figures {figures} {
 if {[info exists argv0] && [file tail $argv0] eq "benches.tcl"} {
     switch -- [lindex $argv 0] {
         write {
-            foreach {name generator} {phase phase_deck gain gain_deck} {
+            foreach {name generator} {phase phase_deck gain gain_deck calmode calmode_deck} {
                 set handle [open [file join $root benches $name.sp] w]
                 puts $handle [$generator]
                 close $handle
@@ -246,14 +304,14 @@ if {[info exists argv0] && [file tail $argv0] eq "benches.tcl"} {
         }
         post {
             set bench [lindex $argv 1]
-            if {$bench ni {phase gain}} {
+            if {$bench ni {phase gain calmode}} {
                 puts stderr "benches.tcl: no post for '$bench'"
                 exit 2
             }
             print_figures [${bench}_figures [read_log]]
         }
         default {
-            puts stderr "usage: benches.tcl write | post phase|gain"
+            puts stderr "usage: benches.tcl write | post phase|gain|calmode"
             exit 2
         }
     }

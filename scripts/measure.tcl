@@ -23,6 +23,13 @@ proc measure::average {name expression from to} {
     return "meas tran $name avg $expression from=$from to=$to"
 }
 
+# Average power drawn from a supply source, over whole clocks.
+proc measure::power {name source node from to} {
+    return [join [list \
+        "let ${name}_wave = -v($node) * i($source)" \
+        "meas tran $name avg ${name}_wave from=$from to=$to"] \n]
+}
+
 proc measure::sample {name expression at} {
     return "meas tran $name find $expression at=$at"
 }
@@ -77,9 +84,9 @@ proc measure::irr_db {log desired image from to} {
     return [expr {20.0 * log10($wanted / $unwanted)}]
 }
 
-# Supply power in mW from the average current of the supply source.
-proc measure::power_mw {log name vdd} {
-    return [expr {-1000.0 * [value $log $name] * $vdd}]
+# Supply power in mW from measure::power.
+proc measure::power_mw {log name} {
+    return [expr {1000.0 * [value $log $name]}]
 }
 
 # Wrap an angle difference into (-180, 180].

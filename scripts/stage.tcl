@@ -25,7 +25,8 @@ exec tclsh [file join $root scripts engine.tcl] [file join $dir engine.vvp] 2>@ 
 
 # ------------------------------------------------------------------ plan
 # Characterisation: an image-type tone at 225 MHz gives a 20 MHz residual,
-# measured over the last 150 ns (three cycles) of each 200 ns code window.
+# measured over the last 150 ns (three cycles) of each 300 ns code window,
+# after the DACs have settled.
 set char_frequency 225e6
 set residual_frequency 20e6
 set phase_delta 48
@@ -33,8 +34,8 @@ set gain_delta 160
 set code_sets [list \
     [list 1024 1024] \
     [list [expr {1024 + $phase_delta}] 1024] \
-    [list 1024 [expr {1024 + $gain_delta}]] \
-    [list [expr {1024 - $phase_delta}] [expr {1024 - $gain_delta}]]]
+    [list 1024 [expr {1024 + $gain_delta}]]]
+set window_ns 300
 
 # IRR window: 0.5 us after 0.25 us, whole cycles of 4, 6 and 416 MHz
 set irr_from 0.25u
@@ -68,12 +69,14 @@ set schedule {}
 set edge 50
 foreach codes $code_sets {
     lappend schedule [list $edge {*}$codes 1024]
-    lappend windows [format %dn [expr {$edge + 50}]] [format %dn [expr {$edge + 200}]]
-    incr edge 200
+    lappend windows [format %dn [expr {$edge + $window_ns - 150}]] [format %dn [expr {$edge + $window_ns}]]
+    incr edge $window_ns
 }
 set controls {}
-foreach {from to} $windows index {0 1 2 3} {
+set index 0
+foreach {from to} $windows {
     lappend controls [measure::tone residual_$index "v(bb_p)-v(bb_n)" $residual_frequency $from $to]
+    incr index
 }
 set text [stimulus::deck $root $dir $vdd \
     [stimulus::image_tones $char_frequency] $schedule 0 [expr {$edge}]n \
@@ -82,8 +85,10 @@ set log [run_deck characterise $text]
 set draw_char [expr {1e6 * [measure::value $log op_offset]}]
 
 set residuals {}
-foreach {from to} $windows index {0 1 2 3} {
+set index 0
+foreach {from to} $windows {
     lappend residuals [measure::phasor $log residual_$index $from $to]
+    incr index
 }
 
 # ------------------------------------------------------------------ solve for zero image

@@ -3,6 +3,8 @@
 # Whole-stage deck text for the command benches
 # ----------------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
+
 namespace eval stimulus {}
 
 proc stimulus::weaver_tones {} {
@@ -25,20 +27,21 @@ proc stimulus::top_ports {root} {
 
 # Preset code lines from a schedule of {edge_ns phase gain offset}. Each code
 # is in place 20 ns before its clock edge.
-proc stimulus::presets {vdd schedule} {
+proc stimulus::presets {schedule} {
     set lines {}
     foreach name {phase gain offset} column {1 2 3} {
         for {set bit 0} {$bit < 11} {incr bit} {
             set points {}
             foreach entry $schedule {
                 set edge [lindex $entry 0]
-                set level [expr {(([lindex $entry $column] >> $bit) & 1) ? $vdd : 0}]
+                set level [expr {(([lindex $entry $column] >> $bit) & 1) ? "{vdd}" : "0"}]
                 if {$points eq ""} {
                     set points "0 $level"
                 } else {
                     set change [expr {$edge - 20}]
-                    append points " ${change}n [lindex $points end] [expr {$change + 0.2}]n $level"
+                    append points " ${change}n $previous [expr {$change + 0.2}]n $level"
                 }
+                set previous $level
             }
             lappend lines "vpreset_$name$bit preset_$name$bit 0 pwl($points)"
         }
@@ -49,21 +52,39 @@ proc stimulus::presets {vdd schedule} {
 # A whole deck: the stage, LO2, the given tones, clock and controls. With
 # calibrate 0 the preset line stays high, so each scheduled code holds from
 # its edge. With calibrate 1 the first code is preset and the engine runs.
-proc stimulus::deck {root dir vdd tones schedule calibrate stop controls {engine engine.vvp}} {
+# A command bench includes signoff's header and cells by path; a plain deck
+# (engine given as a path under $ROOT) leaves them to signoff.
+proc stimulus::deck {root dir vdd tones schedule calibrate stop controls {engine ""} {saves ""}} {
     global env
-    set preset_end [expr {$calibrate ? "[expr {[lindex $schedule 0 0] + 100}]n" : "1"}]
-    set calibrate_level [expr {$calibrate ? $vdd : 0}]
+    if {$engine eq ""} {
+        set includes [list \
+            ".include $env(SIGNOFF_HEADER)" \
+            ".include $env(SIGNOFF_NETLIST)" \
+            ".include [file join $root circuits kolweave.spice]" \
+            ".include [file join $root rtl sslms_logic.spice]" \
+            ".include [file join $root benches sources.spice]"]
+        set engine [file join $dir engine.vvp]
+    } else {
+        set includes [list \
+            ".include \$ROOT/circuits/kolweave.spice" \
+            ".include \$ROOT/rtl/sslms_logic.spice" \
+            ".include \$ROOT/benches/sources.spice"]
+    }
+    set first_edge [lindex $schedule 0 0]
+    if {$calibrate} {
+        set preset "pwl(0 {vdd} [expr {$first_edge + 100}]n {vdd} [expr {$first_edge + 100.2}]n 0)"
+        set calibrate_level "{vdd}"
+    } else {
+        set preset "dc {vdd}"
+        set calibrate_level 0
+    }
     return [join [list \
         "* kolweave whole stage" \
-        ".include $env(SIGNOFF_HEADER)" \
-        ".include $env(SIGNOFF_NETLIST)" \
-        ".include [file join $root circuits kolweave.spice]" \
-        ".include [file join $root rtl sslms_logic.spice]" \
-        ".include [file join $root benches sources.spice]" \
-        ".model sslms_vvp d_cosim simulation=\"ivlng\" sim_args=\[\"[file join $dir $engine]\"\]" \
+        {*}$includes \
+        ".model sslms_vvp d_cosim simulation=\"ivlng\" sim_args=\[\"$engine\"\]" \
         ".options reltol=1e-4 bypass=1" \
         "" \
-        "xdut [top_ports $root] kolweave" \
+        [wrapped xdut [concat [top_ports $root] kolweave]] \
         "vdd       vdd 0 {vdd}" \
         "vss       vss 0 0" \
         "iref      vdd iref dc 20u" \
@@ -76,11 +97,11 @@ proc stimulus::deck {root dir vdd tones schedule calibrate stop controls {engine
         "rclock    clock_source clk 50" \
         "vreset    reset_n 0 pwl(0 0 20n 0 20.2n {vdd})" \
         "vcalibrate calibrate 0 dc $calibrate_level" \
-        "vpreset   preset 0 pwl(0 {vdd} $preset_end {vdd} [expr {$calibrate ? "[expr {[lindex $schedule 0 0] + 100.2}]n 0" : "2 {vdd}"}])" \
-        [presets $vdd $schedule] \
+        "vpreset   preset 0 $preset" \
+        [presets $schedule] \
         "" \
         ".control" \
-        "save v(bb_p) v(bb_n) v(xdut.e_p) v(xdut.e_n) i(vdd)" \
+        "save v(bb_p) v(bb_n) v(xdut.e_p) v(xdut.e_n) v(vdd) i(vdd) $saves" \
         "tran 0.05n $stop 0 0.2n" \
         "* The tones are AC coupled, so the bb offset at the operating point" \
         "* depends on the circuit and its mismatch draw alone." \

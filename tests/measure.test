@@ -94,15 +94,20 @@ test wrap_both_ways {} -body {
 } -result {-170.0 170.0 180.0}
 
 # ------------------------------------------------------------------ power
-test power_known_answer {1.8 mA drawn from 1.8 V into 1 kohm is 3.24 mW} -body {
-    set log [run_deck power {"dc 1.8"} [measure::average supply_current i(v0) 0.1u 0.5u]]
-    format %.4f [measure::power_mw $log supply_current 1.8]
+test power_known_answer {1.8 V into 1 kohm is 3.24 mW} -body {
+    set log [run_deck power {"dc 1.8"} [measure::power supply_power v0 out 0.1u 0.5u]]
+    format %.4f [measure::power_mw $log supply_power]
 } -result 3.2400
 
-test power_failed_measure {a failed average must fail} -body {
-    set log [run_deck nopower {"dc 1.8"} [measure::average supply_current i(vmissing) 0.1u 0.5u]]
-    measure::power_mw $log supply_current 1.8
-} -returnCodes error -match glob -result {measure supply_current*}
+test power_factor_of_two {0.9 V into 1 kohm is a quarter of that} -body {
+    set log [run_deck quarter {"dc 0.9"} [measure::power supply_power v0 out 0.1u 0.5u]]
+    format %.4f [measure::power_mw $log supply_power]
+} -result 0.8100
+
+test power_failed_measure {a missing supply source must fail} -body {
+    set log [run_deck nopower {"dc 1.8"} [measure::power supply_power vmissing out 0.1u 0.5u]]
+    measure::power_mw $log supply_power
+} -returnCodes error -match glob -result {measure supply_power*}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests
