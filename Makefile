@@ -31,9 +31,9 @@ bench: $(ENGINE)
 build/engine/sslms_engine.vvp: rtl/sslms_engine.sv scripts/engine.tcl
 	tclsh scripts/engine.tcl $@
 
-# calmode sees a chop toggle in its 12 clocks
+# calmode sees a chop toggle in its seven clocks
 build/engine/sslms_engine_calmode.vvp: rtl/sslms_engine.sv scripts/engine.tcl
-	tclsh scripts/engine.tcl $@ CHOP_START=10
+	tclsh scripts/engine.tcl $@ CHOP_START=13
 
 engine: $(ENGINE)
 

@@ -27,11 +27,11 @@ set gain_windows {
 }
 
 # calmode: clock edges at 49.5 ns + 200 ns k; codes are read 150 ns after
-# each edge and power is averaged over ten whole clocks
-set calmode_stop 2500
-set calmode_clocks 11
-set power_from 449.5n
-set power_to 2449.5n
+# each edge and power is averaged over six whole clocks
+set calmode_stop 1450
+set calmode_clocks 6
+set power_from 249.5n
+set power_to 1449.5n
 
 # ------------------------------------------------------------------ DAC selects
 proc selects {code} {
@@ -188,9 +188,9 @@ proc calmode_deck {} {
     return [join [list \
         [banner calmode.sp "kolweave calibration-mode bench"] \
         "* The whole stage calibrates on the pilot from mid codes. The engine is" \
-        "* built with its chop window counter starting at 10, so the run sees a" \
-        "* chop toggle within its twelve clocks." \
-        [join [lrange [split [stimulus::deck $root {} {} \
+        "* built with its chop window counter starting at 13, so the chop toggles" \
+        "* at the fourth clock and the run sees updates in both chop states." \
+        [join [lrange [split [stimulus::deck $root \
             "xtones if_i_p if_i_n if_q_p if_q_n image_tone frequency=211.1e6" \
             {{49.5 1024 1024 1024}} 1 ${calmode_stop}n [join $controls \n] \
             {$ROOT/build/engine/sslms_engine_calmode.vvp} $saves] \n] 1 end] \n]] \n]

@@ -21,46 +21,60 @@ set corner $env(SIGNOFF_CORNER)
 set seeded [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""}]
 set nominal_tt [expr {$corner eq "tt" && !$seeded}]
 
+# ngspice opens the engine by a relative name from the run folder
 exec tclsh [file join $root scripts engine.tcl] [file join $dir engine.vvp] 2>@ stderr
+cd $dir
 
 # ------------------------------------------------------------------ plan
-# Characterisation: an image-type tone at 225 MHz gives a 20 MHz residual,
-# measured over the last 150 ns (three cycles) of each 300 ns code window,
+# Characterisation: an image-type tone at 245 MHz gives a 40 MHz residual,
+# measured over the last 75 ns (three cycles) of each 200 ns code window,
 # after the DACs have settled.
-set char_frequency 225e6
-set residual_frequency 20e6
-set phase_delta 48
-set gain_delta 160
+set char_frequency 245e6
+set residual_frequency 40e6
+set phase_delta 32
+set gain_delta 128
 set code_sets [list \
     [list 1024 1024] \
     [list [expr {1024 + $phase_delta}] 1024] \
     [list 1024 [expr {1024 + $gain_delta}]]]
-set window_ns 300
+set window_ns 200
+set measure_ns 75
 
 # IRR window: 0.5 us after 0.25 us, whole cycles of 4, 6 and 416 MHz
 set irr_from 0.25u
 set irr_to 0.75u
 
 # ------------------------------------------------------------------ runs
-proc run_deck {name text} {
+# Decks given as name, text pairs run side by side, one ngspice each, and
+# their logs come back by name. A failed run stops the bench.
+proc run_decks {decks} {
     global dir
-    set path [file join $dir $name.sp]
-    set handle [open $path w]
-    puts $handle $text
-    close $handle
     set started [clock milliseconds]
-    if {[catch {exec ngspice -b $path 2>@1} log]} {
+    set pipes {}
+    foreach {name text} $decks {
+        set handle [open [file join $dir $name.sp] w]
+        puts $handle $text
+        close $handle
+        dict set pipes $name [open |[list ngspice -b $name.sp 2>@1]]
+    }
+    set logs {}
+    set failed {}
+    dict for {name pipe} $pipes {
+        set log [read $pipe]
+        if {[catch {close $pipe}]} {
+            lappend failed $name
+        }
         set handle [open [file join $dir $name.log] w]
         puts $handle $log
         close $handle
-        puts stderr "stage: ngspice failed in $name (log in $name.log)"
+        dict set logs $name $log
+    }
+    if {$failed ne ""} {
+        puts stderr "stage: ngspice failed in $failed (logs in the run folder)"
         exit 1
     }
-    set handle [open [file join $dir $name.log] w]
-    puts $handle $log
-    close $handle
-    puts "run $name took [expr {([clock milliseconds] - $started) / 1000}] s"
-    return $log
+    puts "runs [dict keys $pipes] took [expr {([clock milliseconds] - $started) / 1000}] s"
+    return $logs
 }
 
 # characterisation
@@ -69,7 +83,7 @@ set schedule {}
 set edge 50
 foreach codes $code_sets {
     lappend schedule [list $edge {*}$codes 1024]
-    lappend windows [format %dn [expr {$edge + $window_ns - 150}]] [format %dn [expr {$edge + $window_ns}]]
+    lappend windows [format %dn [expr {$edge + $window_ns - $measure_ns}]] [format %dn [expr {$edge + $window_ns}]]
     incr edge $window_ns
 }
 set controls {}
@@ -78,10 +92,10 @@ foreach {from to} $windows {
     lappend controls [measure::tone residual_$index "v(bb_p)-v(bb_n)" $residual_frequency $from $to]
     incr index
 }
-set text [stimulus::deck $root $dir $vdd \
+set text [stimulus::deck $root \
     [stimulus::image_tones $char_frequency] $schedule 0 [expr {$edge}]n \
     [join $controls \n]]
-set log [run_deck characterise $text]
+set log [dict get [run_decks [list characterise $text]] characterise]
 set draw_char [expr {1e6 * [measure::value $log op_offset]}]
 
 set residuals {}
@@ -92,59 +106,15 @@ foreach {from to} $windows {
 }
 
 # ------------------------------------------------------------------ solve for zero image
-# Fit residual = r0 + jp dp + jg dg by least squares, separately for the real
-# and imaginary parts, then solve for the codes where the residual vanishes.
-# This is the point an ideal loop converges to.
-proc least_squares {rows values} {
-    # normal equations of a three-column fit
-    set matrix {{0 0 0} {0 0 0} {0 0 0}}
-    set vector {0 0 0}
-    foreach row $rows value $values {
-        for {set i 0} {$i < 3} {incr i} {
-            lset vector $i [expr {[lindex $vector $i] + [lindex $row $i] * $value}]
-            for {set j 0} {$j < 3} {incr j} {
-                lset matrix $i $j [expr {[lindex $matrix $i $j] + [lindex $row $i] * [lindex $row $j]}]
-            }
-        }
-    }
-    return [solve3 $matrix $vector]
-}
-
-proc solve3 {matrix vector} {
-    lassign $matrix a b c
-    set determinant [expr {
-        [lindex $a 0] * ([lindex $b 1] * [lindex $c 2] - [lindex $b 2] * [lindex $c 1])
-      - [lindex $a 1] * ([lindex $b 0] * [lindex $c 2] - [lindex $b 2] * [lindex $c 0])
-      + [lindex $a 2] * ([lindex $b 0] * [lindex $c 1] - [lindex $b 1] * [lindex $c 0])}]
-    if {abs($determinant) < 1e-30} {
-        error "characterisation fit is singular"
-    }
-    set result {}
-    for {set column 0} {$column < 3} {incr column} {
-        set replaced $matrix
-        for {set row 0} {$row < 3} {incr row} {
-            lset replaced $row $column [lindex $vector $row]
-        }
-        lassign $replaced a b c
-        lappend result [expr {(
-            [lindex $a 0] * ([lindex $b 1] * [lindex $c 2] - [lindex $b 2] * [lindex $c 1])
-          - [lindex $a 1] * ([lindex $b 0] * [lindex $c 2] - [lindex $b 2] * [lindex $c 0])
-          + [lindex $a 2] * ([lindex $b 0] * [lindex $c 1] - [lindex $b 1] * [lindex $c 0])
-          ) / $determinant}]
-    }
-    return $result
-}
-
-set rows {}
-foreach codes $code_sets {
-    lappend rows [list 1.0 [expr {[lindex $codes 0] - 1024}] [expr {[lindex $codes 1] - 1024}]]
-}
-set fits {}
-foreach part {0 1} {
-    lappend fits [least_squares $rows [lmap residual $residuals {lindex $residual $part}]]
-}
-lassign [lindex $fits 0] real_r0 real_jp real_jg
-lassign [lindex $fits 1] imag_r0 imag_jp imag_jg
+# The residual phasor is taken as linear in the codes, r = r0 + jp dp + jg dg,
+# with jp and jg from the two moved windows. The codes where r vanishes are
+# the point an ideal loop converges to.
+lassign $residuals r0 r1 r2
+lassign $r0 real_r0 imag_r0
+set real_jp [expr {([lindex $r1 0] - $real_r0) / $phase_delta}]
+set imag_jp [expr {([lindex $r1 1] - $imag_r0) / $phase_delta}]
+set real_jg [expr {([lindex $r2 0] - $real_r0) / $gain_delta}]
+set imag_jg [expr {([lindex $r2 1] - $imag_r0) / $gain_delta}]
 set determinant [expr {$real_jp * $imag_jg - $real_jg * $imag_jp}]
 if {abs($determinant) < 1e-30} {
     puts stderr "stage: phase and gain moves are parallel, no zero-image point"
@@ -161,27 +131,29 @@ set code_phase [clamp_code [expr {1024 + $step_phase}]]
 set code_gain [clamp_code [expr {1024 + $step_gain}]]
 set code_offset 1024
 
-set fit_error 0.0
-foreach row $rows residual $residuals {
-    lassign $row one dp dg
-    set error_real [expr {$real_r0 + $real_jp * $dp + $real_jg * $dg - [lindex $residual 0]}]
-    set error_imag [expr {$imag_r0 + $imag_jp * $dp + $imag_jg * $dg - [lindex $residual 1]}]
-    set fit_error [expr {max($fit_error, hypot($error_real, $error_imag))}]
-}
-
 # ------------------------------------------------------------------ IRR runs
-proc irr_run {name phase gain offset} {
-    global root dir vdd irr_from irr_to
+# At typical without a seed the runs at mid codes and with DAC_P moved by one
+# LSB each way go alongside the main one.
+proc irr_deck {phase gain offset} {
+    global root irr_from irr_to
     set controls [join [list \
         [measure::tone desired "v(bb_p)-v(bb_n)" 4e6 $irr_from $irr_to] \
         [measure::tone image "v(bb_p)-v(bb_n)" 6e6 $irr_from $irr_to] \
         [measure::tone alias "v(xdut.e_p)-v(xdut.e_n)" 416e6 $irr_from $irr_to]] \n]
-    set text [stimulus::deck $root $dir $vdd [stimulus::weaver_tones] \
+    return [stimulus::deck $root [stimulus::weaver_tones] \
         [list [list 50 $phase $gain $offset]] 0 $irr_to $controls]
-    return [run_deck $name $text]
 }
 
-set log [irr_run irr $code_phase $code_gain $code_offset]
+set decks [list irr [irr_deck $code_phase $code_gain $code_offset]]
+if {$nominal_tt} {
+    lappend decks \
+        before [irr_deck 1024 1024 1024] \
+        irr_plus [irr_deck [clamp_code [expr {$code_phase + 1}]] $code_gain $code_offset] \
+        irr_minus [irr_deck [clamp_code [expr {$code_phase - 1}]] $code_gain $code_offset]
+}
+set logs [run_decks $decks]
+
+set log [dict get $logs irr]
 set irr [measure::irr_db $log desired image $irr_from $irr_to]
 set alias [expr {20.0 * log10([measure::amplitude $log alias $irr_from $irr_to]
     / [measure::amplitude $log desired $irr_from $irr_to])}]
@@ -191,22 +163,14 @@ puts "Codes are the zero-image point of the characterised residual, the point an
 puts [format "code_phase = %d" $code_phase]
 puts [format "code_gain = %d" $code_gain]
 puts [format "code_offset = %d" $code_offset]
-puts [format "fit_error_mv = %.4f" [expr {1e3 * $fit_error}]]
 puts [format "residual_mid_mv = %.4f" [expr {1e3 * hypot($real_r0, $imag_r0)}]]
 puts [format "irr_db = %.2f" $irr]
 puts [format "alias_db = %.2f" $alias]
 puts [format "draw_characterise_uv = %.3f" $draw_char]
 puts [format "draw_irr_uv = %.3f" $draw_irr]
 puts [format "draw_delta_uv = %.4f" [expr {abs($draw_char - $draw_irr)}]]
-
 if {$nominal_tt} {
-    set log [run_deck before [stimulus::deck $root $dir $vdd [stimulus::weaver_tones] \
-        [list [list 50 1024 1024 1024]] 0 $irr_to [join [list \
-        [measure::tone desired "v(bb_p)-v(bb_n)" 4e6 $irr_from $irr_to] \
-        [measure::tone image "v(bb_p)-v(bb_n)" 6e6 $irr_from $irr_to]] \n]]]
-    puts [format "irr_before_db = %.2f" [measure::irr_db $log desired image $irr_from $irr_to]]
-    foreach {name move} {plus 1 minus -1} {
-        set log [irr_run irr_$name [clamp_code [expr {$code_phase + $move}]] $code_gain $code_offset]
-        puts [format "irr_phase_${name}_lsb_db = %.2f" [measure::irr_db $log desired image $irr_from $irr_to]]
+    foreach {name figure} {before irr_before_db irr_plus irr_phase_plus_lsb_db irr_minus irr_phase_minus_lsb_db} {
+        puts [format "$figure = %.2f" [measure::irr_db [dict get $logs $name] desired image $irr_from $irr_to]]
     }
 }

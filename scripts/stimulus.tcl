@@ -52,9 +52,12 @@ proc stimulus::presets {schedule} {
 # A whole deck: the stage, LO2, the given tones, clock and controls. With
 # calibrate 0 the preset line stays high, so each scheduled code holds from
 # its edge. With calibrate 1 the first code is preset and the engine runs.
-# A command bench includes signoff's header and cells by path; a plain deck
-# (engine given as a path under $ROOT) leaves them to signoff.
-proc stimulus::deck {root dir vdd tones schedule calibrate stop controls {engine ""} {saves ""}} {
+# A command bench includes signoff's header and cells by path and compiles
+# engine.vvp into its run folder. A plain deck leaves models and cells to
+# signoff and copies the engine given under $ROOT into its run folder.
+# ngspice lowercases the d_cosim path, so the engine is always opened by a
+# relative lowercase name from the run folder.
+proc stimulus::deck {root tones schedule calibrate stop controls {engine ""} {saves ""}} {
     global env
     if {$engine eq ""} {
         set includes [list \
@@ -63,12 +66,13 @@ proc stimulus::deck {root dir vdd tones schedule calibrate stop controls {engine
             ".include [file join $root circuits kolweave.spice]" \
             ".include [file join $root rtl sslms_logic.spice]" \
             ".include [file join $root benches sources.spice]"]
-        set engine [file join $dir engine.vvp]
+        set copy {}
     } else {
         set includes [list \
             ".include \$ROOT/circuits/kolweave.spice" \
             ".include \$ROOT/rtl/sslms_logic.spice" \
             ".include \$ROOT/benches/sources.spice"]
+        set copy [list "shell cp \"$engine\" engine.vvp"]
     }
     set first_edge [lindex $schedule 0 0]
     if {$calibrate} {
@@ -81,7 +85,7 @@ proc stimulus::deck {root dir vdd tones schedule calibrate stop controls {engine
     return [join [list \
         "* kolweave whole stage" \
         {*}$includes \
-        ".model sslms_vvp d_cosim simulation=\"ivlng\" sim_args=\[\"$engine\"\]" \
+        ".model sslms_vvp d_cosim simulation=\"ivlng\" sim_args=\[\"engine.vvp\"\]" \
         ".options reltol=1e-4 bypass=1" \
         "" \
         [wrapped xdut [concat [top_ports $root] kolweave]] \
@@ -101,6 +105,7 @@ proc stimulus::deck {root dir vdd tones schedule calibrate stop controls {engine
         [presets $schedule] \
         "" \
         ".control" \
+        {*}$copy \
         "save v(bb_p) v(bb_n) v(xdut.e_p) v(xdut.e_n) v(vdd) i(vdd) $saves" \
         "tran 0.05n $stop 0 0.2n" \
         "* The tones are AC coupled, so the bb offset at the operating point" \

@@ -80,7 +80,8 @@ set deck [open [file join $work bits.sp] w]
 puts $deck "* engine outputs reach their nodes"
 puts $deck ".param vdd=1.8"
 puts $deck ".include [file join $root rtl sslms_logic.spice]"
-puts $deck ".model sslms_vvp d_cosim simulation=\"ivlng\" sim_args=\[\"[file join $work engine.vvp]\"\]"
+# ngspice lowercases this path, so the engine is opened by a relative name
+puts $deck ".model sslms_vvp d_cosim simulation=\"ivlng\" sim_args=\[\"engine.vvp\"\]"
 puts $deck "vdd vdd 0 1.8"
 puts $deck "vclk clk 0 pulse(0 1.8 99.5n 1n 1n 99n 200n)"
 puts $deck "vreset reset_n 0 pwl(0 0 150n 0 151n 1.8)"
@@ -115,7 +116,8 @@ test engine_builds {} -body {
 } -result 1
 
 test every_bit_reaches_its_node {} -body {
-    set log [exec ngspice -b [file join $work bits.sp] 2>@1]
+    cd $work
+    set log [exec ngspice -b bits.sp 2>@1]
     set wrong {}
     set seen {}
     foreach {at expected} $checks {
