@@ -76,7 +76,7 @@ first cut.
      - mirrors from the 20 uA iref pin, replica gate common mode, comparator
        common mode, 25 uA DAC strings
 
-The stage holds 1022 MOSFETs, of which the three DACs take 759.
+The stage holds 1018 MOSFETs, of which the three DACs take 759.
 
 3. DAC window and control senses
 ================================

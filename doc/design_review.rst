@@ -104,3 +104,46 @@ its severity, the fix taken and the test or run that covers it. A cover marked
      - Likely to fail the CI time limit
      - At most 300 MOSFETs a DAC and 1200 in the stage.
      - README records the device count and the time of one run.
+
+2. Cases from a second review
+=============================
+
+A second reading of the plan and the specification gave two more cases. Both
+held for the plan, so both are kept below with what now covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With NMOS switch trees every DAC tap sits below 0.55 V, which leaves
+       an NMOS trim pair in CMP_E off. A 5 mV comparator offset then stays,
+       and the error sign stops changing near 26 dB IRR. The model trims
+       regardless, and no bench looks at the trim against code.
+     - Blocks the 50 dB row
+     - The trim pair is PMOS like the input pair, so it works across the
+       whole DAC window. The block runs gave about 21 mV of range at tt and
+       ff and 47 mV at ss for 0.2 V of control, against an offset of about
+       3.5 mV rms, with 21 to 45 uV a code. CMP_E's trip point against the
+       DAC_O code must be characterised at each corner and seed, with a range
+       beyond the offset and a step below the 50 dB residual, and passed to
+       the model.
+     - The characterisation bench is not built yet
+       (``trim_characterisation`` in ``signoff/pending``).
+   * - R2
+     - calmode runs fewer clocks than one chop window, so the inverted chop
+       state of MX1 and MX2 never runs on transistors, and a swap wired the
+       wrong way would pass every row.
+     - Blocks calibration
+     - The calmode engine starts its chop window counter at 13, so the chop
+       toggles at the fourth clock and the run updates in both chop states.
+       The regressor mixer runs showed the chop inverting the output by
+       180.0 degrees with equal amplitude at tt, ss and ff. The signed gain of
+       MX1 and MX2 in both chop states must go to the model.
+     - ``calmode`` prints the codes of every clock. The signed gains in the
+       model are not built yet (``chop_gain_characterisation``).

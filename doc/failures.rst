@@ -92,3 +92,16 @@ dac11
   engine twice in one ngspice process, and the second start found no ports
   (mismatched input counts 40/0). The stage takes its operating-point
   quantities from the first point of the transient.
+- ngspice lowercases the file name in a d_cosim model card, so an engine in
+  a folder whose path holds a capital letter was not found, and the
+  instance came up with no ports and no warning beyond a count mismatch.
+  Every run opens the engine by a lowercase relative name from its own run
+  folder.
+- The first stage bench ran past signoff's default time-out of 30 minutes
+  at typical, because its four IRR runs followed the characterisation. The
+  IRR runs of one bench now go side by side, and the bench allows 100
+  minutes.
+- A characterisation window of 50 ns after a code step measured the old
+  code, because the first DAC settled with a time constant of a few hundred
+  nanoseconds. The DAC was made faster and the windows are 200 ns with
+  125 ns of settling.

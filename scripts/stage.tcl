@@ -46,7 +46,9 @@ set irr_to 0.75u
 
 # ------------------------------------------------------------------ runs
 # Decks given as name, text pairs run side by side, one ngspice each, and
-# their logs come back by name. A failed run stops the bench.
+# their logs come back by name. Each ngspice writes its own log file, because
+# a full pipe would stall it until the runs before it had been read. A failed
+# run stops the bench.
 proc run_decks {decks} {
     global dir
     set started [clock milliseconds]
@@ -55,19 +57,17 @@ proc run_decks {decks} {
         set handle [open [file join $dir $name.sp] w]
         puts $handle $text
         close $handle
-        dict set pipes $name [open |[list ngspice -b $name.sp 2>@1]]
+        dict set pipes $name [open |[list ngspice -b $name.sp >& $name.log] w]
     }
     set logs {}
     set failed {}
     dict for {name pipe} $pipes {
-        set log [read $pipe]
         if {[catch {close $pipe}]} {
             lappend failed $name
         }
-        set handle [open [file join $dir $name.log] w]
-        puts $handle $log
+        set handle [open [file join $dir $name.log]]
+        dict set logs $name [read $handle]
         close $handle
-        dict set logs $name $log
     }
     if {$failed ne ""} {
         puts stderr "stage: ngspice failed in $failed (logs in the run folder)"
