@@ -101,7 +101,31 @@ dac11
   at typical, because its four IRR runs followed the characterisation. The
   IRR runs of one bench now go side by side, and the bench allows 100
   minutes.
+- The side-by-side IRR runs still ran one after another, because each
+  ngspice wrote its long listing into a pipe that was read only after the
+  run before it had ended. Each run now writes its own log file.
+- Any XSPICE event-driven instance, even an isolated inverter between two
+  bridges, roughly doubled the number of time points of a whole-stage run
+  (921 against 1881 accepted points in 150 ns, measured here), so a run with
+  the engine costs about twice one without it. The cause was not found.
+  KLU and device bypass bring the cost back down by about half.
+- At the operating point the engine's outputs are all low until its first
+  event, so every DAC switch is off and the DAC outputs float. The operating
+  point then need not be unique, and at ss_hot sample 2 the characterisation
+  and IRR runs started from different bb offsets (1224 uV apart). The
+  typical-corner draw check is not affected, but a defined DAC output at
+  power-up is still to be added.
+- At ss_hot sample 2 the zero-image solve moved the gain code 835 codes from
+  mid on a 128-code lever arm and reached only 28.1 dB, because the gain
+  against code is not linear that far out. A second characterisation pass
+  near the solved codes is still to be added.
 - A characterisation window of 50 ns after a code step measured the old
   code, because the first DAC settled with a time constant of a few hundred
   nanoseconds. The DAC was made faster and the windows are 200 ns with
   125 ns of settling.
+- In the first calmode run the engine never enabled the calibration path,
+  so the codes held at 1024 and the power was read with the regressor mixers
+  and comparators off. The benches released reset_n before the first clock
+  edge, and a reset that is low from time zero gives no edge to the
+  co-simulation, so the sequencer stayed unknown and read as low. An extra
+  clock pulse at 10 ns, while reset_n is low, now applies the reset.

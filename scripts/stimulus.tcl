@@ -98,7 +98,11 @@ proc stimulus::deck {root tones schedule calibrate stop controls {engine ""} {sa
         "* next stage at bb" \
         "cnext_p   bb_p 0 0.2p" \
         "cnext_n   bb_n 0 0.2p" \
-        "vclock    clock_source 0 pulse(0 {vdd} 49.5n 1n 1n 99n 200n)" \
+        "* An extra clock pulse at 10 ns, while reset_n is low, applies the" \
+        "* engine's asynchronous reset, because a reset low from time zero has" \
+        "* no edge in the co-simulation and would leave the sequencer unknown." \
+        "vreset_clock clock_pulse 0 pwl(0 0 9.5n 0 10.5n {vdd} 29.5n {vdd} 30.5n 0)" \
+        "vclock    clock_source clock_pulse pulse(0 {vdd} 49.5n 1n 1n 99n 200n)" \
         "rclock    clock_source clk 50" \
         "vreset    reset_n 0 pwl(0 0 20n 0 20.2n {vdd})" \
         "vcalibrate calibrate 0 dc $calibrate_level" \

@@ -24,32 +24,44 @@ that the image-rejection ratio (IRR) holds at every corner.
 ## 1. Results
 
 Every figure below is from the schematic (no block is drawn yet), simulated in
-ngspice 45 with the sky130A models. The stage figures come from the stage
-bench of `signoff run signoff/kolweave.toml` in a clean clone (the run that
-ended on 2026-12-19), with the codes at the zero-image point that the bench
-solves from its characterisation windows, the point an ideal loop converges
-to. The model and its calibration are not built yet, so no row yet carries
+ngspice 45 with the sky130A models. Unless a row says otherwise, the figures
+come from `make check` (with `signoff run signoff/kolweave.toml`) in a clean
+clone of commit c1d7d59. After that run the benches gained an early clock
+pulse that applies the engine's reset (see `doc/failures.rst`). The calmode
+figures and the ss_hot stage row were run again after that change with
+`signoff sim`. The stage figures are read at the codes of the zero-image
+point that the bench solves from its characterisation windows, the point an
+ideal loop converges to. The model and its calibration are not built yet, so no row yet carries
 codes found by the engine itself.
 
 The table below gives the stage rows. Each corner has its nominal run and,
 for irr_mismatch, three fixed-seed mismatch samples.
 
-| Row | Limit | tt | ss | ss_hot | ff | Mismatch samples (worst) |
-|---|---|---|---|---|---|---|
-| irr_typ: IRR with stored codes at typical | 45 dB min | 52.47 dB | | | | |
-| irr_corners: IRR with stored codes | 40 dB min | 52.47 dB | 54.52 dB | 42.94 dB | 49.48 dB | |
-| irr_mismatch: IRR with stored codes, 3 samples a corner | 40 dB min | 42.85 dB | 44.49 dB | 28.11 dB (unmet) | 41.95 dB | 28.11 dB, ss_hot sample 2 |
-| IRR before calibration, mid codes (printed) | | 25.99 dB | | | | |
-| IRR with DAC_P one LSB up and down (printed, D8) | | 59.8 and 48.6 dB | | | | |
-| alias_db: 416 MHz at CMP_E against 4 MHz at bb (D1) | -60 dB max | -72.11 dB | -75.86 dB | -82.19 dB | -65.91 dB | -64.51 dB, ff sample 1 |
-| same_draw: bb offset at the operating point, both runs (D9) | 0.01 uV max | 0 (three samples) | | | | |
+| Row | Limit | tt | ss | ss_hot | ff |
+|---|---|---|---|---|---|
+| irr_typ: IRR with stored codes at typical | 45 dB min | 52.63 dB | | | |
+| irr_corners: IRR with stored codes | 40 dB min | 52.63 dB | 54.66 dB | 42.96 dB (43.10 dB after the reset change) | 52.15 dB |
+| irr_mismatch: worst of three samples (unmet) | 40 dB min | 42.93 dB | 44.40 dB | 28.44 dB | 42.08 dB |
+| IRR before calibration, mid codes | printed | 25.87 dB | | | |
+| IRR with DAC_P one LSB up and down (D8) | printed | 56.30 and 49.03 dB | | | |
+| alias_db, 416 MHz at CMP_E against 4 MHz at bb, nominal (D1) | -60 dB max | -70.76 dB | -75.88 dB | -82.16 dB | -65.84 dB |
+| same_draw, bb offset at the operating point of both runs (D9) | 0.01 uV max | 0 in all three samples | | | |
 
 The IRR of each run is read at the codes that the bench solves from three
 200 ns characterisation windows (mid codes, DAC_P +32 and DAC_G +128), taking
 the image residual as linear in the codes. At ss_hot sample 2 the solve
 moves the gain code 835 codes from mid, far beyond its 128-code lever arm,
-and lands at 28.1 dB. That row is unmet and stands in `signoff/pending`.
+and reaches 28.44 dB, and ss_hot sample 3 reaches 39.06 dB. irr_mismatch is
+therefore unmet and stands in `signoff/pending`. After the reset change
+ss_hot sample 2 read 28.17 dB. Every other sample is
+between 42.08 and 69.84 dB, and alias_db stays at -64.38 dB or lower in
+every sample.
 
+In calmode the engine calibrates from mid codes on the pilot at tt. Over its
+seven clocks (the chop toggles at the fourth) the phase code stepped
+1024, 1032, 1048 and the gain code 1024, 1008, 992, 1000, both toward the
+zero-image point of the tt stage run (1054 and 718), which shows the update
+polarities on transistors. The offset code moved from 1024 to 1000.
 
 The block figures below come from the block benches of the same run, unless
 the last column names a block run.
@@ -64,7 +76,7 @@ the last column names a block run.
 | steered tail margin, codes 0, 1024, 2047 (D3) | 50 mV min | 656 mV | 339 mV | 429 mV | 886 mV | gain bench |
 | steered tail current spread over those codes | 10 % max | 0.21 % | 0.42 % | 0.31 % | 0.16 % | gain bench |
 | dac_dnl: DNL under mismatch, 10 samples a corner | -1 LSB min | worst -0.243 LSB at ss_hot | | | | dac bench |
-| power_cal: supply power in calibration mode | 14 mW max | POWER | | | | calmode bench |
+| power_cal: supply power in calibration mode | 14 mW max | 9.53 mW | | | | calmode bench, after the reset change |
 | lms_bench and lms_reset | 0 | 0 failures, 0 unknown outputs | | | | lms bench |
 | strongarm trim range for 0.2 V of control | | 21 mV | 47 mV | | 20 mV | block run |
 | strongarm offset, five seeds | | 3.5 mV rms | | | | block run |
@@ -72,7 +84,31 @@ the last column names a block run.
 
 ## 2. Simulation time
 
-TIME_TABLE
+The stage holds 1018 MOSFETs against a budget of 1200, of which the three
+DACs take 759. A whole-stage transient of 0.75 us was planned to take about
+2.5 minutes on one core. That does not hold. With SPARSE it took 579 s on
+one core with one other run beside it, and about 15 to 18 minutes with eight
+runs side by side. With KLU and device bypass, which every whole-stage run
+now uses, one 0.75 us run took 584 to 667 s with eight runs side by side.
+The engine's XSPICE instances alone double the number of time points (see
+`doc/failures.rst`), and the three DACs take about four fifths of the device
+evaluations.
+
+The table below gives the time of one run of each bench in the clean-clone
+run of `make check` with KLU, eight runs side by side on eight cores.
+
+| Bench | Runs | Simulated | Time of one run |
+|---|---|---|---|
+| stage | 4 corners and 12 mismatch samples | 0.65 us characterisation, then 0.75 us IRR (four IRR runs side by side at tt) | 16 to 19 min |
+| calmode | 1 | 1.45 us of the whole stage in calibration | about 16 min alone (after the reset change) |
+| phase | 4, and 4 more under the planted fault | 0.76 us of one delay cell, mixer and DAC | 2.5 min |
+| gain | 4 | 0.6 us of one mixer, delay cell and DAC | 1.4 min |
+| dac | 40 | 32 operating points | under 1 min |
+| lms | 1, and 1 more under the planted fault | Icarus | 3 s |
+
+The whole of `.ci/run` took 50 minutes on eight cores, against an aim of 30.
+Its stage runs alone add up to about 280 core-minutes, so on two cores CI
+would take well over the 120 minutes allowed. That budget is not met yet.
 
 ## 3. Commands
 
