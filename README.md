@@ -31,13 +31,15 @@ pulse that applies the engine's reset (see `doc/failures.rst`). The calmode
 figures and the ss_hot stage row were run again after that change with
 `signoff sim`. The stage figures are read at the codes of the zero-image
 point that the bench solves from its characterisation windows, the point an
-ideal loop converges to. The model and its calibration are not built yet, so no row yet carries
-codes found by the engine itself.
+ideal loop converges to. The model and its calibration are not built yet,
+so no row yet carries codes found by the engine itself.
 
 The table below gives the stage rows. Each corner has its nominal run and,
-for irr_mismatch, three fixed-seed mismatch samples.
+for irr_mismatch, three fixed-seed mismatch samples. In both tables the bound
+of a named row is the specification's limit, and the bound of any other
+figure is the design target of the plan.
 
-| Row | Limit | tt | ss | ss_hot | ff |
+| Row | Bound | tt | ss | ss_hot | ff |
 |---|---|---|---|---|---|
 | irr_typ: IRR with stored codes at typical | 45 dB min | 52.63 dB | | | |
 | irr_corners: IRR with stored codes | 40 dB min | 52.63 dB | 54.66 dB | 42.96 dB (43.10 dB after the reset change) | 52.15 dB |
@@ -66,7 +68,7 @@ polarities on transistors. The offset code moved from 1024 to 1000.
 The block figures below come from the block benches of the same run, unless
 the last column names a block run.
 
-| Row or figure | Limit | tt | ss | ss_hot | ff | Source |
+| Row or figure | Bound | tt | ss | ss_hot | ff | Source |
 |---|---|---|---|---|---|---|
 | phase_span: delay-cell span about mid code | 25 deg min | 30.17 deg | 35.49 deg | 33.81 deg | 26.59 deg | phase bench |
 | step_deg: relative phase a code near mid (D3) | 0.1 deg max | 0.074 | 0.098 | 0.090 | 0.062 | phase bench |
