@@ -48,18 +48,12 @@ proc select_sources {prefix windows} {
     set lines {}
     for {set bit 14} {$bit >= 0} {incr bit -1} {
         foreach {name invert} {select 0 select_b 1} {
-            set points {}
+            set steps {}
             foreach window $windows {
                 lassign $window code start
-                set level [expr {((([selects $code] >> $bit) & 1) ^ $invert) ? "{vdd}" : "0"}]
-                if {$points eq ""} {
-                    set points "0 $level"
-                } else {
-                    append points " ${start}n $previous [expr {$start + 0.2}]n $level"
-                }
-                set previous $level
+                lappend steps $start [expr {((([selects $code] >> $bit) & 1) ^ $invert) ? "{vdd}" : "0"}]
             }
-            lappend lines "v${prefix}_$name$bit ${prefix}_$name$bit 0 pwl($points)"
+            lappend lines "v${prefix}_$name$bit ${prefix}_$name$bit 0 [stepped_pwl $steps]"
         }
     }
     return [join $lines \n]

@@ -31,19 +31,12 @@ proc stimulus::presets {schedule} {
     set lines {}
     foreach name {phase gain offset} column {1 2 3} {
         for {set bit 0} {$bit < 11} {incr bit} {
-            set points {}
+            set steps {}
             foreach entry $schedule {
-                set edge [lindex $entry 0]
-                set level [expr {(([lindex $entry $column] >> $bit) & 1) ? "{vdd}" : "0"}]
-                if {$points eq ""} {
-                    set points "0 $level"
-                } else {
-                    set change [expr {$edge - 20}]
-                    append points " ${change}n $previous [expr {$change + 0.2}]n $level"
-                }
-                set previous $level
+                lappend steps [expr {[lindex $entry 0] - 20}] \
+                    [expr {(([lindex $entry $column] >> $bit) & 1) ? "{vdd}" : "0"}]
             }
-            lappend lines "vpreset_$name$bit preset_$name$bit 0 pwl($points)"
+            lappend lines "vpreset_$name$bit preset_$name$bit 0 [stepped_pwl $steps]"
         }
     }
     return [join $lines \n]
