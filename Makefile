@@ -15,24 +15,35 @@ endif
 
 ENGINE := build/engine/sslms_engine.vvp build/engine/sslms_engine_calmode.vvp
 
-.PHONY: typ stage bench engine lms views test check clean
+.PHONY: typ stage bench reference window engine lms views test check clean
 
 # ---------------------------------------------------------------- main job
 typ:
 	$(MAKE) stage CORNER=tt
 
 stage: $(ENGINE)
-	signoff sim $(CONFIG) stage --corner $(CORNER)
+	signoff sim $(CONFIG) stage --corner $(CORNER) --samples 0
 
 bench: $(ENGINE)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# ---------------------------------------------------------------- recorded runs
+# Tight-tolerance stage runs at the codes in tests/cases/reference_codes.txt
+# (SEED= for a mismatch sample), and the stage with a 1.0 us IRR window.
+SEED ?=
+reference: $(ENGINE)
+	signoff sim scripts/records.toml stage --corner $(CORNER) \
+	    $(if $(SEED),--seed $(SEED),--samples 0) --out build/reference/$(CORNER)$(SEED)
+
+window: $(ENGINE)
+	signoff sim scripts/records.toml window --corner tt --samples 0
+
 # ---------------------------------------------------------------- logic
-build/engine/sslms_engine.vvp: rtl/sslms_engine.sv scripts/engine.tcl
+build/engine/sslms_engine.vvp: rtl/sslms_engine.sv scripts/engine.tcl scripts/cosim.tcl
 	tclsh scripts/engine.tcl $@
 
 # calmode sees a chop toggle in its seven clocks
-build/engine/sslms_engine_calmode.vvp: rtl/sslms_engine.sv scripts/engine.tcl
+build/engine/sslms_engine_calmode.vvp: rtl/sslms_engine.sv scripts/engine.tcl scripts/cosim.tcl
 	tclsh scripts/engine.tcl $@ CHOP_START=13
 
 engine: $(ENGINE)
@@ -40,10 +51,9 @@ engine: $(ENGINE)
 lms:
 	tclsh scripts/lms.tcl
 
-# ---------------------------------------------------------------- generated views
+# ---------------------------------------------------------------- generated view
 views:
 	tclsh scripts/logic_view.tcl > rtl/sslms_logic.spice
-	tclsh scripts/topcell.tcl > circuits/kolweave.spice
 
 # ---------------------------------------------------------------- tests and sign-off
 test: $(ENGINE)

@@ -45,15 +45,16 @@ xin_p        drain_p rf_p tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2
 xin_n        drain_n rf_n tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2
 + ad=1.45 as=1.45 pd=12.5 ps=12.5
 
-* switching quad, same device and crossing current as ifmix
-xquad_pp     out_n gate_p drain_p vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
-+ ad=2.32 as=2.32 pd=20 ps=20
-xquad_pn     out_p gate_n drain_p vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
-+ ad=2.32 as=2.32 pd=20 ps=20
-xquad_np     out_p gate_p drain_n vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
-+ ad=2.32 as=2.32 pd=20 ps=20
-xquad_nn     out_n gate_n drain_n vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
-+ ad=2.32 as=2.32 pd=20 ps=20
+* Switching quad at half the ifmix width, so D3, which drives two of these,
+* sees the load of one ifmix LO port, as D1 and D2 do.
+xquad_pp     out_n gate_p drain_p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2
++ ad=1.16 as=1.16 pd=10 ps=10
+xquad_pn     out_p gate_n drain_p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2
++ ad=1.16 as=1.16 pd=10 ps=10
+xquad_np     out_p gate_p drain_n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2
++ ad=1.16 as=1.16 pd=10 ps=10
+xquad_nn     out_n gate_n drain_n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2
++ ad=1.16 as=1.16 pd=10 ps=10
 
 * ============================================================================
 * Load
@@ -72,9 +73,9 @@ xpole        out_p out_n sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8
 * 13 uA replica current
 xrep_source  lo_cm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2
 + ad=1.45 as=1.45 pd=12.9 ps=12.9
-* quad density at the LO crossing
-xrep_quad    lo_cm lo_cm rep_mid vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.15 nf=1
-+ ad=0.986 as=0.986 pd=7.38 ps=7.38
+* quad density at the LO crossing, half the ifmix replica with the quad
+xrep_quad    lo_cm lo_cm rep_mid vss sky130_fd_pr__nfet_01v8_lvt w=1.7 l=0.15 nf=1
++ ad=0.493 as=0.493 pd=3.98 ps=3.98
 * margin above Vdsat of the input pair
 xrep_margin  rep_mid rep_drain vss sky130_fd_pr__res_high_po_0p35 l=11.3
 * a third of the input density, so it sits in triode
@@ -83,21 +84,22 @@ xrep_in_p    rep_drain rf_p tail vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 nf
 xrep_in_n    rep_drain rf_n tail vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 nf=1
 + ad=0.464 as=0.464 pd=3.78 ps=3.78
 
-* LO coupling and bias, as in ifmix
-xlo_cap_p    lo_p coupled_p sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xlo_cap_n    lo_n coupled_n sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* LO coupling at half the ifmix area, for the same divider into half the quad
+xlo_cap_p    lo_p coupled_p sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+xlo_cap_n    lo_n coupled_n sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
 xlo_bias_p   lo_cm coupled_p vss sky130_fd_pr__res_high_po_0p35 l=49
 xlo_bias_n   lo_cm coupled_n vss sky130_fd_pr__res_high_po_0p35 l=49
 
 * The swap is PMOS only, with low Vth. The LO common mode sits near 1.2 to
 * 1.4 V, where an NMOS switch would barely turn on.
-xswap_pp     coupled_p chop   gate_p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2
-+ ad=1.16 as=1.16 pd=10 ps=10
-xswap_nn     coupled_n chop   gate_n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2
-+ ad=1.16 as=1.16 pd=10 ps=10
-xswap_pn     coupled_p chop_b gate_n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2
-+ ad=1.16 as=1.16 pd=10 ps=10
-xswap_np     coupled_n chop_b gate_p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2
-+ ad=1.16 as=1.16 pd=10 ps=10
+* half width with the quad, the same time constant into its gates
+xswap_pp     coupled_p chop   gate_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswap_nn     coupled_n chop   gate_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswap_pn     coupled_p chop_b gate_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswap_np     coupled_n chop_b gate_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends regmix

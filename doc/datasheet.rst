@@ -168,3 +168,98 @@ Ports
      - out
      - even tap (5 bits), odd tap (4 bits) and fine code (6 bits, reversed on
        odd segments), with complements
+
+5. Bias, feedback and start-up
+==============================
+
+Every bias current is a mirror copy of the 20 uA iref pin, and every common
+mode is set by a replica or a resistor fed from such a copy. The IP holds no
+feedback amplifier and no self-biased block, so no stability or start-up row
+applies. The candidates are listed below with the reason for each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Why it is neither
+   * - vdelay input bias from its own delay-stage common mode
+     - The common mode of mid_p and mid_n is fixed by the limiting pair's
+       tail current and the load resistors, and the input gates only steer
+       that tail. While the tail is saturated the gate common mode has near
+       zero loop gain back to mid_cm, so the tap is a bias, not a loop.
+   * - LO common mode replica in ifmix and regmix
+     - A diode-connected replica quad carrying a mirrored current. It has no
+       gain stage and one operating point.
+   * - Mixer gate common mode replica in the bias block
+     - A diode-connected replica input device on a resistor, fed by a mirror.
+   * - StrongARM latch
+     - A clocked regenerative comparator, reset every clock. Its operating
+       point at power-up is set by the enable, which holds it reset.
+
+The whole-stage operating point is solved by source stepping alone. With
+device bypass, gmin stepping in ngspice converged on a false operating point
+(bb near 0.18 V, every bias node off), so the stage benches set
+``gminsteps=0`` and refuse a log that shows gmin stepping or a transient
+operating point. The engine's view gives the reset state from time zero, so
+no DAC output floats there.
+
+6. Floorplan and wire loads
+===========================
+
+The routes between blocks are estimated from the floorplan sketch below, at
+about 0.1 fF/um on metal 2 or 3, and sit in one cell, ``wireload``, that the
+top cell instances. They stay when a block is drawn and extracted. A block's
+own inner wires and the bottom plates of its MIM capacitors sit in its file.
+
+.. code-block:: text
+
+      D1        D2      MX1  D3  MX2        column of three comparators
+      |80 um    |80 um    \40|40/            with their antialias cells
+    IFMIX_I   IFMIX_Q                        (AA_E, AA_1, AA_2)
+        \       /
+         BBLOAD ---- 200 um of bb ---- AA_E
+      DAC_P (spans D1 to D3)  DAC_G (both mixers)  DAC_O (comparators)
+      BIAS at the left edge, the engine's standard cells at the right
+
+The table below gives the estimate of every route in ``wireload``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Route
+     - Load a net
+   * - lo_i, lo_q (each side)
+     - D1 to IFMIX_I, D2 to IFMIX_Q, 80 um
+     - 8 fF
+   * - lo_x (each side)
+     - D3 midway between MX1 and MX2, 40 um to each
+     - 8 fF
+   * - rf_i, rf_q (each side)
+     - input cell to an IF mixer and a regressor mixer, 150 um
+     - 15 fF
+   * - bb_p, bb_n
+     - mixers past BBLOAD to AA_E, 200 um
+     - 20 fF
+   * - x1, x2 (each side)
+     - regressor mixer to its antialias cell, 60 um
+     - 6 fF
+   * - e, r1, r2 (each side)
+     - antialias cell to its comparator, 40 um
+     - 4 fF
+   * - dac_phase, dac_phase_mid
+     - across the three delay cells, 200 um
+     - 20 fF
+   * - dac_gain, dac_gain_mid
+     - to both IF mixers, 150 um
+     - 15 fF
+   * - dac_offset, dac_offset_mid
+     - to the three comparators, 120 um
+     - 12 fF
+   * - clk
+     - to the three comparators, 150 um
+     - 15 fF
+
+D3 drives two regressor LO ports, each with half the switching quad, coupling
+capacitor and swap switches of an ifmix LO port, and its route equals D2's,
+so the three delay cells see the same load.

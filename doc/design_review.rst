@@ -147,3 +147,172 @@ held for the plan, so both are kept below with what now covers them.
        MX1 and MX2 in both chop states must go to the model.
      - ``calmode`` prints the codes of every clock. The signed gains in the
        model are not built yet (``chop_gain_characterisation``).
+
+3. Review of the first landing
+==============================
+
+The first cut of the whole stage was read against the specification and the
+plan, with short block runs at ss and ff and a profile of one whole-stage
+run at tt. The table below keeps the cases found, R3 to R14, with what now
+covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3
+     - CI took 53 minutes on eight cores, about 350 core-minutes, so it
+       could not pass on two cores within 120 minutes. XSPICE lowered trtol
+       to 1, the deck's reltol of 1e-4 won over signoff's, and every stage
+       run repeated the netlist set-up and the DAC settling.
+     - Blocks CI on two cores
+     - ``set xtrtol=7`` and reltol 1e-3. One ngspice process a sample, driven
+       through its command pipe, stops at each window, takes the next codes
+       and resumes, so the characterisation, the check at the solved codes
+       and the IRR window share one draw and one operating point.
+     - ``stage.stage_us`` (row ``stage_time``, at most 1.2 us), the paired
+       timing and the reference runs in the README, and CI's CPU time, which
+       ``.ci/run`` prints.
+   * - R4
+     - Regular-Vth PMOS diodes left their NMOS feeds at 0.34 V at ss, and
+       every bias current ran about 13 % low.
+     - Margin risk at ss
+     - Feeds at their diode's Vds, judged against nominal.
+     - Bias-current rows of the phase and gain benches at every corner.
+   * - R5
+     - At ss, phase code 0 and gain code 2047 the switching quad fell 34 mV
+       into triode over the LO cycle.
+     - Margin risk at ss
+     - Common-mode capacitance on bb and the bleed or load set for margin.
+     - Quad-margin row of the phase bench at codes 0, 1024 and 2047.
+   * - R6
+     - D3 drove two regressor LO ports and D2 one, so D3 lagged D2 by 12 to
+       19 degrees and its phase curve was not D2's.
+     - Margin risk on calibration
+     - Each regressor LO port is half an ifmix LO port (quad, coupling
+       capacitor, swap switches and replica), and D3's route equals D2's.
+     - Row ``lo_skew`` (D2 against D3 at the LO ports, at most 2 degrees) at
+       every corner.
+   * - R7
+     - The engine's outputs read low at the operating point, so every DAC
+       switch was off and chop and chop_b both low, a state the logic never
+       gives. Two runs of one sample started from different states. The
+       whole-stage operating point was also false: with device bypass, gmin
+       stepping ended with bb near 0.18 V and every bias node off, and the
+       transient spent its first 250 ns recovering.
+     - Blocks same_draw away from tt, and voids every early window
+     - The engine's ngspice view inverts, and its wrapper sends inverted,
+       every bit that is high in reset, so the nets hold the reset state
+       from time zero. The stage decks go to source stepping at once and
+       refuse a log with gmin stepping or a transient operating point.
+     - ``tests/reset.test`` (reset state at time zero), row ``same_draw`` at
+       every corner and sample.
+   * - R8
+     - Only bbload carried a wire load and no MIM bottom plate was modelled.
+     - Margin risk on phase and gain
+     - Routes between blocks in the cell ``wireload``, inner wires and
+       bottom plates in each block's file.
+     - The wire-load table of the datasheet, section 6.
+   * - R9
+     - Unequal finger widths in vdelay's mirrors put its tails 10 to 17 %
+       above nominal.
+     - Margin risk on phase_span
+     - Equal finger widths.
+     - The bias-current rows.
+   * - R10
+     - gain_trim had 0.018 dB of margin at tt and 0.026 dB at ss_hot.
+     - Margin risk on gain_trim
+     - Aux scale and DAC window set for 0.3 dB of margin.
+     - Row ``gain_trim`` at every corner, read against 1.8 dB in the README.
+   * - R11
+     - The DAC row read the fine-string nodes, so two swapped fine switches
+       passed.
+     - Blocks the DAC row
+     - The output is read at every code and corner.
+     - Rows ``dac_dnl`` and ``tree_errors``, and a planted tree miswire.
+   * - R12
+     - The code solve was never checked where it landed. A 128-code gain
+       lever arm put ss_hot sample 2 835 codes out at 28 dB, and one DAC_P
+       LSB moved the stage's image about twice as far as the phase bench's
+       step predicted.
+     - Blocks irr_mismatch
+     - Lever arms of +64 phase codes and -512 gain codes, which bracket the
+       usual solution, a window at the solved codes and one Newton step with
+       J updated along the move (Broyden). The stage prints its sensitivities
+       in degrees and dB a code. The factor of two is the LO waveform: the
+       phase bench reads the fundamental at the LO port, while the quad
+       switches near the zero crossings, which move about three times as far
+       a code because the mix of fast and slow paths changes the harmonics.
+       The mixer's own phase moves about 2.1 times the fundamental.
+     - ``tests/solve.test`` and the sensitivities in the README.
+   * - R13
+     - The phase, gain and calmode figures and the solve had no known-answer,
+       both-orders or sign test, and a measure window past the end of a run
+       read a cut value.
+     - Margin risk on every row
+     - Tests, and every windowed measure checks the window that ngspice
+       echoes.
+     - ``tests/solve.test``, ``tests/calmode.test``, ``tests/measure.test``
+       and the bench tests.
+   * - R14
+     - alias_db, step_deg, the path amplitude ratio, the pair, quad and tail
+       margins and the bias currents were printed but never judged.
+     - Margin risk
+     - Own rows in ``signoff/kolweave.toml`` at every corner.
+     - The rows.
+
+4. Review of the revised plan
+=============================
+
+The revised plan was read once more against the first cut's figures. Four
+cases held and were fixed in the plan before this work, and one was wrong.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A stage run that characterises, checks the solve and measures IRR
+       needed more whole-stage time than the savings left, and comparator
+       offsets at 5 MHz cost 0.2 us a decision.
+     - Likely to fail the CI time limit
+     - The budget counts whole-stage microseconds, at most 1.2 a stage run
+       and 25 in CI. The Newton step reuses the characterised slopes.
+       Comparator decisions are to run in a burst on a fast clock.
+     - ``stage.stage_us`` and the count in the README.
+   * - P2
+     - model_agree at DAC_G moved by 32 codes reads the transistors' own
+       residual, so it can differ by -5 to +12 dB with no model error.
+     - Likely to fail model_agree
+     - DAC_G moved by 300 codes.
+     - Not built yet (the model).
+   * - P3
+     - step_deg was taken for one cell's step.
+     - None
+     - The case was wrong, because the phase bench already counts both
+       cells.
+     - None needed.
+   * - P4
+     - An IRR difference in dB is no accuracy test, because the same
+       numerical floor is 0.1 dB at 43 dB and 3 dB at 70 dB.
+     - Wrong accuracy gate
+     - The image phasor must lie within 3e-4 of the desired amplitude of a
+       reference run.
+     - ``make reference``, recorded in the README.
+   * - P5
+     - LO route estimates inside vdelay would go when it is drawn, leaving
+       the extracted core without its routes.
+     - Margin risk on lo_skew
+     - The routes sit in ``wireload``, which stays until the top level is
+       drawn.
+     - ``circuits/wireload.spice``.

@@ -113,12 +113,36 @@ dac11
   event, so every DAC switch is off and the DAC outputs float. The operating
   point then need not be unique, and at ss_hot sample 2 the characterisation
   and IRR runs started from different bb offsets (1224 uV apart). The
-  typical-corner draw check is not affected, but a defined DAC output at
-  power-up is still to be added.
+  engine's view now inverts every bit that is high in reset, and its
+  wrapper sends those bits inverted, so the nets hold the reset state from
+  time zero.
 - At ss_hot sample 2 the zero-image solve moved the gain code 835 codes from
   mid on a 128-code lever arm and reached only 28.1 dB, because the gain
-  against code is not linear that far out. A second characterisation pass
-  near the solved codes is still to be added.
+  against code is not linear that far out. The lever arms are now +64 phase
+  and -512 gain codes, and a window at the solved codes feeds one Newton
+  step.
+- The whole-stage operating point was false in every first-cut run. With
+  device bypass, dynamic gmin stepping failed and true gmin stepping ended
+  with bb at 0.18 V, the bias nodes off and vcm_aa at 1.72 V, and the
+  transient then spent its first 250 ns recovering (the DAC mids reached
+  0.30 V only after 200 ns). Source stepping alone (``gminsteps=0``), or
+  bypass off, finds bb at 1.336 V at tt. The stage decks go to source
+  stepping at once and refuse a log that shows gmin stepping.
+- A second analysis in one ngspice process restarts the Icarus engine, which
+  stops with 'This VVP simulation has already run', so code sets cannot be
+  run with alter and a new tran. The stage drives one transient through
+  ngspice's command pipe instead, stopping it at each window, altering the
+  preset sources and resuming it.
+- A tone gated on with a SIN source's delay sits at its amplitude times the
+  sine of its phase before the delay, a step of up to 5 mV at the first-IF
+  pins. Every gated tone now starts, and every cancelled one stops, at a
+  zero crossing of its own waveform.
+- One DAC_P code moved the stage's image about 2.1 times as far as the phase
+  bench's step_deg predicts (0.158 against 0.074 degree a code at tt). The
+  phase bench reads the LO fundamental at the port, but the quad switches
+  near the LO's zero crossings, which moved 8.2 degrees for 64 codes while
+  the fundamental moved 2.5 degrees, because the interpolated waveform's
+  harmonics change with code. The mixer's own phase lies between.
 - A characterisation window of 50 ns after a code step measured the old
   code, because the first DAC settled with a time constant of a few hundred
   nanoseconds. The DAC was made faster and the windows are 200 ns with

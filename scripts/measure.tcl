@@ -49,11 +49,29 @@ proc measure::value {log name} {
     return $text
 }
 
+# A windowed measure, whose window ngspice echoes. A window that runs past
+# the end of the run is cut there without a 'failed', so the echo must
+# match the window asked for.
+proc measure::windowed {log name from to} {
+    set result [value $log $name]
+    set pattern "^[string tolower $name]\\s*=\\s*\\S+\\s+from=\\s*(\\S+)\\s+to=\\s*(\\S+)"
+    if {![regexp -line -nocase $pattern $log -> start stop]} {
+        error "measure $name echoes no window"
+    }
+    set span [expr {[seconds $to] - [seconds $from]}]
+    foreach echoed [list $start $stop] asked [list [seconds $from] [seconds $to]] {
+        if {abs($echoed - $asked) > 1e-4 * $span} {
+            error "measure $name ran over $start to $stop, not $from to $to"
+        }
+    }
+    return $result
+}
+
 # Phasor A exp(j phi) of A cos(w t + phi), as {real imaginary}.
 proc measure::phasor {log name from to} {
     set span [expr {[seconds $to] - [seconds $from]}]
-    set cosine [value $log ${name}_cos]
-    set sine [value $log ${name}_sin]
+    set cosine [windowed $log ${name}_cos $from $to]
+    set sine [windowed $log ${name}_sin $from $to]
     return [list [expr {2.0 * $cosine / $span}] [expr {-2.0 * $sine / $span}]]
 }
 

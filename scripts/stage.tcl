@@ -1,13 +1,14 @@
 # ----------------------------------------------------------------------------
 # stage.tcl
-# Whole-stage characterisation, code solve and IRR runs
+# Whole-stage characterisation, code solve and IRR run
 # ----------------------------------------------------------------------------
 # Runs as a command bench of signoff, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST,
 # SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD and, for a mismatch sample, SIGNOFF_SEED.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts measure.tcl]
-source [file join $root scripts stimulus.tcl]
+foreach script {measure stimulus session solve} {
+    source [file join $root scripts $script.tcl]
+}
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD} {
     if {![info exists env($name)] || $env($name) eq ""} {
@@ -16,161 +17,335 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_
     }
 }
 set dir $env(SIGNOFF_DIR)
-set vdd $env(SIGNOFF_VDD)
-set corner $env(SIGNOFF_CORNER)
 set seeded [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""}]
-set nominal_tt [expr {$corner eq "tt" && !$seeded}]
+set seed [expr {$seeded ? $env(SIGNOFF_SEED) : "none"}]
+
+# A reference run holds the codes that a normal run found, from a file of
+# 'corner seed phase gain' lines, and runs the same sequence with tight
+# tolerances, so the two image phasors can be compared at the same codes.
+set options [dict merge {-reference "" -irr_window 500} $argv]
+foreach key [dict keys $options] {
+    if {$key ni {-reference -irr_window}} {
+        puts stderr "stage: unknown option $key"
+        exit 2
+    }
+}
+set reference ""
+if {[dict get $options -reference] ne ""} {
+    set handle [open [file join $root [dict get $options -reference]]]
+    foreach line [split [read $handle] \n] {
+        if {[llength $line] == 4 && [lindex $line 0] eq $env(SIGNOFF_CORNER)
+                && [lindex $line 1] eq $seed} {
+            set reference [lrange $line 2 3]
+        }
+    }
+    close $handle
+    if {$reference eq ""} {
+        puts stderr "stage: no reference codes for $env(SIGNOFF_CORNER), seed $seed"
+        exit 2
+    }
+}
+set nominal_tt [expr {$env(SIGNOFF_CORNER) eq "tt" && !$seeded && $reference eq ""
+    && [dict get $options -irr_window] == 500}]
+set reltol [expr {$reference eq "" ? "1e-3" : "1e-5"}]
+set max_step [expr {$reference eq "" ? "0.2n" : "0.1n"}]
 
 # ngspice opens the engine by a relative name from the run folder
 exec tclsh [file join $root scripts engine.tcl] [file join $dir engine.vvp] 2>@ stderr
 cd $dir
 
+# settings of signoff's own decks, so every run is one thread
+set handle [open .spiceinit w]
+puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
+close $handle
+
 # ------------------------------------------------------------------ plan
-# Characterisation: an image-type tone at 245 MHz gives a 40 MHz residual,
-# measured over the last 75 ns (three cycles) of each 200 ns code window,
-# after the DACs have settled.
-set char_frequency 245e6
+# Times in ns. An image-type tone at 245 MHz leaves a 40 MHz residual at bb,
+# read over 100 ns windows, which hold whole cycles of 40, 410 and 450 MHz.
+# The tone runs on the I input alone at first, which gives one path's
+# amplitude. Codes load at clock edges and settle before each window.
+set char_frequency  245e6
 set residual_frequency 40e6
-set phase_delta 32
-set gain_delta 128
-set code_sets [list \
-    [list 1024 1024] \
-    [list [expr {1024 + $phase_delta}] 1024] \
-    [list 1024 [expr {1024 + $gain_delta}]]]
-set window_ns 200
-set measure_ns 75
+set path_window     {30 80}
+set q_on            85
+set settle          20
+set window          100
+set irr_settle      50
+set irr_window      [dict get $options -irr_window]
+set phase_lever     64
+set gain_lever      -512
 
-# IRR window: 0.5 us after 0.25 us, whole cycles of 4, 6 and 416 MHz
-set irr_from 0.25u
-set irr_to 0.75u
+set mid {1024 1024}
+set codes [list $mid [list [expr {1024 + $phase_lever}] 1024] [list 1024 [expr {1024 + $gain_lever}]]]
 
-# ------------------------------------------------------------------ runs
-# Decks given as name, text pairs run side by side, one ngspice each, and
-# their logs come back by name. Each ngspice writes its own log file, because
-# a full pipe would stall it until the runs before it had been read. A failed
-# run stops the bench.
-proc run_decks {decks} {
-    global dir
-    set started [clock milliseconds]
-    set pipes {}
-    foreach {name text} $decks {
-        set handle [open [file join $dir $name.sp] w]
-        puts $handle $text
-        close $handle
-        dict set pipes $name [open |[list ngspice -b $name.sp >& $name.log] w]
+# window k starts after edge k (none for the first, at mid codes)
+set char_from [expr {$q_on + $settle}]
+set windows {}
+set edges {}
+set from $char_from
+for {set index 0} {$index < 4} {incr index} {
+    lappend windows [list $from [expr {$from + $window}]]
+    set edge [expr {$from + $window + 5}]
+    lappend edges $edge
+    set from [expr {$edge + $settle}]
+}
+# edges: k = 0..2 load the next characterisation or solved codes, 3 the final
+set switch_at [lindex $edges 3]
+set irr_from [expr {$switch_at + $irr_settle}]
+set irr_to [expr {$irr_from + $irr_window}]
+set stop $irr_to
+set irr_runs {irr}
+if {$nominal_tt} {
+    # DAC_P one LSB up, then down, from the final codes
+    foreach name {irr_plus irr_minus} {
+        set edge [expr {$stop + 5}]
+        lappend edges $edge
+        lappend irr_runs $name
+        set stop [expr {$edge + $irr_settle + $irr_window}]
     }
-    set logs {}
-    set failed {}
-    dict for {name pipe} $pipes {
-        if {[catch {close $pipe}]} {
-            lappend failed $name
-        }
-        set handle [open [file join $dir $name.log]]
-        dict set logs $name [read $handle]
-        close $handle
-    }
-    if {$failed ne ""} {
-        puts stderr "stage: ngspice failed in $failed (logs in the run folder)"
+}
+
+set tones [list \
+    [list image $char_frequency {} $switch_at i] \
+    [list image $char_frequency $q_on $switch_at q] \
+    [list desired 209e6 $switch_at {}] \
+    [list image 211e6 $switch_at {}]]
+
+# ------------------------------------------------------------------ helpers
+proc write_deck {name text} {
+    set handle [open $name.sp w]
+    puts $handle $text
+    close $handle
+    return $name.sp
+}
+
+proc ns {value} {
+    return [format %.3fn $value]
+}
+
+proc magnitude {phasor} {
+    return [expr {hypot([lindex $phasor 0], [lindex $phasor 1])}]
+}
+
+# A deck with its own control lines, run in the background into its log.
+proc start_batch {name text controls} {
+    set handle [open $name.sp w]
+    puts $handle [string map [list "\n.end" "\n.control\n[join $controls \n]\n.endc\n.end"] $text]
+    close $handle
+    return [open |[list ngspice -b $name.sp >& $name.log] w]
+}
+
+proc finish_batch {name pipe} {
+    if {[catch {close $pipe}]} {
+        puts stderr "stage: the run $name failed ($name.log)"
         exit 1
     }
-    puts "runs [dict keys $pipes] took [expr {([clock milliseconds] - $started) / 1000}] s"
-    return $logs
+    set handle [open $name.log]
+    set text [read $handle]
+    close $handle
+    check_operating_point $text
+    return $text
 }
 
-# characterisation
-set windows {}
-set schedule {}
-set edge 50
-foreach codes $code_sets {
-    lappend schedule [list $edge {*}$codes 1024]
-    lappend windows [format %dn [expr {$edge + $window_ns - $measure_ns}]] [format %dn [expr {$edge + $window_ns}]]
-    incr edge $window_ns
-}
-set controls {}
-set index 0
-foreach {from to} $windows {
-    lappend controls [measure::tone residual_$index "v(bb_p)-v(bb_n)" $residual_frequency $from $to]
-    incr index
-}
-set text [stimulus::deck $root \
-    [stimulus::image_tones $char_frequency] $schedule 0 [expr {$edge}]n \
-    [join $controls \n]]
-set log [dict get [run_decks [list characterise $text]] characterise]
-set draw_char [expr {1e6 * [measure::value $log op_offset]}]
+set log ""
 
-set residuals {}
-set index 0
-foreach {from to} $windows {
-    lappend residuals [measure::phasor $log residual_$index $from $to]
-    incr index
-}
-
-# ------------------------------------------------------------------ solve for zero image
-# The residual phasor is taken as linear in the codes, r = r0 + jp dp + jg dg,
-# with jp and jg from the two moved windows. The codes where r vanishes are
-# the point an ideal loop converges to.
-lassign $residuals r0 r1 r2
-lassign $r0 real_r0 imag_r0
-set real_jp [expr {([lindex $r1 0] - $real_r0) / $phase_delta}]
-set imag_jp [expr {([lindex $r1 1] - $imag_r0) / $phase_delta}]
-set real_jg [expr {([lindex $r2 0] - $real_r0) / $gain_delta}]
-set imag_jg [expr {([lindex $r2 1] - $imag_r0) / $gain_delta}]
-set determinant [expr {$real_jp * $imag_jg - $real_jg * $imag_jp}]
-if {abs($determinant) < 1e-30} {
-    puts stderr "stage: phase and gain moves are parallel, no zero-image point"
-    exit 1
-}
-set step_phase [expr {(-$real_r0 * $imag_jg + $imag_r0 * $real_jg) / $determinant}]
-set step_gain [expr {(-$imag_r0 * $real_jp + $real_r0 * $imag_jp) / $determinant}]
-
-proc clamp_code {value} {
-    set code [expr {int(round($value))}]
-    return [expr {$code < 0 ? 0 : ($code > 2047 ? 2047 : $code)}]
-}
-set code_phase [clamp_code [expr {1024 + $step_phase}]]
-set code_gain [clamp_code [expr {1024 + $step_gain}]]
-set code_offset 1024
-
-# ------------------------------------------------------------------ IRR runs
-# At typical without a seed the runs at mid codes and with DAC_P moved by one
-# LSB each way go alongside the main one.
-proc irr_deck {phase gain offset} {
-    global root irr_from irr_to
-    set controls [join [list \
-        [measure::tone desired "v(bb_p)-v(bb_n)" 4e6 $irr_from $irr_to] \
-        [measure::tone image "v(bb_p)-v(bb_n)" 6e6 $irr_from $irr_to] \
-        [measure::tone alias "v(xdut.e_p)-v(xdut.e_n)" 416e6 $irr_from $irr_to]] \n]
-    return [stimulus::deck $root [stimulus::weaver_tones] \
-        [list [list 50 $phase $gain $offset]] 0 $irr_to $controls]
-}
-
-set decks [list irr [irr_deck $code_phase $code_gain $code_offset]]
-if {$nominal_tt} {
-    lappend decks \
-        before [irr_deck 1024 1024 1024] \
-        irr_plus [irr_deck [clamp_code [expr {$code_phase + 1}]] $code_gain $code_offset] \
-        irr_minus [irr_deck [clamp_code [expr {$code_phase - 1}]] $code_gain $code_offset]
-}
-set logs [run_decks $decks]
-
-set log [dict get $logs irr]
-set irr [measure::irr_db $log desired image $irr_from $irr_to]
-set alias [expr {20.0 * log10([measure::amplitude $log alias $irr_from $irr_to]
-    / [measure::amplitude $log desired $irr_from $irr_to])}]
-set draw_irr [expr {1e6 * [measure::value $log op_offset]}]
-
-puts "Codes are the zero-image point of the characterised residual, the point an ideal loop reaches."
-puts [format "code_phase = %d" $code_phase]
-puts [format "code_gain = %d" $code_gain]
-puts [format "code_offset = %d" $code_offset]
-puts [format "residual_mid_mv = %.4f" [expr {1e3 * hypot($real_r0, $imag_r0)}]]
-puts [format "irr_db = %.2f" $irr]
-puts [format "alias_db = %.2f" $alias]
-puts [format "draw_characterise_uv = %.3f" $draw_char]
-puts [format "draw_irr_uv = %.3f" $draw_irr]
-puts [format "draw_delta_uv = %.4f" [expr {abs($draw_char - $draw_irr)}]]
-if {$nominal_tt} {
-    foreach {name figure} {before irr_before_db irr_plus irr_phase_plus_lsb_db irr_minus irr_phase_minus_lsb_db} {
-        puts [format "$figure = %.2f" [measure::irr_db [dict get $logs $name] desired image $irr_from $irr_to]]
+# Runs the transient on to the given time and measures the given lines there.
+proc advance {session until lines} {
+    global log
+    session::command $session "delete all"
+    session::command $session "stop when time > [ns [expr {$until + 0.5}]]"
+    append log [session::command $session [expr {[info exists ::started] ? "resume" : "tran 0.05n [ns $::stop] 0 $::max_step"}]]
+    set ::started 1
+    foreach line $lines {
+        append log [session::command $session $line] \n
     }
 }
+
+proc preset {session phase gain} {
+    global env
+    foreach name {phase gain} code [list $phase $gain] {
+        for {set bit 0} {$bit < 11} {incr bit} {
+            set level [expr {(($code >> $bit) & 1) ? $env(SIGNOFF_VDD) : 0}]
+            session::command $session "alter vpreset_$name$bit dc = $level"
+        }
+    }
+}
+
+proc residual_lines {name span} {
+    lassign $span from to
+    return [split [measure::tone $name "v(bb_p)-v(bb_n)" $::residual_frequency [ns $from] [ns $to]] \n]
+}
+
+proc residual {name span} {
+    lassign $span from to
+    return [measure::phasor $::log $name [ns $from] [ns $to]]
+}
+
+# ------------------------------------------------------------------ operating point
+# The operating point must be the circuit's own, not one that gmin stepping
+# settled on, so the log is searched for the notes that ngspice leaves.
+proc check_operating_point {text} {
+    if {[regexp -nocase {(source stepping failed|transient op|gmin stepping completed)} $text match]} {
+        error "the operating point is not trusted: '$match'"
+    }
+}
+
+# ------------------------------------------------------------------ same draw
+# A second process solves the operating point of the same text alone. The
+# model's characterisation will run in processes of its own, so the bb offset
+# there must equal the main run's, which shows that a seed gives one draw.
+set deck [write_deck stage [stimulus::deck $root -tones $tones -edges $edges -reltol $reltol]]
+set operating [start_batch operating [read [set handle [open $deck]]][close $handle] \
+    {op "let operating_offset = v(bb_p) - v(bb_n)" "print operating_offset"}]
+
+# ------------------------------------------------------------------ before calibration
+# At typical without a seed, a run beside the main one holds mid codes from
+# the operating point through one IRR window.
+if {$nominal_tt} {
+    set before_from [expr {$q_on + $irr_settle}]
+    set before_to [expr {$before_from + $irr_window}]
+    set before [start_batch before [stimulus::deck $root \
+        -tones [list [list desired 209e6 $q_on {}] [list image 211e6 $q_on {}]]] [concat \
+        [list "set xtrtol=7" "save v(bb_p) v(bb_n)" "tran 0.05n [ns $before_to] 0 0.2n"] \
+        [split [measure::tone before_desired "v(bb_p)-v(bb_n)" 4e6 [ns $before_from] [ns $before_to]] \n] \
+        [split [measure::tone before_image "v(bb_p)-v(bb_n)" 6e6 [ns $before_from] [ns $before_to]] \n]]]
+}
+
+# ------------------------------------------------------------------ main run
+set started_ms [clock milliseconds]
+set main [session::open $deck stage.log]
+session::command $main "set xtrtol=7"
+session::command $main "save v(bb_p) v(bb_n) v(xdut.e_p) v(xdut.e_n) v(xdut.lo_q_p) v(xdut.lo_q_n) v(xdut.lo_x_p) v(xdut.lo_x_n)"
+
+# one path alone, then the residual at mid codes
+advance $main [lindex $windows 0 1] [concat \
+    [split [measure::tone path "v(bb_p)-v(bb_n)" $residual_frequency [ns [lindex $path_window 0]] [ns [lindex $path_window 1]]] \n] \
+    [residual_lines residual_0 [lindex $windows 0]] \
+    [list "let operating_offset = v(bb_p)\[0\] - v(bb_n)\[0\]" "print operating_offset" \
+          "let operating_common = (v(bb_p)\[0\] + v(bb_n)\[0\]) / 2" "print operating_common"]]
+check_operating_point [read [set handle [open stage.log]]]
+close $handle
+set path_amplitude [measure::amplitude $log path [ns [lindex $path_window 0]] [ns [lindex $path_window 1]]]
+
+# the two lever arms
+set points [list [list $mid [residual residual_0 [lindex $windows 0]]]]
+foreach index {1 2} {
+    preset $main {*}[lindex $codes $index]
+    advance $main [lindex $windows $index 1] [residual_lines residual_$index [lindex $windows $index]]
+    lappend points [list [lindex $codes $index] [residual residual_$index [lindex $windows $index]]]
+}
+
+# solve, then check the residual where the solve lands
+set jacobian [solve::jacobian $points]
+set solved [lmap value [solve::zero $jacobian $mid [lindex $points 0 1]] {solve::code $value}]
+if {$reference ne ""} {
+    set solved $reference
+}
+preset $main {*}$solved
+advance $main [lindex $windows 3 1] [residual_lines residual_3 [lindex $windows 3]]
+set landed [residual residual_3 [lindex $windows 3]]
+
+# one Newton step from there, with J updated along the move from mid
+set updated [solve::broyden $jacobian $mid [lindex $points 0 1] $solved $landed]
+set final [lmap value [solve::zero $updated $solved $landed] {solve::code $value}]
+if {$reference ne ""} {
+    set final $reference
+}
+preset $main {*}$final
+
+proc irr_lines {name} {
+    global irr_from irr_to
+    set lines [concat \
+        [split [measure::tone ${name}_desired "v(bb_p)-v(bb_n)" 4e6 [ns $irr_from] [ns $irr_to]] \n] \
+        [split [measure::tone ${name}_image "v(bb_p)-v(bb_n)" 6e6 [ns $irr_from] [ns $irr_to]] \n]]
+    if {$name eq "irr"} {
+        lappend lines {*}[split [measure::tone alias "v(xdut.e_p)-v(xdut.e_n)" 416e6 [ns $irr_from] [ns $irr_to]] \n]
+        # 41 LO cycles
+        set lo_to [expr {$irr_from + 200}]
+        lappend lines {*}[split [measure::tone lo_q "v(xdut.lo_q_p)-v(xdut.lo_q_n)" 205e6 [ns $irr_from] [ns $lo_to]] \n]
+        lappend lines {*}[split [measure::tone lo_x "v(xdut.lo_x_p)-v(xdut.lo_x_n)" 205e6 [ns $irr_from] [ns $lo_to]] \n]
+    }
+    return $lines
+}
+
+advance $main $irr_to [irr_lines irr]
+set irr_windows [list irr [list $irr_from $irr_to]]
+if {$nominal_tt} {
+    foreach name {irr_plus irr_minus} step {1 -1} {
+        preset $main [solve::code [expr {[lindex $final 0] + $step}]] [lindex $final 1]
+        set irr_from [expr {$irr_to + 5 + $irr_settle}]
+        set irr_to [expr {$irr_from + $irr_window}]
+        advance $main $irr_to [irr_lines $name]
+        lappend irr_windows $name [list $irr_from $irr_to]
+    }
+}
+session::close $main
+set main_seconds [expr {([clock milliseconds] - $started_ms) / 1000}]
+
+if {$nominal_tt} {
+    set before_log [finish_batch before $before]
+    set irr_before [measure::irr_db $before_log before_desired before_image [ns $before_from] [ns $before_to]]
+}
+set operating_log [finish_batch operating $operating]
+set draw_delta [expr {1e6 * abs([measure::value $operating_log operating_offset]
+    - [measure::value $log operating_offset])}]
+
+# ------------------------------------------------------------------ figures
+proc irr_of {name} {
+    global log irr_windows
+    lassign [dict get $irr_windows $name] from to
+    return [measure::irr_db $log ${name}_desired ${name}_image [ns $from] [ns $to]]
+}
+
+lassign [dict get $irr_windows irr] from to
+set desired [measure::amplitude $log irr_desired [ns $from] [ns $to]]
+set image [measure::phasor $log irr_image [ns $from] [ns $to]]
+set alias [expr {20.0 * log10([measure::amplitude $log alias [ns $from] [ns $to]] / $desired)}]
+set lo_to [expr {$from + 200}]
+set lo_skew [measure::wrap_deg [expr {[measure::phase_deg $log lo_q [ns $from] [ns $lo_to]]
+    - [measure::phase_deg $log lo_x [ns $from] [ns $lo_to]]}]]
+
+# Each path's amplitude at 40 MHz is taken as the I path's, the Q path's with
+# the bench's 0.5 dB first-IF error on top.
+lassign [solve::sensitivities $updated $path_amplitude [expr {$path_amplitude * 10 ** (0.5 / 20)}]] \
+    phase_sensitivity gain_sensitivity
+lassign [solve::sensitivities $jacobian $path_amplitude [expr {$path_amplitude * 10 ** (0.5 / 20)}]] \
+    phase_chord gain_chord
+
+# whole-stage time of the run itself, and of the extra runs at typical
+lassign [dict get $irr_windows irr] from to
+set microseconds [expr {$to / 1000.0}]
+set extra_microseconds [expr {$nominal_tt ? ($stop - $to + $before_to) / 1000.0 : 0.0}]
+
+puts "Codes are the zero-image point of the characterised residual after one"
+puts "Newton step, the point an ideal loop reaches; the model does not supply them yet."
+puts [format "code_phase = %d" [lindex $final 0]]
+puts [format "code_gain = %d" [lindex $final 1]]
+puts [format "code_offset = %d" 1024]
+puts [format "solved_phase = %d" [lindex $solved 0]]
+puts [format "solved_gain = %d" [lindex $solved 1]]
+puts [format "residual_mid_mv = %.4f" [expr {1e3 * [magnitude [lindex $points 0 1]]}]]
+puts [format "residual_solved_uv = %.3f" [expr {1e6 * [magnitude $landed]}]]
+puts [format "path_amplitude_mv = %.4f" [expr {1e3 * $path_amplitude}]]
+puts [format "phase_step_deg = %.4f" $phase_sensitivity]
+puts [format "gain_step_db = %.6f" $gain_sensitivity]
+puts [format "phase_chord_deg = %.4f" $phase_chord]
+puts [format "gain_chord_db = %.6f" $gain_chord]
+puts [format "column_sine = %.4f" [solve::column_sine $updated]]
+puts [format "irr_db = %.2f" [irr_of irr]]
+puts [format "image_real = %.3e" [expr {[lindex $image 0] / $desired}]]
+puts [format "image_imaginary = %.3e" [expr {[lindex $image 1] / $desired}]]
+puts [format "alias_db = %.2f" $alias]
+puts [format "lo_skew_deg = %.3f" [expr {abs($lo_skew)}]]
+puts [format "lo_skew_signed_deg = %.3f" $lo_skew]
+puts [format "operating_offset_uv = %.3f" [expr {1e6 * [measure::value $log operating_offset]}]]
+puts [format "operating_common_v = %.4f" [measure::value $log operating_common]]
+puts [format "draw_delta_uv = %.4f" $draw_delta]
+if {$nominal_tt} {
+    puts [format "irr_before_db = %.2f" $irr_before]
+    puts [format "irr_phase_plus_lsb_db = %.2f" [irr_of irr_plus]]
+    puts [format "irr_phase_minus_lsb_db = %.2f" [irr_of irr_minus]]
+}
+puts [format "stage_us = %.3f" $microseconds]
+puts [format "extra_us = %.3f" $extra_microseconds]
+puts "main run took $main_seconds s"

@@ -1,20 +1,88 @@
 # ----------------------------------------------------------------------------
 # stimulus.tcl
-# Whole-stage deck text for the command benches
+# Whole-stage deck text and gated tones for the stage bench
 # ----------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 
-namespace eval stimulus {}
-
-proc stimulus::weaver_tones {} {
-    return "xtones if_i_p if_i_n if_q_p if_q_n weaver_tones"
+namespace eval stimulus {
+    # first-IF tones at each input pin: amplitude and phase in degrees. The Q
+    # input carries the bench's first-IF error of +0.5 dB and +5 degrees, and
+    # a positive sequence has Q lagging I by 90 degrees.
+    variable desired {if_i_p {5m 90} if_i_n {5m 270} if_q_p {5.296m 5}   if_q_n {5.296m 185}}
+    variable image   {if_i_p {5m 90} if_i_n {5m 270} if_q_p {5.296m 185} if_q_n {5.296m 5}}
 }
 
-proc stimulus::image_tones {frequency} {
-    return "xtones if_i_p if_i_n if_q_p if_q_n image_tone frequency=$frequency"
+# ------------------------------------------------------------------ gated tones
+# The first zero crossing at or after the given time of A sin(2 pi f t + phase),
+# as {time_ns crossing_count}.
+proc stimulus::crossing {frequency phase after_ns} {
+    set half_period_ns [expr {0.5e9 / $frequency}]
+    set offset_ns [expr {$phase / 180.0 * $half_period_ns}]
+    set count [expr {int(ceil(($after_ns + $offset_ns) / $half_period_ns - 1e-9))}]
+    return [list [expr {$count * $half_period_ns - $offset_ns}] $count]
 }
 
+# Source lines of one tone at one pin, on from on_ns and off from off_ns (an
+# empty time leaves that edge out). Each edge falls on a zero crossing of the
+# tone, so the gate adds no step, and a SIN source with its delay there sits
+# at zero before it. The tone is the same waveform as one running from time
+# zero, and the source that ends it cancels it exactly.
+proc stimulus::gated_tone {name from to frequency amplitude phase on_ns off_ns} {
+    if {$on_ns eq ""} {
+        set parts [list [list 0 $phase]]
+    } else {
+        lassign [crossing $frequency $phase $on_ns] start count
+        set parts [list [list [format %.9fn $start] [expr {($count % 2) * 180}]]]
+    }
+    if {$off_ns ne ""} {
+        lassign [crossing $frequency $phase $off_ns] start count
+        lappend parts [list [format %.9fn $start] [expr {(($count + 1) % 2) * 180}]]
+    }
+    set lines {}
+    set node $from
+    set last [expr {[llength $parts] - 1}]
+    foreach part $parts index [lsearch -all $parts *] {
+        lassign $part delay start_phase
+        set next [expr {$index == $last ? $to : "${name}_$index"}]
+        lappend lines "v${name}_$index $next $node dc 0 sin(0 $amplitude $frequency $delay 0 $start_phase)"
+        set node $next
+    }
+    return $lines
+}
+
+# Tone lines of every first-IF pin from a list of {kind frequency on_ns off_ns
+# ?side?}, where kind is desired or image and side, i or q, keeps the tone on
+# one input. Each pin's sources sit in series behind 50 ohm.
+proc stimulus::tones {tones} {
+    variable desired
+    variable image
+    set lines {}
+    foreach pin {if_i_p if_i_n if_q_p if_q_n} {
+        set mine [lmap tone $tones {
+            set side [lindex $tone 4]
+            if {$side ne "" && ![string match if_${side}_* $pin]} continue
+            set tone
+        }]
+        if {$mine eq ""} {
+            lappend lines "v${pin}_quiet ${pin}_source 0 0"
+        }
+        set node 0
+        set last [expr {[llength $mine] - 1}]
+        foreach tone $mine index [lsearch -all $mine *] {
+            lassign $tone kind frequency on_ns off_ns
+            lassign [dict get [set $kind] $pin] amplitude phase
+            set next [expr {$index == $last ? "${pin}_source" : "${pin}_$index"}]
+            lappend lines {*}[gated_tone ${pin}_$index $node $next $frequency \
+                $amplitude $phase $on_ns $off_ns]
+            set node $next
+        }
+        lappend lines "r$pin ${pin}_source $pin 50"
+    }
+    return $lines
+}
+
+# ------------------------------------------------------------------ deck
 proc stimulus::top_ports {root} {
     set handle [open [file join $root circuits kolweave.spice]]
     set text [read $handle]
@@ -25,92 +93,75 @@ proc stimulus::top_ports {root} {
     return [string map {"\n+" " "} $ports]
 }
 
-# Preset code lines from a schedule of {edge_ns phase gain offset}. Each code
-# is in place 20 ns before its clock edge.
-proc stimulus::presets {schedule} {
+# DC preset bit sources at the given codes; the bench alters them.
+proc stimulus::presets {phase gain offset} {
     set lines {}
-    foreach name {phase gain offset} column {1 2 3} {
+    foreach name {phase gain offset} code [list $phase $gain $offset] {
         for {set bit 0} {$bit < 11} {incr bit} {
-            set steps {}
-            foreach entry $schedule {
-                lappend steps [expr {[lindex $entry 0] - 20}] \
-                    [expr {(([lindex $entry $column] >> $bit) & 1) ? "{vdd}" : "0"}]
-            }
-            lappend lines "vpreset_$name$bit preset_$name$bit 0 [stepped_pwl $steps]"
+            lappend lines [format "vpreset_%s%d preset_%s%d 0 dc %s" $name $bit $name $bit \
+                [expr {(($code >> $bit) & 1) ? "{vdd}" : "0"}]]
         }
     }
-    return [join $lines \n]
+    return $lines
 }
 
-# A whole deck: the stage, LO2, the given tones, clock and controls. With
-# calibrate 0 the preset line stays high, so each scheduled code holds from
-# its edge. With calibrate 1 the first code is preset and the engine runs.
-# A command bench includes signoff's header and cells by path and compiles
-# engine.vvp into its run folder. A plain deck leaves models and cells to
-# signoff and copies the engine given under $ROOT into its run folder.
-# ngspice lowercases the d_cosim path, so the engine is always opened by a
-# relative lowercase name from the run folder.
-proc stimulus::deck {root tones schedule calibrate stop controls {engine ""} {saves ""}} {
+# A whole-stage deck for a command bench. Options:
+#   -tones   {{kind frequency on_ns off_ns} ...}, see stimulus::tones
+#   -edges   clock edges in ns after the reset pulse; each loads the presets
+#   -codes   {phase gain offset} of the preset sources at time zero
+#   -reltol  1e-3 holds with xtrtol 7, which the bench sets before tran
+# The preset line is high, so every edge loads the preset sources and the
+# engine holds them. The engine's view gives mid codes from time zero.
+proc stimulus::deck {root args} {
     global env
-    if {$engine eq ""} {
-        set includes [list \
-            ".include $env(SIGNOFF_HEADER)" \
-            ".include $env(SIGNOFF_NETLIST)" \
-            ".include [file join $root circuits kolweave.spice]" \
-            ".include [file join $root rtl sslms_logic.spice]" \
-            ".include [file join $root benches sources.spice]"]
-        set copy {}
-    } else {
-        set includes [list \
-            ".include \$ROOT/circuits/kolweave.spice" \
-            ".include \$ROOT/rtl/sslms_logic.spice" \
-            ".include \$ROOT/benches/sources.spice"]
-        set copy [list "shell cp \"$engine\" engine.vvp"]
+    set options [dict merge {-tones {} -edges {} -codes {1024 1024 1024} -reltol 1e-3} $args]
+    dict for {key value} $options {
+        if {$key ni {-tones -edges -codes -reltol}} {
+            error "stimulus::deck has no option $key"
+        }
     }
-    set first_edge [lindex $schedule 0 0]
-    if {$calibrate} {
-        set preset "pwl(0 {vdd} [expr {$first_edge + 100}]n {vdd} [expr {$first_edge + 100.2}]n 0)"
-        set calibrate_level "{vdd}"
-    } else {
-        set preset "dc {vdd}"
-        set calibrate_level 0
+
+    # A pulse at 10 ns, while reset_n is low, applies the engine's
+    # asynchronous reset, which has no edge in the co-simulation otherwise.
+    set clock "0 0 9.5n 0 10.5n {vdd} 19.5n {vdd} 20.5n 0"
+    set last 20.5
+    foreach edge [dict get $options -edges] {
+        if {$edge < $last + 5} {
+            error "clock edge at $edge ns is too close to the one before"
+        }
+        append clock [format " %.1fn 0 %.1fn {vdd} %.1fn {vdd} %.1fn 0" \
+            [expr {$edge - 0.5}] [expr {$edge + 0.5}] [expr {$edge + 4.5}] [expr {$edge + 5.5}]]
+        set last [expr {$edge + 5.5}]
     }
+
     return [join [list \
         "* kolweave whole stage" \
-        {*}$includes \
+        ".include $env(SIGNOFF_HEADER)" \
+        ".include $env(SIGNOFF_NETLIST)" \
+        ".include [file join $root circuits kolweave.spice]" \
+        ".include [file join $root rtl sslms_logic.spice]" \
+        ".include [file join $root benches sources.spice]" \
         ".model sslms_vvp d_cosim simulation=\"ivlng\" sim_args=\[\"engine.vvp\"\]" \
-        "* KLU takes about 44 % off a whole-stage run here, and bypass 19 %" \
-        ".options reltol=1e-4 bypass=1 klu" \
+        "* With bypass, true gmin stepping ends on a false operating point (bb" \
+        "* near 0.18 V), so the operating point goes to source stepping at once." \
+        ".options reltol=[dict get $options -reltol] bypass=1 klu gminsteps=0" \
         "" \
         [wrapped xdut [concat [top_ports $root] kolweave]] \
         "vdd       vdd 0 {vdd}" \
         "vss       vss 0 0" \
         "iref      vdd iref dc 20u" \
         "xlo       lo2_i_p lo2_i_n lo2_q_p lo2_q_n lo2_source common={vdd/2}" \
-        $tones \
+        {*}[tones [dict get $options -tones]] \
+        "" \
         "* next stage at bb" \
         "cnext_p   bb_p 0 0.2p" \
         "cnext_n   bb_n 0 0.2p" \
-        "* An extra clock pulse at 10 ns, while reset_n is low, applies the" \
-        "* engine's asynchronous reset, because a reset low from time zero has" \
-        "* no edge in the co-simulation and would leave the sequencer unknown." \
-        "vreset_clock clock_pulse 0 pwl(0 0 9.5n 0 10.5n {vdd} 29.5n {vdd} 30.5n 0)" \
-        "vclock    clock_source clock_pulse pulse(0 {vdd} 49.5n 1n 1n 99n 200n)" \
-        "rclock    clock_source clk 50" \
-        "vreset    reset_n 0 pwl(0 0 20n 0 20.2n {vdd})" \
-        "vcalibrate calibrate 0 dc $calibrate_level" \
-        "vpreset   preset 0 $preset" \
-        [presets $schedule] \
         "" \
-        ".control" \
-        {*}$copy \
-        "save v(bb_p) v(bb_n) v(xdut.e_p) v(xdut.e_n) v(vdd) i(vdd) $saves" \
-        "tran 0.05n $stop 0 0.2n" \
-        "* The tones are AC coupled, so the bb offset at the operating point" \
-        "* depends on the circuit and its mismatch draw alone." \
-        "let op_offset = v(bb_p)\[0\] - v(bb_n)\[0\]" \
-        "print op_offset" \
-        $controls \
-        ".endc" \
+        "vclock    clock_source 0 pwl($clock)" \
+        "rclock    clock_source clk 50" \
+        "vreset    reset_n 0 pwl(0 0 25n 0 25.2n {vdd})" \
+        "vcalibrate calibrate 0 dc 0" \
+        "vpreset   preset 0 dc {vdd}" \
+        {*}[presets {*}[dict get $options -codes]] \
         ".end"] \n]
 }

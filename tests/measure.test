@@ -54,6 +54,16 @@ test irr_tones_swapped {the larger tone at 6 MHz reads negative} -body {
     format %.3f [measure::irr_db $log desired image 0.25u 0.75u]
 } -result -40.000
 
+test irr_window_past_end {a window that runs past the end of the run fails} -body {
+    set log [run_deck short {"sin(0 0.5 4e6 0 0 10)" "sin(0 0.005 6e6 0 0 73)"} \
+        [irr_controls out] 0.6u]
+    measure::irr_db $log desired image 0.25u 0.75u
+} -returnCodes error -match glob -result {measure desired_cos ran over *}
+
+test window_echo_missing {a windowed value without its echo fails} -body {
+    measure::windowed "tone_cos = 1e-9" tone_cos 20n 40n
+} -returnCodes error -result {measure tone_cos echoes no window}
+
 test irr_unequal_amplitudes {a factor of two shows as 6.02 dB} -body {
     set log [run_deck factor {"sin(0 0.02 4e6)" "sin(0 0.01 6e6)"} [irr_controls out]]
     format %.2f [measure::irr_db $log desired image 0.25u 0.75u]
@@ -86,7 +96,7 @@ test phase_sign {sin at 60 degrees is cos at -30 degrees} -body {
 } -result 1
 
 test phase_garbled {a log without the tone must fail} -body {
-    measure::phase_deg "lo_cos = 1e-9\nlo_sin = garbage" lo 20n 40n
+    measure::phase_deg "lo_cos = 1e-9 from= 2e-08 to= 4e-08\nlo_sin = garbage" lo 20n 40n
 } -returnCodes error -result {measure lo_sin reads 'garbage', not a number}
 
 test wrap_both_ways {} -body {

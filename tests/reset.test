@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------------
 # reset.test
-# Whole-stage bench stimulus resets the engine and enables it
+# Engine view in reset from time zero, and the stage stimulus loading codes
 # ----------------------------------------------------------------------------
 package require tcltest
 namespace import ::tcltest::*
@@ -11,14 +11,42 @@ set work [file join $root build tests reset]
 file delete -force $work
 file mkdir $work
 
-# The clock, reset, calibrate and preset lines of a calibration deck, around
-# the engine alone. A reset that never reaches the engine leaves enable low.
+# ------------------------------------------------------------------ expected levels
+proc selects {code} {
+    set segment [expr {$code >> 6}]
+    set fine [expr {$code & 63}]
+    if {$segment & 1} {
+        set fine [expr {63 - $fine}]
+    }
+    return [expr {((($segment + 1) >> 1) << 10) | (($segment >> 1) << 6) | $fine}]
+}
+
+proc levels {phase gain offset} {
+    set result {chop 0 chop_b 1 enable 0 cal_done 0}
+    foreach name {phase gain offset} code [list $phase $gain $offset] {
+        for {set bit 0} {$bit < 11} {incr bit} {
+            dict set result code_$name$bit [expr {($code >> $bit) & 1}]
+        }
+        set value [selects $code]
+        for {set bit 0} {$bit < 15} {incr bit} {
+            dict set result select_${name}_$bit [expr {($value >> $bit) & 1}]
+            dict set result select_b_${name}_$bit [expr {1 - (($value >> $bit) & 1)}]
+        }
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------ deck
+# The clock, reset, calibrate and preset lines of a stage deck whose preset
+# sources hold other codes than mid, around the engine alone. The first
+# clock edge after the reset pulse loads them.
 set env(SIGNOFF_HEADER) unused
 set env(SIGNOFF_NETLIST) unused
-set text [stimulus::deck $root {} {{49.5 1024 1024 1024}} 1 1u {}]
+set codes {1500 600 1000}
+set text [stimulus::deck $root -edges {100} -codes $codes]
 set lines {}
 foreach line [split $text \n] {
-    if {[regexp {^(vreset_clock|vclock|rclock|vreset |vcalibrate|vpreset)} $line]} {
+    if {[regexp {^(vclock|rclock|vreset |vcalibrate|vpreset)} $line]} {
         lappend lines $line
     }
 }
@@ -28,8 +56,10 @@ regexp {\.subckt sslms_logic ([^\n]+(\n\+[^\n]+)*)} [read $handle] -> ports
 close $handle
 set ports [string map {"\n+" " "} $ports]
 
+set zero [levels 1024 1024 1024]
+set loaded [levels {*}$codes]
 set deck [open [file join $work reset.sp] w]
-puts $deck "* engine reset from the bench stimulus"
+puts $deck "* engine reset state and preset load"
 puts $deck ".param vdd=1.8"
 puts $deck ".include [file join $root rtl sslms_logic.spice]"
 puts $deck ".model sslms_vvp d_cosim simulation=\"ivlng\" sim_args=\[\"engine.vvp\"\]"
@@ -40,23 +70,43 @@ foreach sign {sign_error sign_x1 sign_x2} {
     puts $deck "v$sign $sign 0 0"
 }
 puts $deck "xlogic $ports sslms_logic"
-puts $deck ".tran 1n 1u"
+foreach net [dict keys $zero] {
+    puts $deck "rload_$net $net 0 100k"
+}
 puts $deck ".control"
-puts $deck "run"
-puts $deck "meas tran enable_early find v(enable) at=300n"
-puts $deck "meas tran chop_late find v(chop) at=900n"
+puts $deck "tran 1n 200n"
+foreach net [dict keys $zero] {
+    puts $deck "meas tran start_$net find v($net) at=0"
+    puts $deck "meas tran loaded_$net find v($net) at=150n"
+}
 puts $deck ".endc"
 puts $deck ".end"
 close $deck
 
-test stimulus_enables_the_engine {enable high one clock after the preset edge, chop toggled later} -body {
-    exec tclsh [file join $root scripts engine.tcl] [file join $work engine.vvp] CHOP_START=13
-    cd $work
-    set log [exec ngspice -b reset.sp 2>@1]
-    regexp -line {^enable_early\s*=\s*(\S+)} $log -> enable
-    regexp -line {^chop_late\s*=\s*(\S+)} $log -> chop
-    list [expr {$enable > 0.9}] [expr {$chop > 0.9}]
-} -result {1 1}
+exec tclsh [file join $root scripts engine.tcl] [file join $work engine.vvp]
+cd $work
+set log [exec ngspice -b reset.sp 2>@1]
+
+proc wrong {prefix expected} {
+    global log
+    set misses {}
+    dict for {net level} $expected {
+        if {![regexp -line "^${prefix}_$net\\s*=\\s*(\\S+)" $log -> volts]} {
+            lappend misses "$net unread"
+        } elseif {($volts > 0.9) != $level} {
+            lappend misses "$net $volts"
+        }
+    }
+    return $misses
+}
+
+test reset_state_at_zero {every output holds the reset state at the operating point} -body {
+    wrong start $zero
+} -result {}
+
+test preset_loaded {the first edge after the reset pulse loads the preset codes} -body {
+    wrong loaded $loaded
+} -result {}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------------
 # views.test
-# Committed generated netlists equal their generators' output
+# Engine view and top cell against their sources
 # ----------------------------------------------------------------------------
 package require tcltest
 namespace import ::tcltest::*
@@ -19,13 +19,16 @@ test logic_view_current {} -body {
           [string trimright [committed [file join $root rtl sslms_logic.spice]] \n]}
 } -result 1
 
-test top_cell_current {} -body {
-    expr {[exec tclsh [file join $root scripts topcell.tcl]] eq
-          [string trimright [committed [file join $root circuits kolweave.spice]] \n]}
+test engine_instance_ports {the top cell wires the engine in the view's port order} -body {
+    set view [string map {"\n+" " "} [committed [file join $root rtl sslms_logic.spice]]]
+    regexp {\.subckt sslms_logic ([^\n]+)} $view -> ports
+    set top [string map {"\n+" " "} [committed [file join $root circuits kolweave.spice]]]
+    regexp -line {^xlogic (.*) sslms_logic$} $top -> nets
+    expr {[list {*}$nets] eq [list {*}$ports]}
 } -result 1
 
 test top_cell_has_no_devices {the top cell holds instances of project cells only} -body {
-    set cells {ifin ifmix bbload vdelay regmix antialias strongarm dac11 bias sslms_logic}
+    set cells {ifin ifmix bbload vdelay regmix antialias strongarm dac11 bias wireload sslms_logic}
     set text [string map {"\n+" " "} [committed [file join $root circuits kolweave.spice]]]
     set strays {}
     foreach line [split $text \n] {
