@@ -8,24 +8,39 @@
 * ============================================================================
 * Bias mirrors
 * ============================================================================
+* Every NMOS reference and its feed sits on a replica of the pair device it
+* serves, so each reference drain follows the tail node it mirrors over
+* supply and corner. A plain diode sat 0.5 V above the tails at ss.
 
-* 20 uA reference, L 0.5 um for match
-xbias_diode  ibias    ibias    vss       vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
-* 1:1 leg into the PMOS diode
-xpleg        pgate    ibias    vss       vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
-* lvt keeps pgate high enough for xpleg at ss, L 2 um for ro
-xpdiode      pgate    pgate    vdd       vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 20 uA reference, 2 um fingers at L 0.5 um
+xbias_diode  ref_tail ibias    vss       vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58 as=0.58 pd=4.58  ps=4.58
+* limiting-pair density at 20 uA
+xbias_rep    ibias    mid_cm   ref_tail  vss  sky130_fd_pr__nfet_01v8     w=3.4  l=0.15 ad=0.99 as=0.99 pd=7.38  ps=7.38
+
+* 1:1 feed of the PMOS reference, on the same replica
+xpleg        pleg_tail ibias   vss       vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58 as=0.58 pd=4.58  ps=4.58
+xpleg_rep    pgate    mid_cm   pleg_tail vss  sky130_fd_pr__nfet_01v8     w=3.4  l=0.15 ad=0.99 as=0.99 pd=7.38  ps=7.38
+
+* PMOS reference, 8 um fingers at L 2 um
+xpdiode      pref_tail pgate   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Half-size copy of the steering path, one half on each control, so the
+* reference drain sits at steer_common. At ff it runs out of drain room and
+* the reference falls back to a plain diode, still within 0.1 V of the tail.
+xprep_rp     pref_tail prep_p  vss            sky130_fd_pr__res_high_po_0p69 l=6
+xprep_rn     pref_tail prep_n  vss            sky130_fd_pr__res_high_po_0p69 l=6
+xprep_p      pgate    ctl_p    prep_p    vdd  sky130_fd_pr__pfet_01v8_lvt w=10   l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58
+xprep_n      pgate    ctl_n    prep_n    vdd  sky130_fd_pr__pfet_01v8_lvt w=10   l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58
 
 * ============================================================================
 * Input coupling
 * ============================================================================
-
 * The gates are biased from the delay-stage common mode so that the fast and
 * slow tails see the same Vds at every corner, which keeps the two path
 * amplitudes matched.
-* 0.5 pF, small loss against the gate load
-xcin_p       in_p     gate_p                  sky130_fd_pr__cap_mim_m3_1  w=16 l=16
-xcin_n       in_n     gate_n                  sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+
+* 0.5 pF, bottom plate on the driven side
+xcin_p       gate_p   in_p                    sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+xcin_n       gate_n   in_n                    sky130_fd_pr__cap_mim_m3_1  w=16 l=16
 * 21 kohm, corner near 15 MHz
 xrin_p       gate_p   mid_cm   vss            sky130_fd_pr__res_high_po_0p35 l=20
 xrin_n       gate_n   mid_cm   vss            sky130_fd_pr__res_high_po_0p35 l=20
@@ -34,28 +49,30 @@ xrin_n       gate_n   mid_cm   vss            sky130_fd_pr__res_high_po_0p35 l=2
 * Steered tail
 * ============================================================================
 
-* 40 uA, 2x xpdiode, Vdsat about 0.3 V at ss
-xsteer_tail  steer_common pgate vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=16   l=2   nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16
+* 40 uA, two fingers of xpdiode
+xsteer_tail  steer_common pgate vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=16   l=2    nf=2 ad=2.32 as=2.32 pd=9.16  ps=9.16
 
 * degeneration sets the steering range near +-0.2 V
-xrdeg_p      steer_common deg_p vss           sky130_fd_pr__res_high_po_0p69 l=2
-xrdeg_n      steer_common deg_n vss           sky130_fd_pr__res_high_po_0p69 l=2
+xrdeg_p      steer_common deg_p vss           sky130_fd_pr__res_high_po_0p69 l=3
+xrdeg_n      steer_common deg_n vss           sky130_fd_pr__res_high_po_0p69 l=3
 
 * lvt for gates down to 0.1 V, wide for weak inversion gm
-xsteer_p     fast_diode ctl_p  deg_p     vdd  sky130_fd_pr__pfet_01v8_lvt w=20   l=0.5 ad=5.8  as=5.8  pd=40.58 ps=40.58
-xsteer_n     slow_diode ctl_n  deg_n     vdd  sky130_fd_pr__pfet_01v8_lvt w=20   l=0.5 ad=5.8  as=5.8  pd=40.58 ps=40.58
+xsteer_p     fast_diode ctl_p  deg_p     vdd  sky130_fd_pr__pfet_01v8_lvt w=20   l=0.5  ad=5.8  as=5.8  pd=40.58 ps=40.58
+xsteer_n     slow_diode ctl_n  deg_n     vdd  sky130_fd_pr__pfet_01v8_lvt w=20   l=0.5  ad=5.8  as=5.8  pd=40.58 ps=40.58
 
 * The steering diodes are lvt so that the PMOS drains stay low enough for
-* saturation with a gate at 0.1 V.
-xfast_diode  fast_diode fast_diode vss   vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xslow_diode  slow_diode slow_diode vss   vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* saturation with a gate at 0.1 V. Each sits on a replica of its output pair.
+xfast_diode  fast_ref fast_diode vss     vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58
+xfast_rep    fast_diode mid_cm fast_ref  vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xslow_diode  slow_ref slow_diode vss     vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58
+xslow_rep    slow_diode mid_cm slow_ref  vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * ============================================================================
 * Delay stage
 * ============================================================================
 
-* 140 uA, 7x xbias_diode
-xmid_tail    mid_tail ibias    vss       vss  sky130_fd_pr__nfet_01v8     w=14   l=0.5 nf=2 ad=2.03 as=2.03 pd=15.16 ps=15.16
+* 140 uA, seven fingers of xbias_diode
+xmid_tail    mid_tail ibias    vss       vss  sky130_fd_pr__nfet_01v8     w=14   l=0.5  nf=7 ad=2.03 as=2.03 pd=21    ps=21
 * limiting pair, same size as the output pairs
 xmid_p       mid_n    gate_p   mid_tail  vss  sky130_fd_pr__nfet_01v8     w=12   l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmid_n       mid_p    gate_n   mid_tail  vss  sky130_fd_pr__nfet_01v8     w=12   l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -82,10 +99,9 @@ xcdly_n      vss      dly_n    vss       vss  sky130_fd_pr__nfet_01v8     w=2.3 
 * Output pairs
 * ============================================================================
 
-* 5.5x the steering diode, about 120 uA each at mid control
-xfast_tail   fast_tail fast_diode vss    vss  sky130_fd_pr__nfet_01v8_lvt w=22   l=0.5 nf=2 ad=3.19 as=3.19 pd=23.16 ps=23.16
-* 3 % larger than xfast_tail because the slow drive switches the pair less fully
-xslow_tail   slow_tail slow_diode vss    vss  sky130_fd_pr__nfet_01v8_lvt w=22.6 l=0.5 nf=2 ad=3.28 as=3.28 pd=23.76 ps=23.76
+* 120 uA each at mid control, six fingers of the steering diode
+xfast_tail   fast_tail fast_diode vss    vss  sky130_fd_pr__nfet_01v8_lvt w=24   l=0.5  nf=6 ad=3.48 as=3.48 pd=30    ps=30
+xslow_tail   slow_tail slow_diode vss    vss  sky130_fd_pr__nfet_01v8_lvt w=24   l=0.5  nf=6 ad=3.48 as=3.48 pd=30    ps=30
 
 * low Vov so the pairs switch on a 0.4 V drive
 xfast_p      out_n    gate_p   fast_tail vss  sky130_fd_pr__nfet_01v8     w=12   l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -96,5 +112,35 @@ xslow_n      out_p    dly_n    slow_tail vss  sky130_fd_pr__nfet_01v8     w=12  
 * shared load, about 3 kohm
 xrout_p      vdd      out_p    vss            sky130_fd_pr__res_high_po_1p41 l=12
 xrout_n      vdd      out_n    vss            sky130_fd_pr__res_high_po_1p41 l=12
+
+* ============================================================================
+* Inner wire loads
+* ============================================================================
+* Lengths from a floorplan sketch of about 70 by 90 um (MIMs on the left,
+* resistors along the top, pairs in one row, mirrors below), at 0.1 fF/um on
+* metal 2 or 3. Each MIM bottom plate is 256 um2 and 64 um of met3 edge.
+* They go once the drawn cell is extracted.
+
+* gate_p, gate_n: MIM to limiting and fast pairs, 60 um
+cwire_gate_p gate_p   vss  6f
+cwire_gate_n gate_n   vss  6f
+* mid_p, mid_n: limiting pair to loads, MOS caps and second pole, 50 um
+cwire_mid_p  mid_p    vss  5f
+cwire_mid_n  mid_n    vss  5f
+* dly_p, dly_n: second pole to slow pair, 30 um
+cwire_dly_p  dly_p    vss  3f
+cwire_dly_n  dly_n    vss  3f
+* out_p, out_n: output pairs to loads and port, 40 um
+cwire_out_p  out_p    vss  4f
+cwire_out_n  out_n    vss  4f
+* tails and steering drains, 15 to 30 um
+cwire_mtail  mid_tail   vss  1.5f
+cwire_ftail  fast_tail  vss  1.5f
+cwire_stail  slow_tail  vss  1.5f
+cwire_fdiode fast_diode vss  3f
+cwire_sdiode slow_diode vss  3f
+* MIM bottom plates, 3.2 fF of area and 2.6 fF of edge each
+cbottom_p    in_p     vss  5.8f
+cbottom_n    in_n     vss  5.8f
 
 .ends vdelay

@@ -48,9 +48,10 @@ first cut.
      - 1.6 kohm res_high_po a side and 1.57 pF across
    * - vdelay
      - 3
-     - 21
+     - 27
      - AC-coupled input, fast path and slow path (active and passive pole
-       with MOS capacitors) summed in a 3 kohm load, steered tail
+       with MOS capacitors) summed in a 3 kohm load, steered tail, mirrors
+       on replicas of the pair devices
    * - regmix
      - 2
      - 22
@@ -76,7 +77,52 @@ first cut.
      - mirrors from the 20 uA iref pin, replica gate common mode, comparator
        common mode, 25 uA DAC strings
 
-The stage holds 1018 MOSFETs, of which the three DACs take 759.
+The stage holds 1036 MOSFETs, of which the three DACs take 759.
+
+Inner wire loads
+----------------
+
+A block's inner wires are estimated from a floorplan sketch at 0.1 fF/um on
+metal 2 or 3 and sit in its own file until the block is drawn and extracted.
+Every MIM capacitor carries its bottom plate (12.4 aF/um2 and 41 aF/um of
+metal 3). The table below gives the estimates of vdelay, whose sketch is about
+70 by 90 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net (each side)
+     - Route
+     - Length
+     - Load
+   * - gate_p, gate_n
+     - input MIM to the limiting and fast pairs
+     - 60 um
+     - 6 fF
+   * - mid_p, mid_n
+     - limiting pair to the loads, MOS capacitors and second pole
+     - 50 um
+     - 5 fF
+   * - dly_p, dly_n
+     - second pole to the slow pair
+     - 30 um
+     - 3 fF
+   * - out_p, out_n
+     - output pairs to the loads and the port
+     - 40 um
+     - 4 fF
+   * - mid_tail, fast_tail, slow_tail
+     - tail to its pair
+     - 15 um
+     - 1.5 fF
+   * - fast_diode, slow_diode
+     - steering drain to its diode and tail
+     - 30 um
+     - 3 fF
+   * - in_p, in_n
+     - bottom plate of the 16 by 16 um input MIM
+     -
+     - 5.8 fF
 
 3. DAC window and control senses
 ================================

@@ -51,6 +51,21 @@ vdelay
   the delay stage's common mode and the slow tail is 2.7 % wider.
 - The steering tail delivered 15 % low at ss through channel-length
   modulation. A low-Vth diode and tail at L = 2 um fixed it.
+- The mirrors mixed finger widths (a 2 um diode into 7 um fingers, a 4 um
+  diode into 11 um fingers), so the mid tail ran at 152 to 165 uA against
+  140 uA and the fast tail at 103 to 128 uA against 120 uA. Every mirror is
+  now ratioed by finger count at one finger width and length.
+- The NMOS tails sat far below their diodes (0.31 V against 0.86 V at ss),
+  and the steering tail 0.57 V below its PMOS diode, where it ran 3 % under
+  its ratio. Each NMOS reference and the PMOS feed now sit under a replica
+  of the pair device that their copy serves, and the PMOS reference under a
+  half-size copy of the steering path, so every reference drain follows its
+  tail within 0.1 V at tt, ss and ss_hot. At ff the lvt steering diodes
+  leave their replicas no room and sit 0.24 V below the output tails, where
+  the tails still read 2 % high.
+- With equal-ratio tails the relative phase step near mid code reached
+  0.101 degree at ss. Steering degeneration of 3 um of 0.69 um res_high_po
+  in place of 2 um brought it to 0.095 degree.
 
 antialias
 ---------

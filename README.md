@@ -86,7 +86,7 @@ the last column names a block run.
 
 ## 2. Simulation time
 
-The stage holds 1018 MOSFETs against a budget of 1200, of which the three
+The stage holds 1036 MOSFETs against a budget of 1200, of which the three
 DACs take 759. A whole-stage transient of 0.75 us was planned to take about
 2.5 minutes on one core. That does not hold. With SPARSE it took 579 s on
 one core with one other run beside it, and about 15 to 18 minutes with eight
