@@ -15,7 +15,7 @@ endif
 
 ENGINE := build/engine/sslms_engine.vvp build/engine/sslms_engine_calmode.vvp
 
-.PHONY: typ stage bench engine lms views test check clean
+.PHONY: typ stage bench engine lms views core test check clean
 
 # ---------------------------------------------------------------- main job
 typ:
@@ -40,6 +40,18 @@ engine: $(ENGINE)
 lms:
 	tclsh scripts/lms.tcl
 
+# ---------------------------------------------------------------- drawn delay core
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT  := build/layout/vdelay.gds
+
+$(LAYOUT): layout/vdelay.tcl
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vdelay.tcl > /dev/null
+	test -s $@
+
+core: $(LAYOUT)
+	signoff run signoff/vdelay.toml
+
 # ---------------------------------------------------------------- generated views
 views:
 	tclsh scripts/logic_view.tcl > rtl/sslms_logic.spice
@@ -50,8 +62,8 @@ test: $(ENGINE)
 	tclsh tests/all.tcl
 
 check:
-	rm -rf build/engine
-	$(MAKE) engine
+	rm -rf build/engine build/layout
+	$(MAKE) engine $(LAYOUT)
 	tclsh scripts/check.tcl
 
 clean:

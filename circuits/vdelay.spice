@@ -113,34 +113,4 @@ xslow_n      out_p    dly_n    slow_tail vss  sky130_fd_pr__nfet_01v8     w=12  
 xrout_p      vdd      out_p    vss            sky130_fd_pr__res_high_po_1p41 l=12
 xrout_n      vdd      out_n    vss            sky130_fd_pr__res_high_po_1p41 l=12
 
-* ============================================================================
-* Inner wire loads
-* ============================================================================
-* Lengths from a floorplan sketch of about 70 by 90 um (MIMs on the left,
-* resistors along the top, pairs in one row, mirrors below), at 0.1 fF/um on
-* metal 2 or 3. Each MIM bottom plate is 256 um2 and 64 um of met3 edge.
-* They go once the drawn cell is extracted.
-
-* gate_p, gate_n: MIM to limiting and fast pairs, 60 um
-cwire_gate_p gate_p   vss  6f
-cwire_gate_n gate_n   vss  6f
-* mid_p, mid_n: limiting pair to loads, MOS caps and second pole, 50 um
-cwire_mid_p  mid_p    vss  5f
-cwire_mid_n  mid_n    vss  5f
-* dly_p, dly_n: second pole to slow pair, 30 um
-cwire_dly_p  dly_p    vss  3f
-cwire_dly_n  dly_n    vss  3f
-* out_p, out_n: output pairs to loads and port, 40 um
-cwire_out_p  out_p    vss  4f
-cwire_out_n  out_n    vss  4f
-* tails and steering drains, 15 to 30 um
-cwire_mtail  mid_tail   vss  1.5f
-cwire_ftail  fast_tail  vss  1.5f
-cwire_stail  slow_tail  vss  1.5f
-cwire_fdiode fast_diode vss  3f
-cwire_sdiode slow_diode vss  3f
-* MIM bottom plates, 3.2 fF of area and 2.6 fF of edge each
-cbottom_p    in_p     vss  5.8f
-cbottom_n    in_n     vss  5.8f
-
 .ends vdelay

@@ -79,50 +79,69 @@ first cut.
 
 The stage holds 1036 MOSFETs, of which the three DACs take 759.
 
-Inner wire loads
+Drawn delay core
 ----------------
 
-A block's inner wires are estimated from a floorplan sketch at 0.1 fF/um on
-metal 2 or 3 and sit in its own file until the block is drawn and extracted.
-Every MIM capacitor carries its bottom plate (12.4 aF/um2 and 41 aF/um of
-metal 3). The table below gives the estimates of vdelay, whose sketch is about
-70 by 90 um.
+One vdelay is drawn by ``layout/vdelay.tcl`` in Magic from the kit's device
+generators, one generator cell a finger, in a single row. The steering pair
+and its replica, the steering tail about its reference and the NMOS mirrors
+are placed in common centroid. The limiting and output pairs are
+interdigitated with dummies at each end, and the resistors are mirrored about
+the output loads. Drains, sources and resistor tops rise on metal 2 to a
+metal-3 channel above the row, and gates, resistor bottoms and MIM plates drop
+to a channel below. Nets on both sides are bridged in the gaps between
+groups. Every port is labelled on metal 3.
+
+Because LVS admits no ideal capacitor, the schematic no longer carries the
+inner wire-load estimates. Until ``kolweave.toml`` takes the layout key, the
+stage simulates vdelay without them.
+
+The table below gives the figures of ``make core`` and of the extracted
+core in the phase bench (``signoff run signoff/vdelay.toml``).
 
 .. list-table::
    :header-rows: 1
 
-   * - Net (each side)
-     - Route
-     - Length
-     - Load
-   * - gate_p, gate_n
-     - input MIM to the limiting and fast pairs
-     - 60 um
-     - 6 fF
-   * - mid_p, mid_n
-     - limiting pair to the loads, MOS capacitors and second pole
-     - 50 um
-     - 5 fF
-   * - dly_p, dly_n
-     - second pole to the slow pair
-     - 30 um
-     - 3 fF
-   * - out_p, out_n
-     - output pairs to the loads and the port
-     - 40 um
-     - 4 fF
-   * - mid_tail, fast_tail, slow_tail
-     - tail to its pair
-     - 15 um
-     - 1.5 fF
-   * - fast_diode, slow_diode
-     - steering drain to its diode and tail
-     - 30 um
-     - 3 fF
-   * - in_p, in_n
-     - bottom plate of the 16 by 16 um input MIM
+   * - Figure
+     - tt
+     - ss
+     - ss_hot
+     - ff
+   * - DRC (KLayout deck and Magic), LVS (netgen)
+     - 0 errors, match
      -
-     - 5.8 fF
+     -
+     -
+   * - Area, extracted wiring
+     - 24725 um2, 1195 fF
+     -
+     -
+     -
+   * - phase_span (limit 25 deg)
+     - 36.73 deg
+     - 42.43 deg
+     - 37.86 deg
+     - 34.36 deg
+   * - step_deg (target 0.1 deg)
+     - 0.105
+     - 0.135
+     - 0.125
+     - 0.089
+   * - fast to slow amplitude ratio (target 0.9 to 1.1)
+     - 0.819
+     - 0.808
+     - 0.773
+     - 0.860
+   * - least input-pair Vds - Vdsat (target 50 mV)
+     - 85 mV
+     - 77 mV
+     - 44 mV
+     - 139 mV
+
+The long channel routes load the delay nodes, so the extracted core misses
+the step, amplitude and pair-margin targets at several corners although it
+meets the span. A compact floorplan with short signal routes is needed before
+the stage can take the drawn core.
 
 3. DAC window and control senses
 ================================

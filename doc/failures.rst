@@ -67,6 +67,24 @@ vdelay
   0.101 degree at ss. Steering degeneration of 3 um of 0.69 um res_high_po
   in place of 2 um brought it to 0.095 degree.
 
+vdelay layout
+-------------
+
+- Abutting generator cells of unequal size overlapped their guard rings with
+  the contact cuts out of step, which gave 570 licon.2 spacing errors. Only
+  cells of one kind abut, and unequal neighbours sit 0.6 um apart.
+- The MIM cell made by the generator in the same run could not be placed,
+  so the first extraction held no capacitor and LVS failed on gate_p and
+  gate_n. The script reads it back from its saved file.
+- The MIM plates first left through m3 pads next to the bottom plate, which
+  broke the 1.2 um capm.2b spacing. Both plates now leave on m4 and drop to
+  m2 1.6 um below the bottom plate.
+- The first drawn core routes every net along one row to channels above and
+  below it, which gives 1195 fF of wiring. Extracted, it meets the phase span
+  but its step reaches 0.135 degree at ss, its amplitude ratio 0.77 and its
+  pair margin 44 mV at ss_hot. Not fixed yet: the signal nets need a compact
+  floorplan with short routes.
+
 antialias
 ---------
 

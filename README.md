@@ -121,6 +121,7 @@ Two commands set up and exercise a fresh machine. Both build what they need
 |---|---|
 | `make typ` | the stage bench at typical: IRR before and after, with the codes |
 | `make check` | every project test, then `signoff run` on each configuration in `signoff/` |
+| `make core` | draws the delay core in Magic (`layout/vdelay.tcl`), then `signoff run signoff/vdelay.toml`: DRC, LVS, C-only extraction and the phase span of the extracted core |
 
 `make bench BENCH=phase CORNER=ss` runs one bench at one corner. A corner
 name that the limits file does not hold stops make with the list of known
@@ -130,16 +131,17 @@ The project needs `signoff`, the sign-off tool installed on this machine (see
 `signoff help`). Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 It also needs ngspice 45 with d_cosim, Icarus Verilog 13 and tclsh 8.6, which
-`.ci/run` checks for.
+`.ci/run` checks for, and Magic with the sky130A PDK for the drawn core.
 
 ## 4. Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one block a file, hand-written SPICE on sky130A, and the top cell `kolweave` |
+| `layout/` | the Magic script that draws the delay core from the kit's device generators |
 | `rtl/` | the SS-LMS engine and its ngspice view |
 | `benches/` | ngspice decks, the Icarus testbench and the bench sources |
-| `scripts/` | Tcl: the stage bench, deck generators, measurements |
+| `scripts/` | Tcl: the stage bench, deck generators, measurements; the layout picture (Python, KLayout) |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
 | `tests/` | project tests (`tclsh tests/all.tcl`), planted faults, cases |
 | `doc/` | design review and design failures |
