@@ -48,9 +48,10 @@ first cut.
      - 1.6 kohm res_high_po a side and 1.57 pF across
    * - vdelay
      - 3
-     - 21
+     - 27
      - AC-coupled input, fast path and slow path (active and passive pole
-       with MOS capacitors) summed in a 3 kohm load, steered tail
+       with MOS capacitors) summed in a 3 kohm load, steered tail, mirrors
+       on replicas of the pair devices
    * - regmix
      - 2
      - 22
@@ -76,7 +77,71 @@ first cut.
      - mirrors from the 20 uA iref pin, replica gate common mode, comparator
        common mode, 25 uA DAC strings
 
-The stage holds 1018 MOSFETs, of which the three DACs take 759.
+The stage holds 1036 MOSFETs, of which the three DACs take 759.
+
+Drawn delay core
+----------------
+
+One vdelay is drawn by ``layout/vdelay.tcl`` in Magic from the kit's device
+generators, one generator cell a finger, in a single row. The steering pair
+and its replica, the steering tail about its reference and the NMOS mirrors
+are placed in common centroid. The limiting and output pairs are
+interdigitated with dummies at each end, and the resistors are mirrored about
+the output loads. Drains, sources and resistor tops rise on metal 2 to a
+metal-3 channel above the row, and gates, resistor bottoms and MIM plates drop
+to a channel below. Nets on both sides are bridged in the gaps between
+groups. Every port is labelled on metal 3.
+
+Because LVS admits no ideal capacitor, the schematic no longer carries the
+inner wire-load estimates. Until ``kolweave.toml`` takes the layout key, the
+stage simulates vdelay without them.
+
+The table below gives the figures of ``make core`` and of the extracted
+core in the phase bench (``signoff run signoff/vdelay.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ss_hot
+     - ff
+   * - DRC (KLayout deck and Magic), LVS (netgen)
+     - 0 errors, match
+     -
+     -
+     -
+   * - Area, extracted wiring
+     - 24725 um2, 1195 fF
+     -
+     -
+     -
+   * - phase_span (limit 25 deg)
+     - 36.73 deg
+     - 42.43 deg
+     - 37.86 deg
+     - 34.36 deg
+   * - step_deg (target 0.1 deg)
+     - 0.105
+     - 0.135
+     - 0.125
+     - 0.089
+   * - fast to slow amplitude ratio (target 0.9 to 1.1)
+     - 0.819
+     - 0.808
+     - 0.773
+     - 0.860
+   * - least input-pair Vds - Vdsat (target 50 mV)
+     - 85 mV
+     - 77 mV
+     - 44 mV
+     - 139 mV
+
+The long channel routes load the delay nodes, so the extracted core misses
+the step, amplitude and pair-margin targets at several corners although it
+meets the span. A compact floorplan with short signal routes is needed before
+the stage can take the drawn core.
 
 3. DAC window and control senses
 ================================

@@ -51,6 +51,39 @@ vdelay
   the delay stage's common mode and the slow tail is 2.7 % wider.
 - The steering tail delivered 15 % low at ss through channel-length
   modulation. A low-Vth diode and tail at L = 2 um fixed it.
+- The mirrors mixed finger widths (a 2 um diode into 7 um fingers, a 4 um
+  diode into 11 um fingers), so the mid tail ran at 152 to 165 uA against
+  140 uA and the fast tail at 103 to 128 uA against 120 uA. Every mirror is
+  now ratioed by finger count at one finger width and length.
+- The NMOS tails sat far below their diodes (0.31 V against 0.86 V at ss),
+  and the steering tail 0.57 V below its PMOS diode, where it ran 3 % under
+  its ratio. Each NMOS reference and the PMOS feed now sit under a replica
+  of the pair device that their copy serves, and the PMOS reference under a
+  half-size copy of the steering path, so every reference drain follows its
+  tail within 0.1 V at tt, ss and ss_hot. At ff the lvt steering diodes
+  leave their replicas no room and sit 0.24 V below the output tails, where
+  the tails still read 2 % high.
+- With equal-ratio tails the relative phase step near mid code reached
+  0.101 degree at ss. Steering degeneration of 3 um of 0.69 um res_high_po
+  in place of 2 um brought it to 0.095 degree.
+
+vdelay layout
+-------------
+
+- Abutting generator cells of unequal size overlapped their guard rings with
+  the contact cuts out of step, which gave 570 licon.2 spacing errors. Only
+  cells of one kind abut, and unequal neighbours sit 0.6 um apart.
+- The MIM cell made by the generator in the same run could not be placed,
+  so the first extraction held no capacitor and LVS failed on gate_p and
+  gate_n. The script reads it back from its saved file.
+- The MIM plates first left through m3 pads next to the bottom plate, which
+  broke the 1.2 um capm.2b spacing. Both plates now leave on m4 and drop to
+  m2 1.6 um below the bottom plate.
+- The first drawn core routes every net along one row to channels above and
+  below it, which gives 1195 fF of wiring. Extracted, it meets the phase span
+  but its step reaches 0.135 degree at ss, its amplitude ratio 0.77 and its
+  pair margin 44 mV at ss_hot. Not fixed yet: the signal nets need a compact
+  floorplan with short routes.
 
 antialias
 ---------
