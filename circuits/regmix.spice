@@ -9,9 +9,17 @@
 * Bias and power-down
 * ============================================================================
 
-* 20 uA reference
-xbias_diode  ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
-+ ad=1.45 as=1.45 pd=10.58 ps=10.58
+* cascode gates at the input common mode, as in ifmix
+xcm_p         rf_p       cascode_gate vss        sky130_fd_pr__res_high_po_0p35 l=108
+xcm_n         rf_n       cascode_gate vss        sky130_fd_pr__res_high_po_0p35 l=108
+xcm_cap       vss        cascode_gate vss vss    sky130_fd_pr__nfet_01v8     w=10  l=10   nf=1
++ ad=2.9   as=2.9   pd=20.58 ps=20.58
+
+* 20 uA reference, diode-connected through its cascode
+xbias_cascode ibias      cascode_gate bias_drain vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 nf=1
++ ad=0.464 as=0.464 pd=3.78  ps=3.78
+xbias_diode   bias_drain ibias        vss vss    sky130_fd_pr__nfet_01v8     w=10  l=1    nf=2
++ ad=1.45  as=1.45  pd=12    ps=12
 
 * enable inverter, minimum devices
 xinv_n       enable_b enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
@@ -25,27 +33,30 @@ xgate_pass   nbias enable ibias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 xgate_clamp  nbias enable_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* 1:1 copy feeding the PMOS reference
-xpmos_feed   pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
-+ ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 20 uA PMOS reference for the replica source
-xpmos_diode  pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1 nf=3
-+ ad=2.9 as=2.9 pd=19 ps=19
+* cascoded feed of the PMOS reference
+xpmos_feed    feed_drain nbias        vss vss    sky130_fd_pr__nfet_01v8     w=10  l=1    nf=2
++ ad=1.45  as=1.45  pd=12    ps=12
+xfeed_cascode pbias      cascode_gate feed_drain vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 nf=1
++ ad=0.464 as=0.464 pd=3.78  ps=3.78
+* 20 uA PMOS reference, wide and long so that the replica source stays
+* saturated with 0.25 V of Vsd under lo_cm at ss
+xpmos_diode   pbias      pbias        vdd vdd    sky130_fd_pr__pfet_01v8_lvt w=60  l=4    nf=3
++ ad=8.7   as=8.7   pd=64    ps=64
 
 * ============================================================================
 * Gilbert cell
 * ============================================================================
 
 * 0.25 mA tail, 12.5 times the reference
-xtail        tail nbias vss vss sky130_fd_pr__nfet_01v8 w=62.5 l=1 nf=12
-+ ad=9.06 as=9.06 pd=75 ps=75
+xtail         tail       nbias        vss vss    sky130_fd_pr__nfet_01v8     w=125 l=1    nf=25
++ ad=18.1  as=18.1  pd=150   ps=150
 * 0.125 mA a side, the ifmix input density so the tail sits alike
 xin_p        drain_p rf_p tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2
 + ad=1.45 as=1.45 pd=12.5 ps=12.5
 xin_n        drain_n rf_n tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2
 + ad=1.45 as=1.45 pd=12.5 ps=12.5
 
-* switching quad, same device and crossing current as ifmix
+* switching quad, the ifmix device
 xquad_pp     out_n gate_p drain_p vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
 + ad=2.32 as=2.32 pd=20 ps=20
 xquad_pn     out_p gate_n drain_p vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
@@ -69,9 +80,9 @@ xpole        out_p out_n sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8
 * LO common mode replica, coupling and polarity swap
 * ============================================================================
 
-* 13 uA replica current
-xrep_source  lo_cm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2
-+ ad=1.45 as=1.45 pd=12.9 ps=12.9
+* 13.3 uA, two of the reference's three fingers
+xrep_source   lo_cm      pbias        vdd vdd    sky130_fd_pr__pfet_01v8_lvt w=40  l=4    nf=2
++ ad=5.8   as=5.8   pd=42    ps=42
 * quad density at the LO crossing
 xrep_quad    lo_cm lo_cm rep_mid vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.15 nf=1
 + ad=0.986 as=0.986 pd=7.38 ps=7.38
@@ -99,5 +110,28 @@ xswap_pn     coupled_p chop_b gate_n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 
 + ad=1.16 as=1.16 pd=10 ps=10
 xswap_np     coupled_n chop_b gate_p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2
 + ad=1.16 as=1.16 pd=10 ps=10
+
+* ============================================================================
+* Wire loads and MIM bottom plates
+* ============================================================================
+
+* Floorplan sketch, about 110 x 80 um: load and pole capacitor along the top,
+* quad and swap in the centre, input pair and tail below, bias on the left.
+* Each wire is its route length at 0.1 fF/um on metal 2 or 3.
+cwire_drain_p drain_p    vss  6f    $ 60 um, input drains to the quad
+cwire_drain_n drain_n    vss  6f    $ 60 um
+cwire_tail    tail       vss  3f    $ 30 um
+cwire_gate_p  gate_p     vss  4f    $ 40 um, swap to two quad gates
+cwire_gate_n  gate_n     vss  4f    $ 40 um
+cwire_out_p   out_p      vss  4f    $ 40 um, quad drains to the load
+cwire_out_n   out_n      vss  4f    $ 40 um
+cwire_nbias   nbias      vss  6f    $ 60 um, pass gate to the tail and feed
+cwire_pbias   pbias      vss  3f    $ 30 um
+
+* Bottom plates on metal 3 at 12.4 aF/um2 and 41 aF/um of edge, from the
+* PDK's extraction rules
+cplate_p      coupled_p  vss  5.2f  $ 15 x 15 um coupling cap
+cplate_n      coupled_n  vss  5.2f
+cplate_pole   out_n      vss  8.1f  $ 19.8 x 19.8 um pole cap
 
 .ends regmix
