@@ -38,14 +38,15 @@ first cut.
      - 2 pF MIM coupling and 20 kohm bias onto the mixer gate common mode
    * - ifmix
      - 2
-     - 27
-     - Gilbert mixer, 1.0 mA tail, 80 % PMOS bleed, auxiliary mixer at 0.3
-       scale with a degenerated PMOS steering pair, AC-coupled LO with a
-       replica common mode
+     - 33
+     - Gilbert mixer, 1.0 mA tail, 86 % PMOS bleed, auxiliary mixer at 0.3 of
+       the main current with a degenerated PMOS steering pair, AC-coupled LO
+       with a replica common mode, cascoded bias feeds
    * - bbload
      - 1
      - 0
-     - 1.6 kohm res_high_po a side and 1.57 pF across
+     - 1.6 kohm res_high_po a side, 0.82 pF across and 1.5 pF to ground a
+       side
    * - vdelay
      - 3
      - 21
@@ -53,7 +54,7 @@ first cut.
        with MOS capacitors) summed in a 3 kohm load, steered tail
    * - regmix
      - 2
-     - 22
+     - 25
      - Gilbert mixer at 0.25 mA, LO polarity swap at the quad gates, load pole
        matched to bbload
    * - antialias
@@ -72,11 +73,11 @@ first cut.
        compensated ends, NMOS switch trees on the tap indices
    * - bias
      - 1
-     - 20
-     - mirrors from the 20 uA iref pin, replica gate common mode, comparator
-       common mode, 25 uA DAC strings
+     - 23
+     - mirrors from the 20 uA iref pin with a cascoded feed, replica gate
+       common mode, comparator common mode, 25 uA DAC strings
 
-The stage holds 1018 MOSFETs, of which the three DACs take 759.
+The stage holds 1039 MOSFETs, of which the three DACs take 759.
 
 3. DAC window and control senses
 ================================
@@ -168,3 +169,38 @@ Ports
      - out
      - even tap (5 bits), odd tap (4 bits) and fine code (6 bits, reversed on
        odd segments), with complements
+
+5. Wire loads
+=============
+
+Until a block is drawn, its inner wires are capacitors to vss in its own
+file, each a route length from a floorplan sketch at 0.1 fF/um on metal 2 or
+3. Every MIM capacitor whose bottom plate is not on vss carries that plate's
+parasitic, 12.4 aF/um2 and 41 aF/um of edge on metal 3. The routes between
+blocks are not counted here. The table below gives the estimates of each
+block that carries them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Sketch
+     - Wire loads
+     - Bottom plates
+   * - ifmix
+     - 180 x 120 um
+     - 12 fF on each quad source node, 4 to 6 fF on the tail, LO gate and
+       output nodes, 20 fF on the PMOS bias line
+     - 5.2 fF on each LO gate
+   * - regmix
+     - 110 x 80 um
+     - 6 fF on each quad source node, 3 to 6 fF elsewhere
+     - 5.2 fF on each coupled LO node, 8.1 fF on out_n
+   * - bbload
+     - 70 x 60 um
+     - 6 fF a side
+     - 4.9 fF a side
+   * - bias
+     - 120 x 60 um
+     - 12 fF on the PMOS reference line, 3 to 4 fF elsewhere
+     - none, the decoupling plates sit on vss

@@ -33,6 +33,28 @@ ifmix
 - The steering tail ran 10 % low at ss with L = 0.5 um. L = 1 um fixed it.
 - At 1/4 scale the auxiliary mixer never reached full steering within the
   0.2 V half range, so the trim stayed under 1.5 dB. It is drawn at 0.3 scale.
+- Every PMOS current ran 12 to 14 % low at ss (steering tail 258 against
+  300 uA, bleed 439 against 500 uA). The regular-Vth PMOS reference needed
+  1.28 V of Vsg, which left its NMOS feed 0.34 V of Vds against 0.8 V on the
+  NMOS diode. The feed and the NMOS reference are now cascoded, with the
+  cascode gates at the input common mode so that both sit at the main tail's
+  Vds, and the PMOS reference is low-Vth with L = 2 um.
+- With both diodes at the tail's Vds the 1 mA tail still ran 6 to 10 % high.
+  A single-finger reference copies about 6 % off a multi-finger device in
+  these models, and 2.5 um fingers sit in a worse bin. The reference and every
+  NMOS copy now use 5 um fingers, two of them in the reference.
+- The LO replica source has only 0.25 V of Vsd under lo_cm at ss and ran
+  11 % low. It has its own PMOS reference with 20 um by 4 um fingers and now
+  runs 6 % low there.
+- At ss the switching quad came within 6 mV of triode at phase code 2047
+  (28 mV at mid), with bb near 1.06 V. The bleed is raised to 0.56 mA a side,
+  86 % of the main and auxiliary current, which puts bb at 1.35 V at ss, and
+  bbload carries 1.5 pF of common-mode capacitance a side. The LO replica quad
+  follows the lower crossing current.
+- The gain trim reached only 1.57 dB up at tt, with the steering pair at an
+  84/16 split at code 2047. The auxiliary pairs are widened to 25 um at the
+  same current and the degeneration resistors are shortened from 1.2 to
+  0.5 um, which gives 1.94 dB at tt.
 
 vdelay
 ------
@@ -51,6 +73,24 @@ vdelay
   the delay stage's common mode and the slow tail is 2.7 % wider.
 - The steering tail delivered 15 % low at ss through channel-length
   modulation. A low-Vth diode and tail at L = 2 um fixed it.
+
+bias
+----
+
+- The NMOS feed of the PMOS reference sat at 0.27 V at ss and every output
+  ran 7 to 10 % low. The feed and the reference are cascoded from a low-Vth
+  diode on a resistor fed from vdd, and the PMOS reference and outputs are
+  low-Vth with L = 2 um.
+- A 2 um wide, 1 um long NMOS finger falls into a model bin with a negative
+  Dsub, which stops the simulation. The reference uses 5 um fingers.
+
+regmix
+------
+
+- The feed of the PMOS reference had the ifmix fault, and its tail the
+  single-finger copy error. Both are mended as in ifmix. The PMOS reference
+  is as wide and long as the ifmix replica reference, since it feeds only the
+  replica source.
 
 antialias
 ---------
@@ -123,6 +163,14 @@ dac11
   code, because the first DAC settled with a time constant of a few hundred
   nanoseconds. The DAC was made faster and the windows are 200 ns with
   125 ns of settling.
+- The phase and gain decks stepped the DAC codes inside one transient, and
+  each window needed 120 ns or more for the DAC to settle. Each code now gets
+  its own operating point and transient in a loop of the same process, which
+  keeps one mismatch draw, and the phase bench runs 0.5 us in all instead of
+  0.76 us.
+- The phase and gain benches drove bbload from one mixer, so bb sat higher
+  than in the stage. The other mixer is now present with its LO ports
+  grounded, which gives bbload its full DC current.
 - In the first calmode run the engine never enabled the calibration path,
   so the codes held at 1024 and the power was read with the regressor mixers
   and comparators off. The benches released reset_n before the first clock

@@ -49,6 +49,21 @@ proc measure::value {log name} {
     return $text
 }
 
+# Checks that a measure ran over the window asked for. ngspice cuts a window
+# that runs past the end of the run and reports no failure.
+proc measure::window {log name from to} {
+    set pattern "^[string tolower $name]\\s*=\\s*\\S+\\s+from=\\s*(\\S+)\\s+to=\\s*(\\S+)"
+    if {![regexp -line -nocase $pattern $log -> start stop]} {
+        error "measure $name echoes no window"
+    }
+    foreach {asked got} [list $from $start $to $stop] {
+        set asked [seconds $asked]
+        if {![string is double -strict $got] || abs($got - $asked) > 1e-6 * abs($asked) + 1e-15} {
+            error "measure $name ran over $start to $stop, not $from to $to"
+        }
+    }
+}
+
 # Phasor A exp(j phi) of A cos(w t + phi), as {real imaginary}.
 proc measure::phasor {log name from to} {
     set span [expr {[seconds $to] - [seconds $from]}]
