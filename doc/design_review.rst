@@ -49,15 +49,17 @@ its severity, the fix taken and the test or run that covers it. A cover marked
      - DAC window from 0.1 to 0.5 V with NMOS switch trees, PMOS steering
        pairs degenerated for a near-linear transfer, string ends set by the
        bias block.
-     - ``gain`` and ``phase`` benches (tail margin at codes 0, 1024 and 2047,
-       ``phase.step_deg``) at every corner.
+     - Rows ``tail_headroom``, ``tail_current`` and ``phase_step`` at every
+       corner, from the ``gain`` and ``phase`` benches.
    * - D4
      - With a fixed LO common mode the quad's body effect pulls the input-pair
        drain down to about 0.15 V of Vds at ss.
      - Margin risk at ss
      - MIM coupling of the LO into the quad gates, common mode from a replica
        quad with body effect.
-     - ``phase`` bench at ss, least input-pair Vds - Vdsat over an LO cycle.
+     - Rows ``pair_headroom`` and ``quad_headroom`` at every corner, least
+       Vds - Vdsat over an LO cycle at phase codes 0, 1024 and 2047. The
+       ``phase`` bench also prints the gain change across those codes.
    * - D5
      - A regressor comparator offset larger than the regressor amplitude
        blinds the sign, and the regmix load mismatch adds to it.
@@ -70,7 +72,8 @@ its severity, the fix taken and the test or run that covers it. A cover marked
        phase span toward 25 degrees at ff.
      - Margin risk on phase_span
      - Path amplitudes within 0.9 to 1.1, 1.05 ns between paths at tt.
-     - ``phase`` bench prints both sides about code 1024 and the ratio.
+     - ``phase`` bench prints both sides about code 1024, and the row
+       ``path_amplitude_ratio`` holds the ratio at every corner.
    * - D7
      - Characterising each cell at seven codes in separate runs costs about
        480 core-minutes, over the CI limit on two cores.
