@@ -49,21 +49,25 @@ proc measure::value {log name} {
     return $text
 }
 
-# A windowed measure, whose window ngspice echoes. A window that runs past
-# the end of the run is cut there without a 'failed', so the echo must
-# match the window asked for.
-proc measure::windowed {log name from to} {
-    set result [value $log $name]
+# Checks that a measure ran over the window asked for. ngspice cuts a window
+# that runs past the end of the run and reports no failure.
+proc measure::window {log name from to} {
     set pattern "^[string tolower $name]\\s*=\\s*\\S+\\s+from=\\s*(\\S+)\\s+to=\\s*(\\S+)"
     if {![regexp -line -nocase $pattern $log -> start stop]} {
         error "measure $name echoes no window"
     }
     set span [expr {[seconds $to] - [seconds $from]}]
     foreach echoed [list $start $stop] asked [list [seconds $from] [seconds $to]] {
-        if {abs($echoed - $asked) > 1e-4 * $span} {
+        if {![string is double -strict $echoed] || abs($echoed - $asked) > 1e-4 * $span} {
             error "measure $name ran over $start to $stop, not $from to $to"
         }
     }
+}
+
+# A windowed measure's value, once its window is checked.
+proc measure::windowed {log name from to} {
+    set result [value $log $name]
+    window $log $name $from $to
     return $result
 }
 
