@@ -12,9 +12,7 @@ kolweave calibration-mode bench
 .include $ROOT/benches/sources.spice
 .model sslms_vvp d_cosim simulation="ivlng" sim_args=["engine.vvp"]
 
-* With bypass, true gmin stepping ends on a false operating point (bb near
-* 0.18 V), so the operating point goes to source stepping at once.
-.options reltol=1e-3 bypass=1 klu gminsteps=0
+.options reltol=1e-3 bypass=1 klu
 
 * ---------------------------------------------------------------- stage
 xdut vdd vss iref lo2_i_p lo2_i_n lo2_q_p lo2_q_n if_i_p if_i_n if_q_p if_q_n clk reset_n calibrate

@@ -56,16 +56,18 @@ xin_p        drain_p rf_p tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2
 xin_n        drain_n rf_n tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2
 + ad=1.45 as=1.45 pd=12.5 ps=12.5
 
-* Switching quad at half the ifmix width, so D3, which drives two of these,
-* sees the load of one ifmix LO port, as D1 and D2 do.
-xquad_pp     out_n gate_p drain_p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2
-+ ad=1.16 as=1.16 pd=10 ps=10
-xquad_pn     out_p gate_n drain_p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2
-+ ad=1.16 as=1.16 pd=10 ps=10
-xquad_np     out_p gate_p drain_n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2
-+ ad=1.16 as=1.16 pd=10 ps=10
-xquad_nn     out_n gate_n drain_n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2
-+ ad=1.16 as=1.16 pd=10 ps=10
+* Switching quad at a quarter of the ifmix width. With the small coupling
+* capacitor and swap below, each LO port loads D3 with 18.7 fF against the
+* ifmix port's 36.9 fF at 205 MHz and tt, so D3, which drives two, sees
+* D2's load within 2 %.
+xquad_pp     out_n gate_p drain_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xquad_pn     out_p gate_n drain_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xquad_np     out_p gate_p drain_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xquad_nn     out_n gate_n drain_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ============================================================================
 * Load
@@ -84,9 +86,9 @@ xpole        out_p out_n sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8
 * 13.3 uA, two of the reference's three fingers
 xrep_source   lo_cm      pbias        vdd vdd    sky130_fd_pr__pfet_01v8_lvt w=40  l=4    nf=2
 + ad=5.8   as=5.8   pd=42    ps=42
-* quad density at the LO crossing, half the ifmix replica with the quad
-xrep_quad    lo_cm lo_cm rep_mid vss sky130_fd_pr__nfet_01v8_lvt w=1.7 l=0.15 nf=1
-+ ad=0.493 as=0.493 pd=3.98 ps=3.98
+* quad density at the LO crossing
+xrep_quad    lo_cm lo_cm rep_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.85 l=0.15 nf=1
++ ad=0.247 as=0.247 pd=2.28 ps=2.28
 * margin above Vdsat of the input pair
 xrep_margin  rep_mid rep_drain vss sky130_fd_pr__res_high_po_0p35 l=11.3
 * a third of the input density, so it sits in triode
@@ -95,23 +97,23 @@ xrep_in_p    rep_drain rf_p tail vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 nf
 xrep_in_n    rep_drain rf_n tail vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 nf=1
 + ad=0.464 as=0.464 pd=3.78 ps=3.78
 
-* LO coupling at half the ifmix area, for the same divider into half the quad
-xlo_cap_p    lo_p coupled_p sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
-xlo_cap_n    lo_n coupled_n sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+* 72 fF, about three times the quad side, 74 % of the LO at the gates
+xlo_cap_p    lo_p coupled_p sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xlo_cap_n    lo_n coupled_n sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xlo_bias_p   lo_cm coupled_p vss sky130_fd_pr__res_high_po_0p35 l=49
 xlo_bias_n   lo_cm coupled_n vss sky130_fd_pr__res_high_po_0p35 l=49
 
 * The swap is PMOS only, with low Vth. The LO common mode sits near 1.2 to
 * 1.4 V, where an NMOS switch would barely turn on.
-* half width with the quad, the same time constant into its gates
-xswap_pp     coupled_p chop   gate_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xswap_nn     coupled_n chop   gate_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xswap_pn     coupled_p chop_b gate_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xswap_np     coupled_n chop_b gate_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* small against the quad gates, about 50 ps into them
+xswap_pp     coupled_p chop   gate_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+xswap_nn     coupled_n chop   gate_n vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+xswap_pn     coupled_p chop_b gate_n vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+xswap_np     coupled_n chop_b gate_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * ============================================================================
 * Wire loads and MIM bottom plates
@@ -123,8 +125,8 @@ xswap_np     coupled_n chop_b gate_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 
 cwire_drain_p drain_p    vss  6f    $ 60 um, input drains to the quad
 cwire_drain_n drain_n    vss  6f    $ 60 um
 cwire_tail    tail       vss  3f    $ 30 um
-cwire_gate_p  gate_p     vss  4f    $ 40 um, swap to two quad gates
-cwire_gate_n  gate_n     vss  4f    $ 40 um
+cwire_gate_p  gate_p     vss  2f    $ 20 um, swap to two quad gates
+cwire_gate_n  gate_n     vss  2f    $ 20 um
 cwire_out_p   out_p      vss  4f    $ 40 um, quad drains to the load
 cwire_out_n   out_n      vss  4f    $ 40 um
 cwire_nbias   nbias      vss  6f    $ 60 um, pass gate to the tail and feed
@@ -132,8 +134,8 @@ cwire_pbias   pbias      vss  3f    $ 30 um
 
 * Bottom plates on metal 3 at 12.4 aF/um2 and 41 aF/um of edge, from the
 * PDK's extraction rules
-cplate_p      coupled_p  vss  3.1f  $ 10.6 x 10.6 um coupling cap
-cplate_n      coupled_n  vss  3.1f
+cplate_p      coupled_p  vss  1.4f  $ 6 x 6 um coupling cap
+cplate_n      coupled_n  vss  1.4f
 cplate_pole   out_n      vss  8.1f  $ 19.8 x 19.8 um pole cap
 
 .ends regmix

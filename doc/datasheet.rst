@@ -263,12 +263,13 @@ applies. The candidates are listed below with the reason for each.
      - A clocked regenerative comparator, reset every clock. Its operating
        point at power-up is set by the enable, which holds it reset.
 
-The whole-stage operating point is solved by source stepping alone. With
-device bypass, gmin stepping in ngspice converged on a false operating point
-(bb near 0.18 V, every bias node off), so the stage benches set
-``gminsteps=0`` and refuse a log that shows gmin stepping or a transient
-operating point. The engine's view gives the reset state from time zero, so
-no DAC output floats there.
+The first cut's whole-stage operating point was false: ngspice's gmin
+stepping ended with bb near 0.18 V and every bias node off. With the
+cascoded bias feeds, gmin stepping, source stepping and a transient operating
+point all reach the same point (bb at 1.574 V at tt). The stage bench refuses
+a run whose bb common mode at time zero is below 1.0 V or within 0.1 V of
+the supply. The engine's view gives the reset state from time zero, so no
+DAC output floats there.
 
 6. Floorplan and wire loads
 ===========================

@@ -211,8 +211,8 @@ covers each.
      - Blocks same_draw away from tt, and voids every early window
      - The engine's ngspice view inverts, and its wrapper sends inverted,
        every bit that is high in reset, so the nets hold the reset state
-       from time zero. The stage decks go to source stepping at once and
-       refuse a log with gmin stepping or a transient operating point.
+       from time zero. The stage bench refuses a run whose bb common mode
+       at time zero is not that of a working stage.
      - ``tests/reset.test`` (reset state at time zero), row ``same_draw`` at
        every corner and sample.
    * - R8

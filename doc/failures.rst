@@ -198,9 +198,10 @@ dac11
   device bypass, dynamic gmin stepping failed and true gmin stepping ended
   with bb at 0.18 V, the bias nodes off and vcm_aa at 1.72 V, and the
   transient then spent its first 250 ns recovering (the DAC mids reached
-  0.30 V only after 200 ns). Source stepping alone (``gminsteps=0``), or
-  bypass off, finds bb at 1.336 V at tt. The stage decks go to source
-  stepping at once and refuse a log that shows gmin stepping.
+  0.30 V only after 200 ns). Source stepping alone, or bypass off, found bb
+  at 1.336 V at tt. After the bias feeds were cascoded every strategy
+  reaches the same point, and the stage bench refuses a run whose bb common
+  mode at time zero is not that of a working stage.
 - A second analysis in one ngspice process restarts the Icarus engine, which
   stops with 'This VVP simulation has already run', so code sets cannot be
   run with alter and a new tran. The stage drives one transient through

@@ -25,15 +25,3 @@ proc wrapped {prefix items} {
     lappend lines $line
     return [join $lines \n]
 }
-
-# PWL text of a level that steps at the given times, from {time_ns level}
-# pairs; the first pair gives the level at time zero, each step takes 0.2 ns
-proc stepped_pwl {steps} {
-    set points "0 [lindex $steps 1]"
-    set previous [lindex $steps 1]
-    foreach {time level} [lrange $steps 2 end] {
-        append points " ${time}n $previous [expr {$time + 0.2}]n $level"
-        set previous $level
-    }
-    return "pwl($points)"
-}

@@ -56,7 +56,7 @@ cd $dir
 
 # settings of signoff's own decks, so every run is one thread
 set handle [open .spiceinit w]
-puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
+puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
 close $handle
 
 # ------------------------------------------------------------------ plan
@@ -182,21 +182,31 @@ proc residual {name span} {
 }
 
 # ------------------------------------------------------------------ operating point
-# The operating point must be the circuit's own, not one that gmin stepping
-# settled on, so the log is searched for the notes that ngspice leaves.
+# A false operating point (the first cut's sat with bb at 0.18 V and every
+# bias node off) recovers within the transient and voids the early windows,
+# so each run's bb common mode at time zero must sit where the mixers put it.
 proc check_operating_point {text} {
-    if {[regexp -nocase {(source stepping failed|transient op|gmin stepping completed)} $text match]} {
-        error "the operating point is not trusted: '$match'"
+    global env
+    set common [measure::value $text operating_common]
+    if {$common < 1.0 || $common > $env(SIGNOFF_VDD) - 0.1} {
+        error [format "bb common mode at the operating point is %.3f V, not a working stage" $common]
     }
 }
 
+# bb offset and common mode at the first point of a transient
+set operating_lines [list \
+    "let operating_offset = v(bb_p)\[0\] - v(bb_n)\[0\]" "print operating_offset" \
+    "let operating_common = (v(bb_p)\[0\] + v(bb_n)\[0\]) / 2" "print operating_common"]
+
 # ------------------------------------------------------------------ same draw
-# A second process solves the operating point of the same text alone. The
+# A second process of the same text starts a transient of its own. The
 # model's characterisation will run in processes of its own, so the bb offset
-# there must equal the main run's, which shows that a seed gives one draw.
+# at its operating point must equal the main run's, which shows that a seed
+# gives one draw. Both solve the operating point the same way, so any
+# difference is the draw.
 set deck [write_deck stage [stimulus::deck $root -tones $tones -edges $edges -reltol $reltol]]
 set operating [start_batch operating [read [set handle [open $deck]]][close $handle] \
-    {op "let operating_offset = v(bb_p) - v(bb_n)" "print operating_offset"}]
+    [concat {"set xtrtol=7" "save v(bb_p) v(bb_n)" "tran 0.05n 0.1n 0 0.05n"} $operating_lines]]
 
 # ------------------------------------------------------------------ before calibration
 # At typical without a seed, a run beside the main one holds mid codes from
@@ -207,6 +217,7 @@ if {$nominal_tt} {
     set before [start_batch before [stimulus::deck $root \
         -tones [list [list desired 209e6 $q_on {}] [list image 211e6 $q_on {}]]] [concat \
         [list "set xtrtol=7" "save v(bb_p) v(bb_n)" "tran 0.05n [ns $before_to] 0 0.2n"] \
+        $operating_lines \
         [split [measure::tone before_desired "v(bb_p)-v(bb_n)" 4e6 [ns $before_from] [ns $before_to]] \n] \
         [split [measure::tone before_image "v(bb_p)-v(bb_n)" 6e6 [ns $before_from] [ns $before_to]] \n]]]
 }
@@ -221,10 +232,8 @@ session::command $main "save v(bb_p) v(bb_n) v(xdut.e_p) v(xdut.e_n) v(xdut.lo_q
 advance $main [lindex $windows 0 1] [concat \
     [split [measure::tone path "v(bb_p)-v(bb_n)" $residual_frequency [ns [lindex $path_window 0]] [ns [lindex $path_window 1]]] \n] \
     [residual_lines residual_0 [lindex $windows 0]] \
-    [list "let operating_offset = v(bb_p)\[0\] - v(bb_n)\[0\]" "print operating_offset" \
-          "let operating_common = (v(bb_p)\[0\] + v(bb_n)\[0\]) / 2" "print operating_common"]]
-check_operating_point [read [set handle [open stage.log]]]
-close $handle
+    $operating_lines]
+check_operating_point $log
 set path_amplitude [measure::amplitude $log path [ns [lindex $path_window 0]] [ns [lindex $path_window 1]]]
 
 # the two lever arms

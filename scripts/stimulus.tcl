@@ -142,9 +142,7 @@ proc stimulus::deck {root args} {
         ".include [file join $root rtl sslms_logic.spice]" \
         ".include [file join $root benches sources.spice]" \
         ".model sslms_vvp d_cosim simulation=\"ivlng\" sim_args=\[\"engine.vvp\"\]" \
-        "* With bypass, true gmin stepping ends on a false operating point (bb" \
-        "* near 0.18 V), so the operating point goes to source stepping at once." \
-        ".options reltol=[dict get $options -reltol] bypass=1 klu gminsteps=0" \
+        ".options reltol=[dict get $options -reltol] bypass=1 klu" \
         "" \
         [wrapped xdut [concat [top_ports $root] kolweave]] \
         "vdd       vdd 0 {vdd}" \
