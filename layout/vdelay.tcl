@@ -10,9 +10,9 @@ file mkdir $build/cells
 
 # ------------------------------------------------------------------ row
 # Every device finger is one generator cell. Cells of one group abut, so their
-# guard rings merge, and groups are split by gaps that carry the bridges
-# between the two routing channels. Each MOS unit is {name S G D}, each
-# resistor {name top bottom}, each MIM {name top_plate bottom_plate}.
+# guard rings merge, and groups are split by small gaps. Each MOS unit is
+# {name S G D}, each resistor {name top bottom}, each MIM
+# {name top_plate bottom_plate}.
 
 set kinds {
     p10   {sky130_fd_pr__pfet_01v8_lvt {w 10  l 0.5}}
@@ -59,6 +59,14 @@ lappend groups [list $dummy_p10 \
 lappend groups [list $dummy_p8 {p8 vdd pgate steer_common} {p8 vdd pgate pref_tail} \
     {p8 vdd pgate steer_common} $dummy_p8]
 
+# degeneration and replica resistors
+lappend groups [list {rdeg steer_common deg_p} {rprep pref_tail prep_p} \
+    {rprep pref_tail prep_n} {rdeg steer_common deg_n}]
+
+# replicas of the pair devices
+lappend groups [list $dummy_n3 {r34 ref_tail mid_cm ibias} {r34 pleg_tail mid_cm pgate} \
+    {r4 fast_ref mid_cm fast_diode} {r4 slow_ref mid_cm slow_diode} $dummy_n3]
+
 # mid tail about the reference and the PMOS feed
 lappend groups [list $dummy_n2 $tail $tail {n2 vss ibias ref_tail} $tail $tail $tail \
     {n2 vss ibias pleg_tail} $tail $tail $dummy_n2]
@@ -68,50 +76,42 @@ lappend groups [list $dummy_l4 $fast_a $slow_b $slow_b $fast_a $fast_a $slow_b \
     {l4 vss fast_diode fast_ref} {l4 vss slow_diode slow_ref} \
     $slow_b $fast_a $fast_a $slow_b $slow_b $fast_a $dummy_l4]
 
-# replicas of the pair devices
-lappend groups [list $dummy_n3 {r34 ref_tail mid_cm ibias} {r34 pleg_tail mid_cm pgate} \
-    {r4 fast_ref mid_cm fast_diode} {r4 slow_ref mid_cm slow_diode} $dummy_n3]
+# limiting pair
+lappend groups [list $dummy_n3 $mid_a $mid_b $mid_b $mid_a $mid_a $mid_b $mid_b $mid_a $dummy_n3]
 
-# limiting pair, then the fast and slow output pairs
-lappend groups [list $dummy_n3 $mid_a $mid_b $mid_b $mid_a $mid_a $mid_b $mid_b $mid_a $dummy_n3 \
-    $fast_p $fast_n $fast_n $fast_p $fast_p $fast_n $fast_n $fast_p $dummy_n3 \
-    $slow_p $slow_n $slow_n $slow_p $slow_p $slow_n $slow_n $slow_p $dummy_n3]
+# Delay poles between the limiting and slow pairs, so mid and dly stay
+# short. The signal end of each resistor is its lower pad, except rdly,
+# whose upper pad takes mid.
+lappend groups [list {rcm mid_cm mid_p} {rcm mid_cm mid_n} {rmid vdd mid_p} {rmid vdd mid_n} \
+    {c39 vss mid_p vss} {c39 vss mid_n vss} {rdly mid_p dly_p} {rdly mid_n dly_n} \
+    {c23 vss dly_p vss} {c23 vss dly_n vss}]
 
-# MOS load capacitors
-lappend groups [list {c23 vss dly_p vss} {c39 vss mid_p vss} {c39 vss mid_n vss} {c23 vss dly_n vss}]
+# slow and fast output pairs
+lappend groups [list $dummy_n3 $slow_p $slow_n $slow_n $slow_p $slow_p $slow_n $slow_n $slow_p $dummy_n3]
+lappend groups [list $dummy_n3 $fast_p $fast_n $fast_n $fast_p $fast_p $fast_n $fast_n $fast_p $dummy_n3]
 
-# resistors, mirrored about the output loads
-lappend groups [list {rdeg steer_common deg_p} {rprep pref_tail prep_p} {rin mid_cm gate_p} \
-    {rcm mid_p mid_cm} {rmid mid_p vdd} {rdly mid_p dly_p} {rout out_p vdd} \
-    {rout out_n vdd} {rdly mid_n dly_n} {rmid mid_n vdd} {rcm mid_n mid_cm} \
-    {rin mid_cm gate_n} {rprep pref_tail prep_n} {rdeg steer_common deg_n}]
-
+# output loads, input bias and coupling
+lappend groups [list {rout vdd out_p} {rout vdd out_n} {rin mid_cm gate_p} {rin mid_cm gate_n}]
 lappend groups [list {mim gate_p in_p}]
 lappend groups [list {mim gate_n in_n}]
 
 # ------------------------------------------------------------------ routing plan
-# Source and drain pads and resistor tops route up, gates and resistor
-# bottoms down, MIM plates down. Tracks are listed from the row outward.
-set top_tracks {vss vdd ref_tail pleg_tail fast_ref slow_ref mid_tail fast_tail slow_tail
-    pref_tail steer_common deg_p deg_n prep_p prep_n pgate fast_diode slow_diode ibias
-    mid_p mid_n mid_cm out_p out_n}
-set bottom_tracks {vss vdd ctl_p ctl_n ibias pgate fast_diode slow_diode mid_cm gate_p gate_n
-    dly_p dly_n mid_p mid_n deg_p deg_n prep_p prep_n in_p in_n}
+# Every net gets one m3 track at the height of its own pads, over the cells
+# where they are free, and every pad an m2 drop to it. Nets are placed in
+# this order, so the delay nodes get the shortest drops.
+set priority {mid_p mid_n dly_p dly_n out_p out_n gate_p gate_n mid_tail slow_tail fast_tail
+    in_p in_n mid_cm fast_diode slow_diode steer_common deg_p deg_n prep_p prep_n pgate pref_tail
+    ibias ref_tail pleg_tail fast_ref slow_ref ctl_p ctl_n vdd vss}
 set ports {vdd vss in_p in_n ctl_p ctl_n out_p out_n ibias}
 
-# group index after which each bridge between the channels sits
-set bridges {
-    vss 2  vdd 1  deg_p 0  deg_n 0  prep_p 0  prep_n 0  pgate 1  ibias 2
-    fast_diode 3  slow_diode 3  mid_cm 4  mid_p 6  mid_n 6
-}
-
-set gap          4.0
+set gap          1.4
+set well_gap     2.4
+set mim_gap      4.0
 set ring_gap     0.6
-set bridge_pitch 0.8
-set track_pitch  1.0
 set track_width  0.5
 set line_width   0.26
-set channel_gap  2.0
+set track_step   0.25
+set mim_keepout  1.6
 
 # ------------------------------------------------------------------ helpers
 proc grid {value} {
@@ -224,9 +224,10 @@ load vdelay
 snap internal
 set pins {}
 set ties {}
+set keepouts {}
+set plates {}
+set openings {}
 set x 0.0
-set row_top 0.0
-set gap_left {}
 
 foreach group $groups {
     set first 1
@@ -238,6 +239,7 @@ foreach group $groups {
         # Rings of unequal cells would overlap with their contact cuts out of
         # step, so only cells of one kind abut.
         if {$previous ne "" && $previous ne $kind} {
+            lappend openings [expr {$x + $ring_gap / 2}]
             set x [expr {$x + $ring_gap}]
         }
         set previous $kind
@@ -247,7 +249,6 @@ foreach group $groups {
         set oy [expr {-$by1}]
         box [grid $ox]um [grid $oy]um [grid $ox]um [grid $oy]um
         getcell $name child 0 0
-        set row_top [expr {max($row_top, $by2 - $by1)}]
 
         # pads of the unit in cell coordinates
         set stripes {}
@@ -280,28 +281,31 @@ foreach group $groups {
                 set top [expr {$oy + $sy2}]
                 rect metal1 [expr {$cx - 0.13}] [expr {$top - 0.2}] [expr {$cx + 0.13}] [expr {$top + 0.4}]
                 via1_pad $cx [expr {$top + 0.2}]
-                lappend pins [list $net top $cx [expr {$top + 0.2}]]
+                lappend pins [list $net $cx [expr {$top + 0.2}]]
             }
             lassign $gate_pad sx1 sy1 sx2 sy2
             set cx [expr {$ox + ($sx1 + $sx2) / 2}]
             set bottom [expr {$oy + $sy1}]
             rect metal1 [expr {$cx - 0.13}] [expr {$bottom - 0.4}] [expr {$cx + 0.13}] [expr {$oy + $sy2}]
             via1_pad $cx [expr {$bottom - 0.2}]
-            lappend pins [list $gate bottom $cx [expr {$bottom - 0.2}]]
+            lappend pins [list $gate $cx [expr {$bottom - 0.2}]]
         } elseif {$kind eq "mim"} {
             # Both plates leave below the cell on m4, the bottom plate from the
             # generator's own m4 strip, and drop to m2 far enough from the
             # capacitor to clear its m3 spacing.
             lassign $nets top_plate bottom_plate
             lassign [lindex $m3 0] px1 py1 px2 py2
-            set drop [expr {$oy + $py1 - 1.6}]
+            set drop [expr {$oy + $py1 - $mim_keepout}]
+            lappend keepouts [list [expr {$ox + $px1 - $mim_keepout}] [expr {$oy + $py1 - $mim_keepout + 0.3}] \
+                [expr {$ox + $px2 + $mim_keepout}] [expr {$oy + $py2 + $mim_keepout}]]
             foreach shape [lsort -real -index 0 $m4] net [list $top_plate $bottom_plate] {
                 lassign $shape sx1 sy1 sx2 sy2
                 set cx [expr {$sx2 - $sx1 > 2.0 ? $ox + $sx1 + 1.6 : $ox + ($sx1 + $sx2) / 2}]
                 rect metal4 [expr {$cx - 0.2}] [expr {$drop - 0.25}] [expr {$cx + 0.2}] [expr {$oy + $sy1 + 0.4}]
                 via3_pad $cx $drop
                 via2_pad $cx $drop
-                lappend pins [list $net bottom $cx $drop]
+                lappend pins [list $net $cx $drop]
+                lappend plates [list $net $cx $drop]
             }
         } else {
             lassign $nets upper lower
@@ -311,92 +315,212 @@ foreach group $groups {
                 if {$sy1 > 0} {
                     rect metal1 [expr {$cx - 0.16}] [expr {$oy + $sy2 - 0.4}] [expr {$cx + 0.16}] [expr {$oy + $sy2}]
                     via1_pad $cx [expr {$oy + $sy2 - 0.2}]
-                    lappend pins [list $upper top $cx [expr {$oy + $sy2 - 0.2}]]
+                    lappend pins [list $upper $cx [expr {$oy + $sy2 - 0.2}]]
                 } else {
                     rect metal1 [expr {$cx - 0.16}] [expr {$oy + $sy1}] [expr {$cx + 0.16}] [expr {$oy + $sy1 + 0.4}]
                     via1_pad $cx [expr {$oy + $sy1 + 0.2}]
-                    lappend pins [list $lower bottom $cx [expr {$oy + $sy1 + 0.2}]]
+                    lappend pins [list $lower $cx [expr {$oy + $sy1 + 0.2}]]
                 }
             }
         }
         set x [expr {$x + $bx2 - $bx1}]
         set first 0
     }
-    lappend gap_left $x
-    set x [expr {$x + $gap}]
-}
-set row_right [expr {$x - $gap}]
-
-# ------------------------------------------------------------------ channels
-proc track_y {side index} {
-    global row_top channel_gap track_pitch
-    if {$side eq "top"} {
-        return [expr {$row_top + $channel_gap + $index * $track_pitch}]
+    switch -glob [lindex $group 0 0] {
+        mim     {set space $mim_gap}
+        p*      {set space $well_gap}
+        default {set space $gap}
     }
-    return [expr {-$channel_gap - 1.5 - $index * $track_pitch}]
+    lappend openings [expr {$x + $space / 2}]
+    set x [expr {$x + $space}]
 }
 
-# ring ties go up to vss or vdd
+# ring ties go to vss or vdd
 foreach tie $ties {
     lassign $tie cx y1 y2 pmos
     via1_pad $cx [expr {($y1 + $y2) / 2}]
-    lappend pins [list [expr {$pmos ? "vdd" : "vss"}] top $cx [expr {($y1 + $y2) / 2}]]
+    lappend pins [list [expr {$pmos ? "vdd" : "vss"}] $cx [expr {($y1 + $y2) / 2}]]
 }
 
-# bridges in the gap after their group
-set used {}
-foreach {net group} $bridges {
-    set slot [expr {[llength [lsearch -all $used $group]]}]
-    lappend used $group
-    set cx [expr {[lindex $gap_left $group] + 0.8 + $slot * $bridge_pitch}]
-    lappend pins [list $net top $cx [track_y bottom [lsearch $bottom_tracks $net]]]
-    lappend pins [list $net bottom $cx [track_y top [lsearch $top_tracks $net]]]
+# ------------------------------------------------------------------ tracks
+# Shapes already drawn, by layer, as {x1 y1 x2 y2 net}, in 5 um bins of x.
+# Shapes on one layer must touch or keep the layer's spacing, within a net
+# too.
+set bin 5.0
+array set spacing {metal2 0.15 metal3 0.31}
+array set drawn {}
+
+proc remember {layer x1 y1 x2 y2 net} {
+    global drawn bin
+    for {set index [expr {int(floor($x1 / $bin))}]} {$index <= int(floor($x2 / $bin))} {incr index} {
+        lappend drawn($layer,$index) [list $x1 $y1 $x2 $y2 $net]
+    }
 }
 
-array set span {}
+proc clashes {layer x1 y1 x2 y2 net} {
+    global drawn bin spacing
+    set space $spacing($layer)
+    for {set index [expr {int(floor($x1 / $bin))}]} {$index <= int(floor($x2 / $bin))} {incr index} {
+        if {![info exists drawn($layer,$index)]} {
+            continue
+        }
+        foreach shape $drawn($layer,$index) {
+            lassign $shape ax1 ay1 ax2 ay2 owner
+            set gap_x [expr {max($ax1 - $x2, $x1 - $ax2)}]
+            set gap_y [expr {max($ay1 - $y2, $y1 - $ay2)}]
+            if {$gap_x < $space && $gap_y < $space && ($owner ne $net || max($gap_x, $gap_y) > 0)} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
+# the shapes that join pads {x y} of one net to a track at height y
+proc track_shapes {pads y} {
+    global track_width line_width
+    set xs [lmap pad $pads {lindex $pad 0}]
+    set low [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+    set high [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+    set shapes [list [list metal3 $low [expr {$y - $track_width / 2}] $high [expr {$y + $track_width / 2}]]]
+    foreach pad $pads {
+        lassign $pad cx cy
+        lappend shapes [list metal2 [expr {$cx - $line_width / 2}] [expr {min($cy, $y)}] \
+            [expr {$cx + $line_width / 2}] [expr {max($cy, $y)}]]
+        foreach end [list $y $cy] {
+            lappend shapes [list metal2 [expr {$cx - 0.14}] [expr {$end - 0.2}] [expr {$cx + 0.14}] [expr {$end + 0.2}]]
+        }
+        lappend shapes [list metal3 [expr {$cx - 0.25}] [expr {$y - 0.25}] [expr {$cx + 0.25}] [expr {$y + 0.25}]]
+    }
+    return $shapes
+}
+
+proc free {net pads y} {
+    global keepouts
+    set xs [lsort -real [lmap pad $pads {lindex $pad 0}]]
+    foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
+        if {$right - $left > 0.001 && $right - $left < 0.43} {
+            return 0
+        }
+    }
+    foreach shape [track_shapes $pads $y] {
+        lassign $shape layer x1 y1 x2 y2
+        if {[clashes $layer $x1 $y1 $x2 $y2 $net]} {
+            return 0
+        }
+        if {$layer eq "metal3"} {
+            foreach keepout $keepouts {
+                lassign $keepout kx1 ky1 kx2 ky2
+                if {$kx1 < $x2 && $x1 < $kx2 && $ky1 < $y2 && $y1 < $ky2} {
+                    return 0
+                }
+            }
+        }
+    }
+    return 1
+}
+
+proc nearer {centre a b} {
+    expr {abs($a - $centre) < abs($b - $centre) ? -1 : 1}
+}
+
+# Heights outward from the median pad, the first that clears every shape of
+# the nets placed before. Returns the height, or nothing.
+proc find_track {net pads} {
+    global track_step
+    set heights [lsort -real [lmap pad $pads {lindex $pad 1}]]
+    set middle [grid [lindex $heights [expr {[llength $heights] / 2}]]]
+    for {set step 0} {$step < 200} {incr step} {
+        foreach y [list [expr {$middle + $step * $track_step}] [expr {$middle - $step * $track_step}]] {
+            if {[free $net $pads [grid $y]]} {
+                return [grid $y]
+            }
+        }
+    }
+    return {}
+}
+
+proc draw_track {net pads y} {
+    foreach shape [track_shapes $pads $y] {
+        lassign $shape layer x1 y1 x2 y2
+        rect $layer $x1 $y1 $x2 $y2
+        remember $layer $x1 $y1 $x2 $y2 $net
+    }
+    foreach pad $pads {
+        via2_pad [lindex $pad 0] $y
+    }
+}
+
+array set pins_of {}
 foreach pin $pins {
-    lassign $pin net side cx cy
-    set tracks [expr {$side eq "top" ? $top_tracks : $bottom_tracks}]
-    set index [lsearch $tracks $net]
-    if {$index < 0} {
-        error "net $net has no $side track"
-    }
-    set ty [track_y $side $index]
-    rect metal2 [expr {$cx - $line_width / 2}] [expr {min($cy, $ty)}] \
-        [expr {$cx + $line_width / 2}] [expr {max($cy, $ty)}]
-    via2_pad $cx $ty
-    if {[info exists span($side,$net)]} {
-        lassign $span($side,$net) low high
-        set span($side,$net) [list [expr {min($low, $cx)}] [expr {max($high, $cx)}]]
-    } else {
-        set span($side,$net) [list $cx $cx]
+    lassign $pin net cx cy
+    lappend pins_of($net) [list $cx $cy]
+    remember metal2 [expr {$cx - 0.14}] [expr {$cy - 0.2}] [expr {$cx + 0.14}] [expr {$cy + 0.2}] $net
+}
+foreach plate $plates {
+    lassign $plate net cx cy
+    remember metal3 [expr {$cx - 0.25}] [expr {$cy - 0.25}] [expr {$cx + 0.25}] [expr {$cy + 0.25}] $net
+}
+foreach net [array names pins_of] {
+    if {$net ni $priority} {
+        error "net $net has no place in the routing order"
     }
 }
 
-foreach key [array names span] {
-    lassign [split $key ,] side net
-    lassign $span($key) low high
-    set ty [track_y $side [lsearch [expr {$side eq "top" ? $top_tracks : $bottom_tracks}] $net]]
-    rect metal3 [expr {$low - 0.3}] [expr {$ty - $track_width / 2}] \
-        [expr {$high + 0.3}] [expr {$ty + $track_width / 2}]
+# A net whose gate pads can't share a track with its upper pads gets a
+# second track below, joined to the first by an m2 drop in a gap between
+# cells.
+array set track_y {}
+foreach net $priority {
+    set y [find_track $net $pins_of($net)]
+    if {$y ne ""} {
+        draw_track $net $pins_of($net) $y
+        set track_y($net) $y
+        continue
+    }
+
+    set upper {}
+    set lower {}
+    foreach pad $pins_of($net) {
+        if {[lindex $pad 1] < 1.0} {
+            lappend lower $pad
+        } else {
+            lappend upper $pad
+        }
+    }
+    set xs [lmap pad $pins_of($net) {lindex $pad 0}]
+    set centre [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]
+    set joined 0
+    foreach bx [lsort -real -command [list nearer $centre] $openings] {
+        set bridge [list [list $bx 0.5]]
+        set y [find_track $net [concat $upper $bridge]]
+        if {$y eq ""} {
+            continue
+        }
+        set y2 [find_track $net [concat $lower $bridge]]
+        if {$y2 ne ""} {
+            draw_track $net [concat $upper $bridge] $y
+            draw_track $net [concat $lower $bridge] $y2
+            set track_y($net) $y
+            set joined 1
+            break
+        }
+    }
+    if {!$joined} {
+        error "no track for $net"
+    }
 }
 
 # ------------------------------------------------------------------ ports
 set index 1
 foreach net $ports {
-    foreach side {top bottom} {
-        if {[info exists span($side,$net)]} {
-            set tracks [expr {$side eq "top" ? $top_tracks : $bottom_tracks}]
-            set ty [track_y $side [lsearch $tracks $net]]
-            set lx [lindex $span($side,$net) 0]
-            box [grid [expr {$lx - 0.3}]]um [grid [expr {$ty - $track_width / 2}]]um \
-                [grid [expr {$lx + 0.3}]]um [grid [expr {$ty + $track_width / 2}]]um
-            label $net c metal3
-            port make $index
-            incr index
-            break
-        }
-    }
+    set lx [tcl::mathfunc::min {*}[lmap pin $pins_of($net) {lindex $pin 0}]]
+    set y $track_y($net)
+    box [grid [expr {$lx - 0.3}]]um [grid [expr {$y - $track_width / 2}]]um \
+        [grid [expr {$lx + 0.3}]]um [grid [expr {$y + $track_width / 2}]]um
+    label $net c metal3
+    port make $index
+    incr index
 }
 
 # ------------------------------------------------------------------ output
