@@ -85,19 +85,21 @@ Drawn delay core
 One vdelay is drawn by ``layout/vdelay.tcl`` in Magic from the kit's device
 generators, one generator cell a finger, in a single row. The steering pair
 and its replica, the steering tail about its reference and the NMOS mirrors
-are placed in common centroid. The limiting and output pairs are
-interdigitated with dummies at each end, and the resistors are mirrored about
-the output loads. Drains, sources and resistor tops rise on metal 2 to a
-metal-3 channel above the row, and gates, resistor bottoms and MIM plates drop
-to a channel below. Nets on both sides are bridged in the gaps between
-groups. Every port is labelled on metal 3.
+are placed in common centroid. The limiting, slow and fast pairs are three
+interdigitated groups with dummies at each end. The delay-pole resistors and
+the matched MOS load capacitors sit between the limiting and slow pairs, and
+the output loads next to the fast pair, so the mid, dly and out nodes stay
+local. Each net takes one metal-3 track at the height of its own pads, over
+the cells, with a metal-2 drop from every pad. The two sides of mid, dly and
+out keep their tracks 2 um apart, and the output tracks run side by side
+over the same span. Every port is labelled on metal 3.
 
-Because LVS admits no ideal capacitor, the schematic no longer carries the
-inner wire-load estimates. Until ``kolweave.toml`` takes the layout key, the
-stage simulates vdelay without them.
+Because LVS admits no ideal capacitor, the schematic carries no inner
+wire-load estimates. Until ``kolweave.toml`` takes the layout key, the stage
+simulates vdelay without them.
 
-The table below gives the figures of ``make core`` and of the extracted
-core in the phase bench (``signoff run signoff/vdelay.toml``).
+The table below gives the figures of ``signoff run signoff/vdelay.toml -j 2``
+(DRC, LVS and C-only extraction, then the phase bench on the extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -113,35 +115,36 @@ core in the phase bench (``signoff run signoff/vdelay.toml``).
      -
      -
    * - Area, extracted wiring
-     - 24725 um2, 1195 fF
+     - 12589 um2, 474 fF
      -
      -
      -
    * - phase_span (limit 25 deg)
-     - 36.73 deg
-     - 42.43 deg
-     - 37.86 deg
-     - 34.36 deg
+     - 32.49 deg
+     - 38.10 deg
+     - 35.28 deg
+     - 29.29 deg
    * - step_deg (target 0.1 deg)
-     - 0.105
-     - 0.135
-     - 0.125
-     - 0.089
+     - 0.0827
+     - 0.1055
+     - 0.0995
+     - 0.0692
    * - fast to slow amplitude ratio (target 0.9 to 1.1)
-     - 0.819
-     - 0.808
-     - 0.773
-     - 0.860
+     - 0.931
+     - 0.905
+     - 0.918
+     - 0.942
    * - least input-pair Vds - Vdsat (target 50 mV)
-     - 85 mV
-     - 77 mV
-     - 44 mV
-     - 139 mV
+     - 106 mV
+     - 106 mV
+     - 64 mV
+     - 157 mV
 
-The long channel routes load the delay nodes, so the extracted core misses
-the step, amplitude and pair-margin targets at several corners although it
-meets the span. A compact floorplan with short signal routes is needed before
-the stage can take the drawn core.
+The extracted core misses the step target at ss by 5.5 %. The wiring adds
+about 18 fF to each mid node and 8 fF to each dly node, which lengthens the
+slow path beyond the schematic's. Smaller load capacitors would recentre the
+extracted core but take the schematic's span at ff below 26.6 degrees, so
+the stage keeps the schematic until the delay nodes carry less wiring.
 
 3. DAC window and control senses
 ================================

@@ -79,11 +79,25 @@ vdelay layout
 - The MIM plates first left through m3 pads next to the bottom plate, which
   broke the 1.2 um capm.2b spacing. Both plates now leave on m4 and drop to
   m2 1.6 um below the bottom plate.
-- The first drawn core routes every net along one row to channels above and
-  below it, which gives 1195 fF of wiring. Extracted, it meets the phase span
-  but its step reaches 0.135 degree at ss, its amplitude ratio 0.77 and its
-  pair margin 44 mV at ss_hot. Not fixed yet: the signal nets need a compact
-  floorplan with short routes.
+- The first drawn core routed every net along one row to channels above and
+  below it, with 1195 fF of wiring. Every drain had to rise above the 45 um
+  common-mode resistor, and the output and delay nodes carried 20 to 100 fF.
+  Extracted, it met the phase span, but its step reached 0.135 degree at ss,
+  its amplitude ratio 0.77 and its pair margin 44 mV at ss_hot. The pairs
+  now sit in three groups on either side of the delay poles, the signal end
+  of each resistor is its lower pad, and every net takes one metal-3 track at
+  the height of its own pads, over the cells. This gave 476 fF of wiring and
+  18 fF on each mid node.
+- With the compact row the step still read 0.109 degree at ss and 0.102 at
+  ss_hot. The two sides of mid and dly ran on adjacent tracks and coupled
+  4.6 and 2.7 fF differentially. They now keep 2 um apart, which brought the
+  step to 0.1055 degree at ss and 0.0995 at ss_hot. Not fixed: the step at
+  ss stays above 0.1 degree.
+- Smaller first- and second-pole load capacitors (3.8 and 2.2 um in place of
+  3.9 and 2.3 um) brought the extracted step at ss to 0.1003 degree, but the
+  schematic's span at ff fell from 27.5 to 25.2 degrees, so the change was
+  not kept. The schematic leaves no room at ff and at ss at once, and the
+  wiring of the delay nodes must shrink further.
 
 antialias
 ---------

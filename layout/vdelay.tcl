@@ -348,6 +348,13 @@ foreach tie $ties {
 # too.
 set bin 5.0
 array set spacing {metal2 0.15 metal3 0.31}
+
+# The two sides of each delay node couple differentially, which counts
+# twice, so their tracks keep further apart.
+foreach {one other} {mid_p mid_n dly_p dly_n out_p out_n} {
+    set apart($one,$other) 2.0
+    set apart($other,$one) 2.0
+}
 array set drawn {}
 
 proc remember {layer x1 y1 x2 y2 net} {
@@ -358,14 +365,17 @@ proc remember {layer x1 y1 x2 y2 net} {
 }
 
 proc clashes {layer x1 y1 x2 y2 net} {
-    global drawn bin spacing
-    set space $spacing($layer)
+    global drawn bin spacing apart
     for {set index [expr {int(floor($x1 / $bin))}]} {$index <= int(floor($x2 / $bin))} {incr index} {
         if {![info exists drawn($layer,$index)]} {
             continue
         }
         foreach shape $drawn($layer,$index) {
             lassign $shape ax1 ay1 ax2 ay2 owner
+            set space $spacing($layer)
+            if {$layer eq "metal3" && [info exists apart($owner,$net)]} {
+                set space $apart($owner,$net)
+            }
             set gap_x [expr {max($ax1 - $x2, $x1 - $ax2)}]
             set gap_y [expr {max($ay1 - $y2, $y1 - $ay2)}]
             if {$gap_x < $space && $gap_y < $space && ($owner ne $net || max($gap_x, $gap_y) > 0)} {

@@ -23,4 +23,4 @@ view.max_hier()
 view.zoom_fit()
 
 # The core is long and low, so the picture is too.
-view.save_image(target, 1600, 640)
+view.save_image(target, 1600, 400)
