@@ -33,7 +33,7 @@ bench: $(ENGINE)
 SEED ?=
 reference: $(ENGINE)
 	signoff sim scripts/records.toml stage --corner $(CORNER) \
-	    $(if $(SEED),--seed $(SEED),--samples 0) --out build/reference/$(CORNER)$(SEED)
+	    $(if $(SEED),--seed $(SEED),--samples 0) --out build/reference_$(CORNER)$(SEED)
 
 window: $(ENGINE)
 	signoff sim scripts/records.toml window --corner tt --samples 0

@@ -86,6 +86,9 @@ vpreset_offset0 preset_offset0 0 dc 0
 .control
 shell cp "$ROOT/build/engine/sslms_engine_calmode.vvp" engine.vvp
 set xtrtol=7
+* Gmin stepping can end on a false operating point, so the operating point
+* is a transient of 10 us from rest alone.
+optran 0 0 0 100n 10u 0
 save v(vdd) i(vdd) v(code_phase10) v(code_phase9) v(code_phase8) v(code_phase7) v(code_phase6) v(code_phase5) v(code_phase4) v(code_phase3) v(code_phase2) v(code_phase1) v(code_phase0) v(code_gain10) v(code_gain9) v(code_gain8) v(code_gain7) v(code_gain6) v(code_gain5) v(code_gain4) v(code_gain3) v(code_gain2) v(code_gain1) v(code_gain0) v(code_offset10) v(code_offset9) v(code_offset8) v(code_offset7) v(code_offset6) v(code_offset5) v(code_offset4) v(code_offset3) v(code_offset2) v(code_offset1) v(code_offset0)
 tran 0.05n 1250n 0 0.2n
 

@@ -26,8 +26,8 @@ xpdiode      pref_tail pgate   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt w=8   
 * Half-size copy of the steering path, one half on each control, so the
 * reference drain sits at steer_common. At ff it runs out of drain room and
 * the reference falls back to a plain diode, still within 0.1 V of the tail.
-xprep_rp     pref_tail prep_p  vss            sky130_fd_pr__res_high_po_0p69 l=6
-xprep_rn     pref_tail prep_n  vss            sky130_fd_pr__res_high_po_0p69 l=6
+xprep_rp     pref_tail prep_p  vss            sky130_fd_pr__res_high_po_0p69 l=8.5
+xprep_rn     pref_tail prep_n  vss            sky130_fd_pr__res_high_po_0p69 l=8.5
 xprep_p      pgate    ctl_p    prep_p    vdd  sky130_fd_pr__pfet_01v8_lvt w=10   l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58
 xprep_n      pgate    ctl_n    prep_n    vdd  sky130_fd_pr__pfet_01v8_lvt w=10   l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58
 
@@ -52,9 +52,10 @@ xrin_n       gate_n   mid_cm   vss            sky130_fd_pr__res_high_po_0p35 l=2
 * 40 uA, two fingers of xpdiode
 xsteer_tail  steer_common pgate vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=16   l=2    nf=2 ad=2.32 as=2.32 pd=9.16  ps=9.16
 
-* degeneration sets the steering range near +-0.2 V
-xrdeg_p      steer_common deg_p vss           sky130_fd_pr__res_high_po_0p69 l=3
-xrdeg_n      steer_common deg_n vss           sky130_fd_pr__res_high_po_0p69 l=3
+* degeneration sets the steering range; l = 4.25 keeps one code under 0.1
+* degree at ss on the extracted core (3 gave 0.106)
+xrdeg_p      steer_common deg_p vss           sky130_fd_pr__res_high_po_0p69 l=4.25
+xrdeg_n      steer_common deg_n vss           sky130_fd_pr__res_high_po_0p69 l=4.25
 
 * lvt for gates down to 0.1 V, wide for weak inversion gm
 xsteer_p     fast_diode ctl_p  deg_p     vdd  sky130_fd_pr__pfet_01v8_lvt w=20   l=0.5  ad=5.8  as=5.8  pd=40.58 ps=40.58

@@ -266,13 +266,15 @@ applies. The candidates are listed below with the reason for each.
      - A clocked regenerative comparator, reset every clock. Its operating
        point at power-up is set by the enable, which holds it reset.
 
-The first cut's whole-stage operating point was false: ngspice's gmin
-stepping ended with bb near 0.18 V and every bias node off. With the
-cascoded bias feeds, gmin stepping, source stepping and a transient operating
-point all reach the same point (bb at 1.574 V at tt). The stage bench refuses
-a run whose bb common mode at time zero is below 1.0 V or within 0.1 V of
-the supply. The engine's view gives the reset state from time zero, so no
-DAC output floats there.
+ngspice's gmin stepping can end on a false operating point of the whole
+stage: bb near 0.18 V and every bias node off in the first cut, and iref at
+5 mV with bb at 0.07 V at ss after the bias feeds were cascoded. The stage
+and calmode runs therefore find their operating point by a transient of
+10 us from rest alone (``optran 0 0 0 100n 10u 0``), which is the stage's
+power-up with every supply present and reaches bb at 1.574 V at tt and
+1.355 V at ss. The stage bench refuses a run whose bb common mode at time
+zero is below 1.0 V or within 0.1 V of the supply. The engine's view gives
+the reset state from time zero, so no DAC output floats there.
 
 6. Floorplan and wire loads
 ===========================

@@ -213,9 +213,11 @@ dac11
   with bb at 0.18 V, the bias nodes off and vcm_aa at 1.72 V, and the
   transient then spent its first 250 ns recovering (the DAC mids reached
   0.30 V only after 200 ns). Source stepping alone, or bypass off, found bb
-  at 1.336 V at tt. After the bias feeds were cascoded every strategy
-  reaches the same point, and the stage bench refuses a run whose bb common
-  mode at time zero is not that of a working stage.
+  at 1.336 V at tt. After the bias feeds were cascoded, true gmin stepping
+  at ss again ended with iref at 5 mV and bb at 0.07 V, which the stage's
+  check of the bb common mode caught. The stage and calmode runs now take
+  their operating point from a 10 us transient from rest alone (optran),
+  which reached bb at 1.355 V at ss in 10 s.
 - A second analysis in one ngspice process restarts the Icarus engine, which
   stops with 'This VVP simulation has already run', so code sets cannot be
   run with alter and a new tran. The stage drives one transient through

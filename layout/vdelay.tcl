@@ -28,8 +28,8 @@ set kinds {
     rcm   {sky130_fd_pr__res_high_po_0p35 {l 40}}
     rdly  {sky130_fd_pr__res_high_po_0p35 {l 14}}
     rmid  {sky130_fd_pr__res_high_po_0p69 {l 11}}
-    rdeg  {sky130_fd_pr__res_high_po_0p69 {l 3}}
-    rprep {sky130_fd_pr__res_high_po_0p69 {l 6}}
+    rdeg  {sky130_fd_pr__res_high_po_0p69 {l 4.25}}
+    rprep {sky130_fd_pr__res_high_po_0p69 {l 8.5}}
     rout  {sky130_fd_pr__res_high_po_1p41 {l 12}}
     mim   {sky130_fd_pr__cap_mim_m3_1  {w 16  l 16}}
 }

@@ -76,6 +76,7 @@ proc phase_figures {log} {
           - [measure::phase_deg $log ref_$code $from $to]}]]
         set amplitude($code) [measure::amplitude $log lo_$code $from $to]
         set gain($code) [measure::amplitude $log bb_$code $from $to]
+        set conversion($code) [measure::phase_deg $log bb_$code $from $to]
     }
 
     # a longer delay is a later phase, so the span sides are signed
@@ -85,6 +86,10 @@ proc phase_figures {log} {
     # two cells move in opposite senses, so the relative phase moves twice
     set step [expr {2.0 * abs([measure::wrap_deg [expr {$phase(1016) - $phase(1032)}]]) / 16.0}]
 
+    # The quad commutes near the LO's zero crossings, which move further a
+    # code than the fundamental, so the mixer's own phase at bb moves more.
+    set mixer_step [expr {2.0 * abs([measure::wrap_deg [expr {$conversion(1016) - $conversion(1032)}]]) / 16.0}]
+
     set gain_low [expr {20.0 * log10($gain(0) / $gain(1024))}]
     set gain_high [expr {20.0 * log10($gain(2047) / $gain(1024))}]
     return [list \
@@ -92,6 +97,7 @@ proc phase_figures {log} {
         span_low_deg $low \
         span_high_deg $high \
         step_deg $step \
+        mixer_step_deg $mixer_step \
         amplitude_ratio [expr {$amplitude(2047) / $amplitude(0)}] \
         lo_amplitude_mv [expr {1e3 * $amplitude(1024)}] \
         pair_margin_mv [expr {1e3 * [least $log pair_margin $range_codes]}] \
@@ -116,6 +122,7 @@ proc gain_figures {log} {
     foreach code $gain_codes {
         check_tone $log bb_$code $from $to
         set gain($code) [measure::amplitude $log bb_$code $from $to]
+        set conversion($code) [measure::phase_deg $log bb_$code $from $to]
     }
     foreach code $range_codes {
         lappend margin [expr {[measure::value $log tail_sd_$code] - [measure::value $log tail_vdsat_$code]}]

@@ -23,9 +23,9 @@ set seed [expr {$seeded ? $env(SIGNOFF_SEED) : "none"}]
 # A reference run holds the codes that a normal run found, from a file of
 # 'corner seed phase gain' lines, and runs the same sequence with tight
 # tolerances, so the two image phasors can be compared at the same codes.
-set options [dict merge {-reference "" -irr_window 500} $argv]
+set options [dict merge {-reference "" -irr_window 500 -reltol "" -max_step ""} $argv]
 foreach key [dict keys $options] {
-    if {$key ni {-reference -irr_window}} {
+    if {$key ni {-reference -irr_window -reltol -max_step}} {
         puts stderr "stage: unknown option $key"
         exit 2
     }
@@ -49,6 +49,12 @@ set nominal_tt [expr {$env(SIGNOFF_CORNER) eq "tt" && !$seeded && $reference eq 
     && [dict get $options -irr_window] == 500}]
 set reltol [expr {$reference eq "" ? "1e-3" : "1e-5"}]
 set max_step [expr {$reference eq "" ? "0.2n" : "0.1n"}]
+if {[dict get $options -reltol] ne ""} {
+    set reltol [dict get $options -reltol]
+}
+if {[dict get $options -max_step] ne ""} {
+    set max_step [dict get $options -max_step]
+}
 
 # ngspice opens the engine by a relative name from the run folder
 exec tclsh [file join $root scripts engine.tcl] [file join $dir engine.vvp] 2>@ stderr
@@ -193,6 +199,11 @@ proc check_operating_point {text} {
     }
 }
 
+# Gmin stepping can end on a false operating point here (ss: iref at 5 mV
+# and bb at 0.07 V), so every run finds its operating point by a transient
+# of 10 us from rest alone, the power-up of the stage.
+set optran "optran 0 0 0 100n 10u 0"
+
 # bb offset and common mode at the first point of a transient
 set operating_lines [list \
     "let operating_offset = v(bb_p)\[0\] - v(bb_n)\[0\]" "print operating_offset" \
@@ -206,7 +217,7 @@ set operating_lines [list \
 # difference is the draw.
 set deck [write_deck stage [stimulus::deck $root -tones $tones -edges $edges -reltol $reltol]]
 set operating [start_batch operating [read [set handle [open $deck]]][close $handle] \
-    [concat {"set xtrtol=7" "save v(bb_p) v(bb_n)" "tran 0.05n 0.1n 0 0.05n"} $operating_lines]]
+    [concat [list "set xtrtol=7" $optran "save v(bb_p) v(bb_n)" "tran 0.05n 0.1n 0 0.05n"] $operating_lines]]
 
 # ------------------------------------------------------------------ before calibration
 # At typical without a seed, a run beside the main one holds mid codes from
@@ -216,7 +227,7 @@ if {$nominal_tt} {
     set before_to [expr {$before_from + $irr_window}]
     set before [start_batch before [stimulus::deck $root \
         -tones [list [list desired 209e6 $q_on {}] [list image 211e6 $q_on {}]]] [concat \
-        [list "set xtrtol=7" "save v(bb_p) v(bb_n)" "tran 0.05n [ns $before_to] 0 0.2n"] \
+        [list "set xtrtol=7" $optran "save v(bb_p) v(bb_n)" "tran 0.05n [ns $before_to] 0 0.2n"] \
         $operating_lines \
         [split [measure::tone before_desired "v(bb_p)-v(bb_n)" 4e6 [ns $before_from] [ns $before_to]] \n] \
         [split [measure::tone before_image "v(bb_p)-v(bb_n)" 6e6 [ns $before_from] [ns $before_to]] \n]]]
@@ -226,6 +237,7 @@ if {$nominal_tt} {
 set started_ms [clock milliseconds]
 set main [session::open $deck stage.log]
 session::command $main "set xtrtol=7"
+session::command $main $optran
 session::command $main "save v(bb_p) v(bb_n) v(xdut.e_p) v(xdut.e_n) v(xdut.lo_q_p) v(xdut.lo_q_n) v(xdut.lo_x_p) v(xdut.lo_x_n)"
 
 # one path alone, then the residual at mid codes

@@ -28,16 +28,20 @@ proc value_lines {values} {
     return $text
 }
 
-# Phase log from {code lo_degrees lo_amplitude bb_amplitude pair quad} rows.
+# Phase log from {code lo_degrees lo_amplitude bb_amplitude pair quad
+# ?bb_degrees?} rows.
 proc phase_log {rows} {
     global phase_window
     lassign $phase_window from to
     set log ""
     foreach row $rows {
-        lassign $row code degrees amplitude gain pair quad
+        lassign $row code degrees amplitude gain pair quad bb_degrees
+        if {$bb_degrees eq ""} {
+            set bb_degrees 37.0
+        }
         append log [tone_lines lo_$code $amplitude $degrees $from $to]
         append log [tone_lines ref_$code 0.4 0.0 $from $to]
-        append log [tone_lines bb_$code $gain 37.0 $from $to]
+        append log [tone_lines bb_$code $gain $bb_degrees $from $to]
         append log [value_lines [list pair_margin_$code $pair quad_margin_$code $quad]]
     }
     return $log
@@ -114,6 +118,18 @@ test phase_span_sign {a DAC of the wrong sense gives a negative span} -body {
 test phase_step_doubled {0.8 degree over 16 codes of one cell is 0.1 degree relative} -body {
     figure [phase_figures [phase_log $phase_rows]] step_deg
 } -result 0.1000
+
+test phase_mixer_step {2 degrees at bb over 16 codes of one cell is 0.25 degree relative} -body {
+    set rows [lreplace $phase_rows 1 2 {1016 -9.6 0.25 1.0 0.120 0.150 38.0} \
+        {1032 -10.4 0.25 1.0 0.120 0.150 36.0}]
+    figure [phase_figures [phase_log $rows]] mixer_step_deg
+} -result 0.2500
+
+test phase_mixer_step_order {the same step with the bb phases the other way round} -body {
+    set rows [lreplace $phase_rows 1 2 {1016 -9.6 0.25 1.0 0.120 0.150 36.0} \
+        {1032 -10.4 0.25 1.0 0.120 0.150 38.0}]
+    figure [phase_figures [phase_log $rows]] mixer_step_deg
+} -result 0.2500
 
 test phase_amplitude_ratio {slow over fast path amplitude} -body {
     figure [phase_figures [phase_log $phase_rows]] amplitude_ratio
