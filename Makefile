@@ -28,12 +28,11 @@ bench: $(ENGINE)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ---------------------------------------------------------------- recorded runs
-# Tight-tolerance stage runs at the codes in tests/cases/reference_codes.txt
-# (SEED= for a mismatch sample), and the stage with a 1.0 us IRR window.
-SEED ?=
+# Tight-tolerance stage runs at the codes in tests/cases/reference_codes.txt,
+# at the nominal corner and its mismatch samples (a run whose corner and seed
+# have no codes there stops at once), and the stage with a 1.0 us IRR window.
 reference: $(ENGINE)
-	signoff sim scripts/records.toml stage --corner $(CORNER) \
-	    $(if $(SEED),--seed $(SEED),--samples 0) --out build/reference_$(CORNER)$(SEED)
+	signoff sim scripts/records.toml stage --corner $(CORNER) --out build/reference_$(CORNER)
 
 window: $(ENGINE)
 	signoff sim scripts/records.toml window --corner tt --samples 0

@@ -40,8 +40,8 @@ xfeed_cascode pbias      cascode_gate feed_drain vss sky130_fd_pr__nfet_01v8_lvt
 + ad=0.464 as=0.464 pd=3.78  ps=3.78
 * 20 uA PMOS reference, wide and long so that the replica source stays
 * saturated with 0.25 V of Vsd under lo_cm at ss
-xpmos_diode   pbias      pbias        vdd vdd    sky130_fd_pr__pfet_01v8_lvt w=60  l=4    nf=3
-+ ad=8.7   as=8.7   pd=64    ps=64
+xpmos_diode   pbias      pbias        vdd vdd    sky130_fd_pr__pfet_01v8_lvt w=120 l=4    nf=6
++ ad=17.4  as=17.4  pd=128   ps=128
 
 * ============================================================================
 * Gilbert cell
@@ -83,14 +83,15 @@ xpole        out_p out_n sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8
 * LO common mode replica, coupling and polarity swap
 * ============================================================================
 
-* 13.3 uA, two of the reference's three fingers
-xrep_source   lo_cm      pbias        vdd vdd    sky130_fd_pr__pfet_01v8_lvt w=40  l=4    nf=2
-+ ad=5.8   as=5.8   pd=42    ps=42
+* 13.3 uA, four of the reference's six fingers. The quarter-size quad lifts
+* lo_cm, so the fingers are wide for a low Vdsat under it at ss.
+xrep_source   lo_cm      pbias        vdd vdd    sky130_fd_pr__pfet_01v8_lvt w=80  l=4    nf=4
++ ad=11.6  as=11.6  pd=84    ps=84
 * quad density at the LO crossing
 xrep_quad    lo_cm lo_cm rep_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.85 l=0.15 nf=1
 + ad=0.247 as=0.247 pd=2.28 ps=2.28
 * margin above Vdsat of the input pair
-xrep_margin  rep_mid rep_drain vss sky130_fd_pr__res_high_po_0p35 l=11.3
+xrep_margin  rep_mid rep_drain vss sky130_fd_pr__res_high_po_0p35 l=7
 * a third of the input density, so it sits in triode
 xrep_in_p    rep_drain rf_p tail vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 nf=1
 + ad=0.464 as=0.464 pd=3.78 ps=3.78
