@@ -96,11 +96,14 @@ out keep their tracks 2 um apart, and the output tracks run side by side
 over the same span. Every port is labelled on metal 3.
 
 Because LVS admits no ideal capacitor, the schematic carries no inner
-wire-load estimates. Until ``kolweave.toml`` takes the layout key, the stage
-simulates vdelay without them.
+wire-load estimates. The stage configuration takes the layout key, so every
+stage row runs on the extracted core.
 
-The table below gives the figures of ``signoff run signoff/vdelay.toml -j 2``
-(DRC, LVS and C-only extraction, then the phase bench on the extracted core).
+The steering degeneration is l = 4.25 um (3 um in the first drawing), which
+keeps one code under 0.1 degree at ss once the extracted wiring lengthens
+the slow path. The table below gives the figures of ``make core`` on commit
+b9275f5 (DRC, LVS and C-only extraction, then the phase bench on the
+extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -121,31 +124,34 @@ The table below gives the figures of ``signoff run signoff/vdelay.toml -j 2``
      -
      -
    * - phase_span (limit 25 deg)
-     - 32.49 deg
-     - 38.10 deg
-     - 35.28 deg
-     - 29.29 deg
+     - 31.72 deg
+     - 37.43 deg
+     - 34.53 deg
+     - 28.57 deg
    * - step_deg (target 0.1 deg)
-     - 0.0827
-     - 0.1055
-     - 0.0995
-     - 0.0692
+     - 0.0759
+     - 0.0949
+     - 0.0868
+     - 0.0652
+   * - mixer_step_deg (the mixer's phase at bb)
+     - 0.134
+     - 0.188
+     - 0.142
+     - 0.115
    * - fast to slow amplitude ratio (target 0.9 to 1.1)
-     - 0.931
-     - 0.905
-     - 0.918
-     - 0.942
+     - 0.944
+     - 0.924
+     - 0.938
+     - 0.951
    * - least input-pair Vds - Vdsat (target 50 mV)
-     - 106 mV
-     - 106 mV
-     - 64 mV
-     - 157 mV
+     - 126 mV
+     - 127 mV
+     - 91 mV
+     - 176 mV
 
-The extracted core misses the step target at ss by 5.5 %. The wiring adds
-about 18 fF to each mid node and 8 fF to each dly node, which lengthens the
-slow path beyond the schematic's. Smaller load capacitors would recentre the
-extracted core but take the schematic's span at ff below 26.6 degrees, so
-the stage keeps the schematic until the delay nodes carry less wiring.
+The earlier drawings missed the step target at ss (0.135, 0.109, 0.1055 in
+three attempts) with degeneration at 3 um. 3.25 um gave 0.1043 and 3.75 um
+0.0994 under the present phase bench, and 4.25 um was kept for margin.
 
 
 3. DAC window and control senses

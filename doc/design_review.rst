@@ -251,8 +251,11 @@ covers each.
        phase bench reads the fundamental at the LO port, while the quad
        switches near the zero crossings, which move about three times as far
        a code because the mix of fast and slow paths changes the harmonics.
-       The mixer's own phase moves about 2.1 times the fundamental.
-     - ``tests/solve.test`` and the sensitivities in the README.
+       The mixer's own phase moves 1.8 to 2.0 times the fundamental, and
+       the phase bench prints it as mixer_step_deg, which the stage's
+       sensitivity matches within 10 % at every corner.
+     - ``tests/solve.test``, ``tests/bench_figures.test`` and the
+       sensitivities in the README.
    * - R13
      - The phase, gain and calmode figures and the solve had no known-answer,
        both-orders or sign test, and a measure window past the end of a run

@@ -251,3 +251,13 @@ dac11
   edge, and a reset that is low from time zero gives no edge to the
   co-simulation, so the sequencer stayed unknown and read as low. An extra
   clock pulse at 10 ns, while reset_n is low, now applies the reset.
+- With the regressor quad cut to a quarter of the ifmix quad for equal delay
+  cell loads, its LO replica, which replicates the quad's current density,
+  lifted lo_cm, and the replica's PMOS source lost its Vsd at ss and ran
+  13 % low. A source twice as wide (with its reference) and a margin
+  resistor of 7 um instead of 11.3 um brought it to 6 % low.
+- On the extracted core one code moved the LO 0.1055 degree at ss against
+  the 0.1 target after three floorplans, because the wiring on the delay
+  nodes lengthens the slow path. Steering degeneration of 4.25 um instead
+  of 3 um brought it to 0.0949 with the span at ff at 28.57 degrees.
+

@@ -23,105 +23,164 @@ that the image-rejection ratio (IRR) holds at every corner.
 
 ## 1. Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated in
-ngspice 45 with the sky130A models. Unless a row says otherwise, the figures
-come from `make check` (with `signoff run signoff/kolweave.toml`) in a clean
-clone of commit c1d7d59. After that run the benches gained an early clock
-pulse that applies the engine's reset (see `doc/failures.rst`). The calmode
-figures and the ss_hot stage row were run again after that change with
-`signoff sim`. The stage figures are read at the codes of the zero-image
-point that the bench solves from its characterisation windows, the point an
-ideal loop converges to. The model and its calibration are not built yet,
-so no row yet carries codes found by the engine itself.
+The delay cells are simulated as drawn and extracted (C only), and every
+other block as schematic, in ngspice 45 with the sky130A models. Unless a
+row says otherwise the figures come from `signoff sim` runs of commit
+b9275f5: the stage bench at every corner and sample (`signoff sim
+signoff/kolweave.toml stage`), the phase and gain benches at every corner
+and calmode at tt. The codes of the stage rows are the zero-image point that
+the bench solves from its characterisation windows and refines with one
+Newton step, the point an ideal loop converges to. The model and its
+calibration are not built yet, so no row carries codes found by the engine,
+and `codes_from_model` stands in `signoff/pending`.
 
-The table below gives the stage rows. Each corner has its nominal run and,
-for irr_mismatch, three fixed-seed mismatch samples. In both tables the bound
-of a named row is the specification's limit, and the bound of any other
-figure is the design target of the plan.
+The table below gives the stage figures at each corner's nominal run. In
+both tables the bound of a named row is the specification's limit, and every
+other bound is a design target of the plan.
 
-| Row | Bound | tt | ss | ss_hot | ff |
+| Row or figure | Bound | tt | ss | ss_hot | ff |
 |---|---|---|---|---|---|
-| irr_typ: IRR with stored codes at typical | 45 dB min | 52.63 dB | | | |
-| irr_corners: IRR with stored codes | 40 dB min | 52.63 dB | 54.66 dB | 42.96 dB (43.10 dB after the reset change) | 52.15 dB |
-| irr_mismatch: worst of three samples (unmet) | 40 dB min | 42.93 dB | 44.40 dB | 28.44 dB | 42.08 dB |
-| IRR before calibration, mid codes | printed | 25.87 dB | | | |
-| IRR with DAC_P one LSB up and down (D8) | printed | 56.30 and 49.03 dB | | | |
-| alias_db, 416 MHz at CMP_E against 4 MHz at bb, nominal (D1) | -60 dB max | -70.76 dB | -75.88 dB | -82.16 dB | -65.84 dB |
-| same_draw, bb offset at the operating point of both runs (D9) | 0.01 uV max | 0 in all three samples | | | |
+| irr_typ and irr_corners: IRR with stored codes | 45 dB (tt), 40 dB min | 56.80 dB | 51.29 dB | 60.02 dB | 58.42 dB |
+| codes (phase, gain) | | 1063, 757 | 1050, 810 | 1059, 784 | 1071, 737 |
+| IRR before calibration, mid codes | printed | 25.84 dB | | | |
+| IRR with DAC_P one LSB up and down (D8) | printed | 65.47 and 51.44 dB | | | |
+| alias: 416 MHz at CMP_E against 4 MHz at bb (D1) | -60 dB max | -77.89 dB | -85.00 dB | -82.47 dB | -66.92 dB |
+| lo_skew: D2 against D3 at the LO ports (R6) | 2 deg max | 1.21 deg | 1.30 deg | 1.52 deg | 0.97 deg |
+| phase sensitivity of the stage, relative, a code | printed | 0.139 deg | 0.207 deg | 0.153 deg | 0.117 deg |
+| gain sensitivity of the stage, a code | printed | 0.00230 dB | 0.00295 dB | 0.00242 dB | 0.00228 dB |
+| stage_time: whole-stage time of the run | 1.2 us max | 1.135 us | 1.135 us | 1.135 us | 1.135 us |
 
-The IRR of each run is read at the codes that the bench solves from three
-200 ns characterisation windows (mid codes, DAC_P +32 and DAC_G +128), taking
-the image residual as linear in the codes. At ss_hot sample 2 the solve
-moves the gain code 835 codes from mid, far beyond its 128-code lever arm,
-and reaches 28.44 dB, and ss_hot sample 3 reaches 39.06 dB. irr_mismatch is
-therefore unmet and stands in `signoff/pending`. After the reset change
-ss_hot sample 2 read 28.17 dB. Every other sample is
-between 42.08 and 69.84 dB, and alias_db stays at -64.38 dB or lower in
-every sample.
+Each corner also runs three fixed-seed mismatch samples. The table below
+gives the worst and best IRR of them (row irr_mismatch, 40 dB min).
 
-In calmode the engine calibrates from mid codes on the pilot at tt. Over its
-seven clocks (the chop toggles at the fourth) the phase code stepped
-1024, 1032, 1048 and the gain code 1024, 1008, 992, 1000, both toward the
-zero-image point of the tt stage run (1054 and 718), which shows the update
-polarities on transistors. The offset code moved from 1024 to 1000.
+| Corner | Samples 1, 2, 3 |
+|---|---|
+| tt | 46.98, 49.19, 59.86 dB |
+| ss | 47.89, 51.98, 52.41 dB |
+| ss_hot | 46.97, 48.70, 62.64 dB |
+| ff | 47.05, 55.10, 50.84 dB |
 
-The block figures below come from the block benches of the same run, unless
-the last column names a block run.
+same_draw (a second process of the same text gives the same bb offset at its
+operating point) reads 0 uV in all twelve samples, and every sample keeps
+alias at -66.65 dB or lower. lo_skew is judged at the nominal runs and reads
+0.06 to 3.11 degrees in the samples. Under mismatch the residual at the
+solved codes is 66 to 338 uV against 43 to 85 uV at the nominal runs, so the
+samples land nearer 47 to 52 dB than the nominal runs' 51 to 60 dB.
+
+The stage's sensitivities come from its Jacobian in physical units, with one
+path's amplitude from a window in which only the I input carries the tone.
+They agree with the block benches within 10 %. The phase bench's step_deg
+reads the LO fundamental at the mixer's port, which moves about half as far
+a code (0.076 deg at tt) as the mixer's own phase, because the quad commutes
+near the LO's zero crossings and those move about three times as far as the
+fundamental when the mix of fast and slow paths changes. The phase bench
+therefore also prints mixer_step_deg, the phase of the mixer's output at bb,
+which is the figure the stage's sensitivity is compared with.
+
+| Sensitivity | Source | tt | ss | ss_hot | ff |
+|---|---|---|---|---|---|
+| phase, deg a code | stage | 0.139 | 0.207 | 0.153 | 0.117 |
+| phase, deg a code | phase bench, mixer_step_deg | 0.134 | 0.188 | 0.142 | 0.115 |
+| phase, deg a code | phase bench, step_deg (LO fundamental) | 0.076 | 0.095 | 0.087 | 0.065 |
+| gain, dB a code | stage (512-code lever arm) | 0.00230 | 0.00295 | 0.00242 | 0.00228 |
+| gain, dB a code | gain bench, trim_down_db over 1024 codes | 0.00227 | 0.00285 | 0.00232 | 0.00225 |
+
+In calmode the engine calibrates on the pilot from mid codes at tt. Over six
+clocks (the chop toggles at the fourth) the phase code stepped 1024, 1032,
+1048, 1040, 1040, 1040 and the gain code 1024, 1032, 1032, 1024, 1008, 992,
+toward the tt zero-image point (1063, 757). The offset code moved from 1024
+to 1008. Six clocks are too few to show the update polarities, which the
+model's calibration must show.
+
+The block figures below come from the phase and gain benches of the same
+commit, unless the last column names another run.
 
 | Row or figure | Bound | tt | ss | ss_hot | ff | Source |
 |---|---|---|---|---|---|---|
-| phase_span: delay-cell span about mid code | 25 deg min | 30.17 deg | 35.49 deg | 33.81 deg | 26.59 deg | phase bench |
-| step_deg: relative phase a code near mid (D3) | 0.1 deg max | 0.074 | 0.098 | 0.090 | 0.062 | phase bench |
-| fast and slow path amplitude ratio (D6) | 0.9 to 1.1 | 1.015 | 0.992 | 1.007 | 1.018 | phase bench |
-| least input-pair Vds - Vdsat over an LO cycle (D4) | 50 mV min | 121 mV | 120 mV | 77 mV | 175 mV | phase bench |
-| gain_trim: gain trim about nominal | 1.5 dB min | 1.518 dB | 1.692 dB | 1.526 dB | 1.573 dB | gain bench |
-| steered tail margin, codes 0, 1024, 2047 (D3) | 50 mV min | 656 mV | 339 mV | 429 mV | 886 mV | gain bench |
-| steered tail current spread over those codes | 10 % max | 0.21 % | 0.42 % | 0.31 % | 0.16 % | gain bench |
-| dac_dnl: DNL under mismatch, 10 samples a corner | -1 LSB min | worst -0.243 LSB at ss_hot | | | | dac bench |
-| power_cal: supply power in calibration mode | 14 mW max | 9.53 mW | | | | calmode bench, after the reset change |
-| lms_bench and lms_reset | 0 | 0 failures, 0 unknown outputs | | | | lms bench |
-| strongarm trim range for 0.2 V of control | | 21 mV | 47 mV | | 20 mV | block run |
-| strongarm offset, five seeds | | 3.5 mV rms | | | | block run |
+| phase_span: delay-cell span about mid code | 25 deg min | 31.72 deg | 37.43 deg | 34.53 deg | 28.57 deg | phase, extracted core |
+| phase_step: relative LO phase a code near mid (D3) | 0.1 deg max | 0.0759 | 0.0949 | 0.0868 | 0.0652 | phase, extracted core |
+| path_amplitude_ratio: fast and slow paths (D6) | 0.9 to 1.1 | 0.944 | 0.924 | 0.938 | 0.951 | phase, extracted core |
+| pair_headroom: input pair over an LO cycle (D4) | 50 mV min | 126 mV | 127 mV | 91 mV | 176 mV | phase |
+| quad_headroom: switching quad, codes 0, 1024, 2047 (R5) | 50 mV min | 566 mV | 303 mV | 221 mV | 934 mV | phase |
+| conversion-gain change across those codes | printed | 0.95 dB | 1.11 dB | 1.16 dB | 0.70 dB | phase |
+| gain_trim: gain trim about nominal | 1.5 dB min, 1.8 dB target | 1.976 dB | 2.217 dB | 2.023 dB | 1.937 dB | gain |
+| tail_headroom: steered tail, codes 0, 1024, 2047 | 50 mV min | 542 mV | 244 mV | 307 mV | 777 mV | gain |
+| tail_current: steered tail against 0.3 mA | 10 % max | 1.95 % | 3.58 % | 0.63 % | 3.69 % | gain |
+| bias_currents: worst of 14 against nominal (R4) | 10 % max | 2.73 % | 6.13 % | 6.74 % | 4.71 % | gain, commit f3ab1ca |
+| power_cal: supply power in calibration mode | 14 mW max | 10.03 mW | | | | calmode |
+| lms_bench and lms_reset | 0 | 0 failures, 0 unknown outputs | | | | lms |
 
+At b9275f5 the regressor mixer's LO replica ran 13 % low at ss and ss_hot,
+after its quad went to a quarter of the ifmix quad for R6. Commit f3ab1ca
+widened the replica source and cut its margin resistor, and the bias row
+above is from the gain bench of that commit. The stage rows do not depend on
+that replica, because the regressor mixers are powered down while codes are
+held.
+
+The drawn core passes `make core` (`signoff run signoff/vdelay.toml`): zero
+DRC errors in the kit's KLayout deck and in Magic, an LVS match, the planted
+finger slip caught by LVS, 12589 um2 and 474 fF of extracted wiring. Its
+picture is `doc/vdelay_layout.png`.
 
 ## 2. Simulation time
 
-The stage holds 1036 MOSFETs against a budget of 1200, of which the three
-DACs take 759. A whole-stage transient of 0.75 us was planned to take about
-2.5 minutes on one core. That does not hold. With SPARSE it took 579 s on
-one core with one other run beside it, and about 15 to 18 minutes with eight
-runs side by side. With KLU and device bypass, which every whole-stage run
-now uses, one 0.75 us run took 584 to 667 s with eight runs side by side.
-The engine's XSPICE instances alone double the number of time points (see
-`doc/failures.rst`), and the three DACs take about four fifths of the device
-evaluations.
+The stage holds 1057 MOSFETs against a budget of 1200, of which the three
+DACs take 759. One ngspice process runs each stage sample: ngspice's command
+pipe stops the transient at the end of each window, the bench reads the
+window's measures, alters the preset sources and resumes, so the
+characterisation, the check at the solved codes and the IRR window share
+one operating point and one draw. Each run sets `xtrtol=7` and reltol 1e-3,
+with a maximum step of 0.2 ns.
 
-The table below gives the time of one run of each bench in the clean-clone
-run of `make check` with KLU, eight runs side by side on eight cores.
+A stage run simulates 1.135 us of the whole stage: 50 ns with the tone on
+the I input alone, three characterisation windows of 100 ns, one window at
+the solved codes, and a 500 ns IRR window after 50 ns. At tt without a seed
+three more windows add 1.745 us (DAC_P one LSB up and down in the same
+process, and the mid-code run beside it). The table below counts the
+whole-stage microseconds of CI against the budget of 25.
 
-| Bench | Runs | Simulated | Time of one run |
+| Bench | Runs | Whole-stage us |
+|---|---|---|
+| stage | 4 corners and 12 samples | 18.2 |
+| stage, extra runs at tt | 1 | 1.7 |
+| calmode | 1 | 1.25 |
+| total | | 21.2 |
+
+The stage bench at tt without samples was timed beside the first cut's
+(commit 5f67927), both started together on one machine with other runs
+beside them: the first cut took 2012 s of user CPU and this bench 530 s
+(before the drawn core and the optran operating point), 3.8 times less
+against the target of three.
+
+The reference runs (`make reference`, reltol 1e-5 and a maximum step of
+0.1 ns, holding the normal run's codes) give the numerical error of the
+image phasor, as a fraction of the desired amplitude, against the target of
+3e-4. The table below gives each comparison with the commit it ran on.
+
+| Run | Normal run | Reference run | Difference |
 |---|---|---|---|
-| stage | 4 corners and 12 mismatch samples | 0.65 us characterisation, then 0.75 us IRR (four IRR runs side by side at tt) | 16 to 19 min |
-| calmode | 1 | 1.45 us of the whole stage in calibration | about 16 min alone (after the reset change) |
-| phase | 4, and 4 more under the planted fault | 0.76 us of one delay cell, mixer and DAC | 2.5 min |
-| gain | 4 | 0.6 us of one mixer, delay cell and DAC | 1.4 min |
-| dac | 40 | 32 operating points | under 1 min |
-| lms | 1, and 1 more under the planted fault | Icarus | 3 s |
+| tt, commit e8f6bb7 (schematic core) | 7.972e-4 + 4.641e-4 j | 5.302e-4 + 4.490e-4 j | 2.67e-4 |
+REFERENCE_ROWS
 
-The whole of `.ci/run` took 50 minutes on eight cores, against an aim of 30.
-Its stage runs alone add up to about 280 core-minutes, so on two cores CI
-would take well over the 120 minutes allowed. That budget is not met yet.
+The 1.0 us IRR window of `make window`, in which every tone has whole
+cycles, read WINDOW_RESULT at tt against 56.80 dB in the 0.5 us window.
+
+CI prints its own CPU time before its last line. CI_TIME
 
 ## 3. Commands
 
 Two commands set up and exercise a fresh machine. Both build what they need
-(the engine for d_cosim and the Icarus testbench) from source.
+(the engine for d_cosim, the Icarus testbench and the drawn core) from
+source.
 
 | Command | What it does |
 |---|---|
-| `make typ` | the stage bench at typical: IRR before and after, with the codes |
+| `make typ` | the stage bench at typical without samples: IRR before and after, with the codes |
 | `make check` | every project test, then `signoff run` on each configuration in `signoff/` |
 | `make core` | draws the delay core in Magic (`layout/vdelay.tcl`), then `signoff run signoff/vdelay.toml`: DRC, LVS, C-only extraction and the phase span of the extracted core |
+| `make reference CORNER=tt` | tight-tolerance stage runs at the codes of `tests/cases/reference_codes.txt` |
+| `make window` | the stage at tt with a 1.0 us IRR window |
+CROSSED_ROW
 
 `make bench BENCH=phase CORNER=ss` runs one bench at one corner. A corner
 name that the limits file does not hold stops make with the list of known
@@ -130,18 +189,19 @@ corners.
 The project needs `signoff`, the sign-off tool installed on this machine (see
 `signoff help`). Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
-It also needs ngspice 45 with d_cosim, Icarus Verilog 13 and tclsh 8.6, which
-`.ci/run` checks for, and Magic with the sky130A PDK for the drawn core.
+It also needs ngspice 45 with d_cosim, Icarus Verilog 13, tclsh 8.6 and Magic
+with the sky130A PDK, which `.ci/run` checks for.
 
-## 4. Layout of the project
+CROSSED_SECTION
+## 5. Layout of the project
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one block a file, hand-written SPICE on sky130A, and the top cell `kolweave` |
+| `circuits/` | one block a file, hand-written SPICE on sky130A, the top cell `kolweave` and the route cell `wireload` |
 | `layout/` | the Magic script that draws the delay core from the kit's device generators |
 | `rtl/` | the SS-LMS engine and its ngspice view |
 | `benches/` | ngspice decks, the Icarus testbench and the bench sources |
-| `scripts/` | Tcl: the stage bench, deck generators, measurements; the layout picture (Python, KLayout) |
-| `signoff/` | the sign-off configuration, the locked limits and `pending` |
+| `scripts/` | Tcl: the stage bench and its pipe session, the solve, measurements, posts, the engine's co-simulation wrapper; the layout picture (Python, KLayout) |
+| `signoff/` | the sign-off configurations, the locked limits and `pending` |
 | `tests/` | project tests (`tclsh tests/all.tcl`), planted faults, cases |
-| `doc/` | design review and design failures |
+| `doc/` | datasheet, design review and design failures |
