@@ -1,4 +1,4 @@
-kolweave dac11 static levels, one operating point a segment
+kolweave dac11 static transfer, read at the output
 * ----------------------------------------------------------------------------
 * dac.sp
 * Static transfer of dac11 over all 2048 codes
@@ -8,13 +8,20 @@ kolweave dac11 static levels, one operating point a segment
 vdd         vdd        0 {vdd}
 vss         vss        0 0
 
-* bias block stand-in, 25 uA with the pins at 0.10 and 0.50 V
+* String ends as the bias block sets them, 25 uA with the ends at 0.10 and
+* 0.50 V. The block itself is left out because its mirrors would add a third
+* to the cost of every point.
 vtop_source top_source 0 0.525
 vbot_source bot_source 0 0.075
 rtop        top_source top    1k
 rbot        bot_source bottom 1k
 
 * ---------------------------------------------------------------- selects
+* The sweep drives every select line as the engine would: even tap index,
+* odd tap index and fine code, the fine code reversed on odd segments.
+* Behavioural selects computed from one swept code were tried and left
+* false operating points at ss, so the lines are sources that the sweep
+* alters.
 vselect14   select14   0 0
 vselect13   select13   0 0
 vselect12   select12   0 0
@@ -55,92 +62,89 @@ x1 vdd vss
 + select_b0 top bottom out mid dac11
 
 * steering pair gates and wire, the largest of the three loads
-cout out 0 0.6p
-cmid mid 0 0.6p
+cout        out        0 0.6p
+cmid        mid        0 0.6p
 
-* Tighten the Newton tolerances far below one LSB (about 195 uV), and lower
-* gmin so that the default 1 pS on every junction does not bow the fine
-* string.
+* Newton tolerances sit far below one LSB (about 195 uV), and gmin is lowered
+* so that junction shunts do not bow the fine string. The simulator's HSPICE
+* mode solves every operating point from scratch. Its direct Newton attempt
+* fails here after about 100 iterations, so it is skipped and gmin is
+* stepped in decades of 100, which takes about 37 iterations a code. Device
+* bypass is left off because it gave false operating points at ss.
 .option reltol=1e-6 vntol=1e-10 abstol=1e-15 gmin=1e-15
+.option noopiter gminfactor=100
+
+* 1 in a mismatch sample
+.csparam sampled = {MC_MM_SWITCH}
 
 * ---------------------------------------------------------------- sweep
+* The nominal run at each corner reads every code at out, beside the
+* fine-string node that the code selects. That costs about three minutes,
+* too much for the mismatch samples, which read the 64 fine-string nodes at
+* one operating point a segment. Mismatch does not change which node the
+* tree passes, and tree_errors shows at every corner that the tree passes
+* the selected node to out.
 .control
+set numdgt=10
+set wr_singlescale
 let supply   = @vdd[dc]
-let levels   = vector(2048)
-let checked  = 0
-let errors   = 0
-let segment  = 0
+let codes    = vector(2048)
+let strings  = vector(2048)
+let outputs  = vector(2048)
+let stride   = 1 + 63 * sampled
+let previous = 0
+let code     = 0
 
-while segment < 32
+while code < 2048
 
-  * tap indices and a check code for this segment
-  let odd_segment = segment - 2 * floor(segment / 2)
-  let even_index  = floor((segment + 1) / 2)
-  let odd_index   = floor(segment / 2)
-  let check_code  = 23 * segment + 5 - 64 * floor((23 * segment + 5) / 64)
-  let word        = 1024 * even_index + 64 * odd_index + check_code
+  * tap indices and fine code of this code
+  let segment = floor(code / 64)
+  let fine    = code - 64 * segment
+  let node    = fine + (segment - 2 * floor(segment / 2)) * (63 - 2 * fine)
+  let word    = 1024 * floor((segment + 1) / 2) + 64 * floor(segment / 2) + node
 
-  * drive the select lines
+  * alter the select lines that change
   let bit = 0
   while bit < 15
     let high = floor(word / 2 ^ bit) - 2 * floor(word / 2 ^ (bit + 1))
-    let level_true  = high * supply
-    let level_false = (1 - high) * supply
-    alter vselect$&bit dc = $&level_true
-    alter vselect_b$&bit dc = $&level_false
+    let was  = floor(previous / 2 ^ bit) - 2 * floor(previous / 2 ^ (bit + 1))
+    if high <> was
+      let level_true  = high * supply
+      let level_false = (1 - high) * supply
+      alter vselect$&bit dc = $&level_true
+      alter vselect_b$&bit dc = $&level_false
+    end
     let bit = bit + 1
   end
+  let previous = word
 
   op
 
-  * fine-string nodes in code order
-  let fine = 0
-  while fine < 64
-    let node  = fine + odd_segment * (63 - 2 * fine)
-    let code  = 64 * segment + fine
-    let value = v(x1.fine$&node)
-    let levels[$&code] = value
-    let fine = fine + 1
-  end
-
-  * fine tree output against its selected node
-  let difference = abs(v(out) - v(x1.fine$&check_code))
-  let checked = checked + 1
-  if difference > 1e-6
-    let errors = errors + 1
-    echo tree error at segment $&segment fine node $&check_code
+  * one level a code, or a whole segment from its string nodes
+  if sampled = 0
+    let strings[$&code] = v(x1.fine$&node)
+    let outputs[$&code] = v(out)
+  else
+    let fine = 0
+    while fine < 64
+      let node  = fine + (segment - 2 * floor(segment / 2)) * (63 - 2 * fine)
+      let index = code + fine
+      let strings[$&index] = v(x1.fine$&node)
+      let fine = fine + 1
+    end
   end
 
   destroy all
-  let segment = segment + 1
+  let code = code + stride
 end
 
-* write one level a line to nanovolt resolution
-set point = "."
-let code = 0
-while code < 2048
-  let rest  = floor(levels[code] * 1e9 + 0.5)
-  let whole = floor(rest / 1e9)
-  let rest  = rest - 1e9 * whole
-  set line  = "$&whole$point"
-  let place = 1e8
-  while place >= 1
-    let digit = floor(rest / place)
-    let rest  = rest - digit * place
-    set line  = "$line$&digit"
-    let place = place / 10
-  end
-  if code = 0
-    echo $line > dac_levels.txt
-  else
-    echo $line >> dac_levels.txt
-  end
-  let code = code + 1
+* one line a code: code, string level, and out where it was read
+setscale codes
+if sampled = 0
+  wrdata dac_levels.txt strings outputs
+else
+  wrdata dac_levels.txt strings
 end
-
-echo tree_checks = $&checked
-echo tree_errors = $&errors
-echo levels = $&code
 .endc
 
 .end

@@ -327,4 +327,110 @@ xfine5_3 fine4_3 select4   fine5_1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad
 xfine6_0 fine5_0 select_b5 out vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfine6_1 fine5_1 select5   out vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* ---------------------------------------------------------------- wire loads
+* Estimated from a floorplan sketch at 0.1 fF/um on metal 2 and 3. The
+* coarse string is a column at a 10 um pitch (330 um) with the even and odd
+* trees in columns beside it, and the fine string is a row at a 2.5 um pitch
+* (160 um) with its tree below. Nets under 10 um are left out.
+* taps to their first switches, 20 um
+cwire_bottom    bottom    vss 2f
+cwire_tap1      tap1      vss 2f
+cwire_tap2      tap2      vss 2f
+cwire_tap3      tap3      vss 2f
+cwire_tap4      tap4      vss 2f
+cwire_tap5      tap5      vss 2f
+cwire_tap6      tap6      vss 2f
+cwire_tap7      tap7      vss 2f
+cwire_tap8      tap8      vss 2f
+cwire_tap9      tap9      vss 2f
+cwire_tap10     tap10     vss 2f
+cwire_tap11     tap11     vss 2f
+cwire_tap12     tap12     vss 2f
+cwire_tap13     tap13     vss 2f
+cwire_tap14     tap14     vss 2f
+cwire_tap15     tap15     vss 2f
+cwire_tap17     tap17     vss 2f
+cwire_tap18     tap18     vss 2f
+cwire_tap19     tap19     vss 2f
+cwire_tap20     tap20     vss 2f
+cwire_tap21     tap21     vss 2f
+cwire_tap22     tap22     vss 2f
+cwire_tap23     tap23     vss 2f
+cwire_tap24     tap24     vss 2f
+cwire_tap25     tap25     vss 2f
+cwire_tap26     tap26     vss 2f
+cwire_tap27     tap27     vss 2f
+cwire_tap28     tap28     vss 2f
+cwire_tap29     tap29     vss 2f
+cwire_tap30     tap30     vss 2f
+cwire_tap31     tap31     vss 2f
+cwire_top       top       vss 2f
+* even tree, 40 to 320 um along the column, then 60 um to the fine string
+cwire_even1_0   even1_0   vss 4f
+cwire_even1_1   even1_1   vss 4f
+cwire_even1_2   even1_2   vss 4f
+cwire_even1_3   even1_3   vss 4f
+cwire_even1_4   even1_4   vss 4f
+cwire_even1_5   even1_5   vss 4f
+cwire_even1_6   even1_6   vss 4f
+cwire_even1_7   even1_7   vss 4f
+cwire_even2_0   even2_0   vss 8f
+cwire_even2_1   even2_1   vss 8f
+cwire_even2_2   even2_2   vss 8f
+cwire_even2_3   even2_3   vss 8f
+cwire_even3_0   even3_0   vss 16f
+cwire_even3_1   even3_1   vss 16f
+cwire_even_low  even_low  vss 32f
+cwire_even      even      vss 6f
+* odd tree, 40 to 160 um along the column, then 60 um to the fine string
+cwire_odd1_0    odd1_0    vss 4f
+cwire_odd1_1    odd1_1    vss 4f
+cwire_odd1_2    odd1_2    vss 4f
+cwire_odd1_3    odd1_3    vss 4f
+cwire_odd1_4    odd1_4    vss 4f
+cwire_odd1_5    odd1_5    vss 4f
+cwire_odd1_6    odd1_6    vss 4f
+cwire_odd1_7    odd1_7    vss 4f
+cwire_odd2_0    odd2_0    vss 8f
+cwire_odd2_1    odd2_1    vss 8f
+cwire_odd2_2    odd2_2    vss 8f
+cwire_odd2_3    odd2_3    vss 8f
+cwire_odd3_0    odd3_0    vss 16f
+cwire_odd3_1    odd3_1    vss 16f
+cwire_odd       odd       vss 22f
+* fine tree, 10 to 80 um along the row, out and mid to the cell edge
+cwire_fine2_0   fine2_0   vss 1f
+cwire_fine2_1   fine2_1   vss 1f
+cwire_fine2_2   fine2_2   vss 1f
+cwire_fine2_3   fine2_3   vss 1f
+cwire_fine2_4   fine2_4   vss 1f
+cwire_fine2_5   fine2_5   vss 1f
+cwire_fine2_6   fine2_6   vss 1f
+cwire_fine2_7   fine2_7   vss 1f
+cwire_fine2_8   fine2_8   vss 1f
+cwire_fine2_9   fine2_9   vss 1f
+cwire_fine2_10  fine2_10  vss 1f
+cwire_fine2_11  fine2_11  vss 1f
+cwire_fine2_12  fine2_12  vss 1f
+cwire_fine2_13  fine2_13  vss 1f
+cwire_fine2_14  fine2_14  vss 1f
+cwire_fine2_15  fine2_15  vss 1f
+cwire_fine3_0   fine3_0   vss 2f
+cwire_fine3_1   fine3_1   vss 2f
+cwire_fine3_2   fine3_2   vss 2f
+cwire_fine3_3   fine3_3   vss 2f
+cwire_fine3_4   fine3_4   vss 2f
+cwire_fine3_5   fine3_5   vss 2f
+cwire_fine3_6   fine3_6   vss 2f
+cwire_fine3_7   fine3_7   vss 2f
+cwire_fine4_0   fine4_0   vss 4f
+cwire_fine4_1   fine4_1   vss 4f
+cwire_fine4_2   fine4_2   vss 4f
+cwire_fine4_3   fine4_3   vss 4f
+cwire_fine5_0   fine5_0   vss 8f
+cwire_fine5_1   fine5_1   vss 8f
+cwire_out       out       vss 8f
+* centre tap, 100 um to the pin
+cwire_mid       mid       vss 10f
+
 .ends dac11

@@ -84,6 +84,19 @@ dac11
   time constant of a few hundred ns into the steering pairs' gates, too slow
   for a 5 MHz calibration clock. Short low-Vth fine units, 28 um coarse
   switches, a tapered fine tree and a 25 uA string gave about 25 ns at tt.
+- The DAC bench read its levels at the fine-string nodes, so two crossed
+  fine-tree switches left dnl_min_lsb unchanged. The nominal run at each
+  corner now reads every code at out beside the string level it selects,
+  and tree_errors counts the codes that differ or fall out of order.
+- Reading all 2048 codes at out cost about 150 Newton iterations a code,
+  because the simulator's HSPICE mode solves every operating point from
+  scratch and its direct attempt fails before gmin stepping takes over. The
+  bench skips the direct attempt and steps gmin in decades of 100, which
+  takes about 37 iterations a code at tt and about 140 at ss.
+- Select lines computed by behavioural sources from one swept code, and
+  device bypass, each gave false operating points at ss (fine-string nodes
+  near 0 V in most segments). The selects are sources that the sweep alters,
+  and bypass is off.
 
 2. Stage and benches
 ====================

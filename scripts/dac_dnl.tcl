@@ -1,10 +1,15 @@
 #!/usr/bin/env tclsh
 # ----------------------------------------------------------------------------
 # dac_dnl.tcl
-# DNL and INL of the dac11 static levels
+# DNL, INL and tree checks of dac11
 # ----------------------------------------------------------------------------
 
 set expected_count 2048
+
+# An output further than this from the string level that its code selects
+# is a tree error. A wrong node is at least one LSB away, while leakage
+# through the off switches moves out by far less.
+set tree_tolerance_lsb 0.1
 
 proc fail {message} {
     puts stderr "dac_dnl: $message"
@@ -30,27 +35,53 @@ set channel [open $path r]
 set text [read $channel]
 close $channel
 
-# Blank lines are skipped. Any other line must hold one finite number.
-set levels {}
+# Each line is a code, its string level and, in an output sweep, the level
+# read at out. Codes run from 0 in steps of 1, and every line has the same
+# number of fields. Blank lines are skipped.
+set strings {}
+set outputs {}
+set width 0
 set line_number 0
 foreach line [split $text "\n"] {
     incr line_number
-    set line [string trim $line]
-    if {$line eq ""} {
+    set fields [regexp -all -inline {\S+} $line]
+    if {[llength $fields] == 0} {
         continue
     }
-    if {![string is double -strict $line]
-            || [catch {expr {double($line)}} value]
-            || abs($value) == Inf} {
-        fail "line $line_number of $path is not a number: $line"
+    if {[llength $fields] ni {2 3}} {
+        fail "line $line_number of $path holds [llength $fields] fields, expected 2 or 3"
     }
-    lappend levels $value
+    if {$width == 0} {
+        set width [llength $fields]
+    } elseif {[llength $fields] != $width} {
+        fail "line $line_number of $path holds [llength $fields] fields, the first line $width"
+    }
+    set values {}
+    foreach field $fields {
+        if {![string is double -strict $field]
+                || [catch {expr {double($field)}} value]
+                || abs($value) == Inf} {
+            fail "line $line_number of $path is not a number: $field"
+        }
+        lappend values $value
+    }
+    set code [lindex $values 0]
+    if {$code != [llength $strings]} {
+        fail "line $line_number of $path holds code [lindex $fields 0], expected [llength $strings]"
+    }
+    lappend strings [lindex $values 1]
+    if {$width == 3} {
+        lappend outputs [lindex $values 2]
+    }
 }
 
-set count [llength $levels]
+set count [llength $strings]
 if {$count != $expected_count} {
     fail "$path holds $count levels, expected $expected_count"
 }
+
+# An output sweep is judged at out, otherwise at the string nodes.
+set levels [expr {$width == 3 ? $outputs : $strings}]
 
 set first [lindex $levels 0]
 set last  [lindex $levels end]
@@ -58,7 +89,7 @@ if {$last <= $first} {
     fail "last level $last is not above first level $first"
 }
 
-# ---------------------------------------------------------------- figures
+# ---------------------------------------------------------------- linearity
 set lsb [expr {($last - $first) / ($count - 1)}]
 
 set dnl_min  Inf
@@ -78,9 +109,35 @@ for {set i 0} {$i < $count} {incr i} {
     set inl_max [expr {max($inl_max, $inl)}]
 }
 
+# ---------------------------------------------------------------- tree
+# A code counts once, whether its output is off its string level, below or
+# level with the output of the code before, or both.
+if {$width == 3} {
+    set tree_errors 0
+    set tree_offset 0.0
+    for {set i 0} {$i < $count} {incr i} {
+        set offset [expr {abs([lindex $outputs $i] - [lindex $strings $i]) / $lsb}]
+        set tree_offset [expr {max($tree_offset, $offset)}]
+        set wrong [expr {$offset > $tree_tolerance_lsb}]
+        if {$i > 0 && [lindex $outputs $i] <= [lindex $outputs [expr {$i - 1}]]} {
+            set wrong 1
+        }
+        incr tree_errors $wrong
+    }
+}
+
 # ---------------------------------------------------------------- report
+if {$width == 3} {
+    puts "dac_dnl: levels read at out"
+} else {
+    puts "dac_dnl: levels read at the fine-string nodes"
+}
 puts [format "dnl_min_lsb = %.4f" $dnl_min]
 puts [format "dnl_max_lsb = %.4f" $dnl_max]
 puts [format "inl_min_lsb = %.4f" $inl_min]
 puts [format "inl_max_lsb = %.4f" $inl_max]
 puts [format "lsb_uv = %.3f" [expr {$lsb * 1e6}]]
+if {$width == 3} {
+    puts "tree_errors = $tree_errors"
+    puts [format "tree_offset_lsb = %.5f" $tree_offset]
+}
