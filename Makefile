@@ -28,11 +28,12 @@ bench: $(ENGINE)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ---------------------------------------------------------------- recorded runs
-# Tight-tolerance stage runs at the codes in tests/cases/reference_codes.txt,
-# at the nominal corner and its mismatch samples (a run whose corner and seed
-# have no codes there stops at once), and the stage with a 1.0 us IRR window.
+# The stage at the codes in tests/cases/reference_codes.txt with reltol 1e-5
+# and 1e-3, at the nominal corner and its mismatch samples (a run whose corner
+# and seed have no codes there stops at once), and the stage with a 1.0 us
+# IRR window.
 reference: $(ENGINE)
-	signoff sim scripts/records.toml stage --corner $(CORNER) --out build/reference_$(CORNER)
+	signoff sim scripts/records.toml reference held --corner $(CORNER) --out build/reference_$(CORNER)
 
 window: $(ENGINE)
 	signoff sim scripts/records.toml window --corner tt --samples 0

@@ -227,7 +227,7 @@ if {$nominal_tt} {
     set before_to [expr {$before_from + $irr_window}]
     set before [start_batch before [stimulus::deck $root \
         -tones [list [list desired 209e6 $q_on {}] [list image 211e6 $q_on {}]]] [concat \
-        [list "set xtrtol=7" $optran "save v(bb_p) v(bb_n)" "tran 0.05n [ns $before_to] 0 0.2n"] \
+        [list "set xtrtol=7" $optran "save v(bb_p) v(bb_n)" "tran 0.05n [ns $before_to] 0 $max_step"] \
         $operating_lines \
         [split [measure::tone before_desired "v(bb_p)-v(bb_n)" 4e6 [ns $before_from] [ns $before_to]] \n] \
         [split [measure::tone before_image "v(bb_p)-v(bb_n)" 6e6 [ns $before_from] [ns $before_to]] \n]]]

@@ -160,10 +160,22 @@ image phasor, as a fraction of the desired amplitude, against the target of
 | Run | Normal run | Reference run | Difference |
 |---|---|---|---|
 | tt, commit e8f6bb7 (schematic core) | 7.972e-4 + 4.641e-4 j | 5.302e-4 + 4.490e-4 j | 2.67e-4 |
-REFERENCE_ROWS
+| tt, commit b9275f5 (drawn core) | 7.023e-4 - 1.264e-3 j | 7.174e-4 + 1.155e-4 j | 1.38e-3 |
+| ss_hot, commit b9275f5 | 8.181e-4 - 5.708e-4 j | 1.119e-3 - 3.791e-4 j | 3.56e-4 |
+| ss_hot sample 2, commit b9275f5 | 3.178e-3 - 1.843e-3 j | 1.896e-3 - 3.045e-3 j | 1.76e-3 |
+
+The target is met only by the schematic core at tt. With the drawn core the
+stage's own deck sits up to 1.8e-3 from the reference, so an IRR near 50 dB
+carries about 2 dB of numerical error and one near 60 dB more. A maximum
+step of 0.1 ns at reltol 1e-3 (the held runs of `make reference`) read
+2.48e-4 at tt but 7.2e-4 at ss_hot, so the step alone does not close it,
+and a tighter reltol costs more CPU than CI's budget has left. The row
+stands in `signoff/pending` as `stage_accuracy`. The worst stage IRR under
+mismatch, 46.97 dB, keeps its 40 dB limit with more margin than this error.
 
 The 1.0 us IRR window of `make window`, in which every tone has whole
-cycles, read WINDOW_RESULT at tt against 56.80 dB in the 0.5 us window.
+cycles, read 56.34 dB at tt on commit b9275f5 against 56.80 dB in the
+0.5 us window, a difference of 0.46 dB.
 
 CI prints its own CPU time before its last line. CI_TIME
 
