@@ -102,6 +102,98 @@ engine's polarities rest on.
      - CMP_E trim pair as (out, mid), CMP_X1 and CMP_X2 at (mid, mid)
      - adds a positive offset to CMP_E, so its output is high more often
 
+Static transfer
+---------------
+
+The dac bench reads every code at out, beside the fine-string level that the
+code selects, in the nominal run at each corner. A code whose output lies
+more than 0.1 LSB from its string level, or not above the output of the code
+before, counts as a tree error. The mismatch samples read the 64 fine-string
+nodes at one operating point a segment, because the tree passes the selected
+node whatever the draw. The string ends are held at 0.10 and 0.50 V through
+1 kohm, as the bias block sets them. The table below gives the nominal runs
+(``signoff sim signoff/kolweave.toml dac --corner CORNER --samples 0``) on the
+schematic, DAC figures untrimmed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DNL min at out (LSB)
+     - DNL max (LSB)
+     - INL min and max (LSB)
+     - LSB (uV)
+     - Tree errors
+     - Largest offset of out from its string level (LSB)
+   * - tt
+     - -0.0093
+     - 0.2109
+     - -0.274, 0.002
+     - 195.26
+     - 0
+     - below 0.00001
+   * - ss
+     - -0.1692
+     - 0.2401
+     - -0.490, 0.002
+     - 197.38
+     - 0
+     - below 0.00001
+   * - ss_hot
+     - -0.2356
+     - 0.0266
+     - -0.510, 0.000
+     - 198.46
+     - 0
+     - 0.00067
+   * - ff
+     - -0.0082
+     - 0.3891
+     - -0.382, 0.083
+     - 191.05
+     - 0
+     - below 0.00001
+
+dac_dnl is judged on the ten mismatch samples of each corner. At tt they
+reach -0.0574 LSB at worst.
+
+Wire loads
+----------
+
+The inner wires of dac11 are estimated from a floorplan sketch at 0.1 fF/um
+on metal 2 and 3. The coarse string is a column at a 10 um pitch with the
+even and odd trees beside it, and the fine string is a row at a 2.5 um pitch
+with its tree below. The table below gives the estimates. Nets shorter than
+10 um are left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Length (um)
+     - Load each (fF)
+   * - taps, bottom and top to their first switches
+     - 20
+     - 2
+   * - even tree levels 1 to 3
+     - 40, 80, 160
+     - 4, 8, 16
+   * - even tree level 4 (even_low) and even
+     - 320, 60
+     - 32, 6
+   * - odd tree levels 1 to 3
+     - 40, 80, 160
+     - 4, 8, 16
+   * - odd
+     - 220
+     - 22
+   * - fine tree levels 2 to 5
+     - 10, 20, 40, 80
+     - 1, 2, 4, 8
+   * - out, mid
+     - 80, 100
+     - 8, 10
+
 4. Calibration engine
 =====================
 

@@ -78,6 +78,8 @@ the last column names a block run.
 | steered tail margin, codes 0, 1024, 2047 (D3) | 50 mV min | 656 mV | 339 mV | 429 mV | 886 mV | gain bench |
 | steered tail current spread over those codes | 10 % max | 0.21 % | 0.42 % | 0.31 % | 0.16 % | gain bench |
 | dac_dnl: DNL under mismatch, 10 samples a corner | -1 LSB min | worst -0.243 LSB at ss_hot | | | | dac bench |
+| DNL at out, nominal run, all 2048 codes | -1 LSB min | -0.0093 LSB | -0.1692 LSB | -0.2356 LSB | -0.0082 LSB | dac bench, `signoff sim` |
+| tree_errors: codes off their string level or out of order | 0 max | 0 | 0 | 0 | 0 | dac bench, `signoff sim` |
 | power_cal: supply power in calibration mode | 14 mW max | 9.53 mW | | | | calmode bench, after the reset change |
 | lms_bench and lms_reset | 0 | 0 failures, 0 unknown outputs | | | | lms bench |
 | strongarm trim range for 0.2 V of control | | 21 mV | 47 mV | | 20 mV | block run |
@@ -105,7 +107,7 @@ run of `make check` with KLU, eight runs side by side on eight cores.
 | calmode | 1 | 1.45 us of the whole stage in calibration | about 16 min alone (after the reset change) |
 | phase | 4, and 4 more under the planted fault | 0.76 us of one delay cell, mixer and DAC | 2.5 min |
 | gain | 4 | 0.6 us of one mixer, delay cell and DAC | 1.4 min |
-| dac | 40 | 32 operating points | under 1 min |
+| dac | 40 samples and 4 nominal runs | a sample reads 32 operating points, a nominal run all 2048 codes at out | sample 5 s (tt) to 25 s (ss); nominal 3.5 min (tt), 3 min (ss_hot), 8 min (ss), 12 min (ff), two runs side by side |
 | lms | 1, and 1 more under the planted fault | Icarus | 3 s |
 
 The whole of `.ci/run` took 50 minutes on eight cores, against an aim of 30.
