@@ -69,8 +69,9 @@ cmid        mid        0 0.6p
 * so that junction shunts do not bow the fine string. The simulator's HSPICE
 * mode solves every operating point from scratch. Its direct Newton attempt
 * fails here after about 100 iterations, so it is skipped and gmin is
-* stepped in decades of 100, which takes about 37 iterations a code. Device
-* bypass is left off because it gave false operating points at ss.
+* stepped in decades of 100, which takes about 37 iterations a code at tt
+* and 140 at ss. Device bypass is left off because it gave false operating
+* points at ss.
 .option reltol=1e-6 vntol=1e-10 abstol=1e-15 gmin=1e-15
 .option noopiter gminfactor=100
 
@@ -79,7 +80,7 @@ cmid        mid        0 0.6p
 
 * ---------------------------------------------------------------- sweep
 * The nominal run at each corner reads every code at out, beside the
-* fine-string node that the code selects. That costs about three minutes,
+* fine-string node that the code selects. That costs 3 to 12 minutes a run,
 * too much for the mismatch samples, which read the 64 fine-string nodes at
 * one operating point a segment. Mismatch does not change which node the
 * tree passes, and tree_errors shows at every corner that the tree passes
