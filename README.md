@@ -107,8 +107,13 @@ commit, unless the last column names another run.
 | tail_headroom: steered tail, codes 0, 1024, 2047 | 50 mV min | 542 mV | 244 mV | 307 mV | 777 mV | gain |
 | tail_current: steered tail against 0.3 mA | 10 % max | 1.95 % | 3.58 % | 0.63 % | 3.69 % | gain |
 | bias_currents: worst of 14 against nominal (R4) | 10 % max | 2.73 % | 6.13 % | 6.74 % | 4.71 % | gain, commit f3ab1ca |
+| dac_dnl: DNL under mismatch, 10 samples a corner | -1 LSB min | worst -0.243 LSB at ss_hot | | | | dac bench |
+| DNL at out, nominal run, all 2048 codes | -1 LSB min | -0.0093 LSB | -0.1692 LSB | -0.2356 LSB | -0.0082 LSB | dac bench, `signoff sim` |
+| tree_errors: codes off their string level or out of order | 0 max | 0 | 0 | 0 | 0 | dac bench, `signoff sim` |
 | power_cal: supply power in calibration mode | 14 mW max | 10.03 mW | | | | calmode |
 | lms_bench and lms_reset | 0 | 0 failures, 0 unknown outputs | | | | lms |
+| strongarm trim range for 0.2 V of control | | 21 mV | 47 mV | | 20 mV | block run |
+| strongarm offset, five seeds | | 3.5 mV rms | | | | block run |
 
 At b9275f5 the regressor mixer's LO replica ran 13 % low at ss and ss_hot,
 after its quad went to a quarter of the ifmix quad for R6. Commit f3ab1ca
@@ -176,6 +181,11 @@ mismatch, 46.97 dB, keeps its 40 dB limit with more margin than this error.
 The 1.0 us IRR window of `make window`, in which every tone has whole
 cycles, read 56.34 dB at tt on commit b9275f5 against 56.80 dB in the
 0.5 us window, a difference of 0.46 dB.
+
+The dac bench's nominal run reads all 2048 codes at the DAC output and took
+3.5 min at tt, 3 at ss_hot, 8 at ss and 12 at ff with two runs side by side
+(`signoff sim`), and a mismatch sample, which reads 32 operating points,
+5 to 25 s.
 
 CI prints its own CPU time before its last line. CI_TIME
 
