@@ -187,7 +187,7 @@ The dac bench's nominal run reads all 2048 codes at the DAC output and took
 (`signoff sim`), and a mismatch sample, which reads 32 operating points,
 5 to 25 s.
 
-CI prints its own CPU time before its last line. CI_TIME
+CI prints its own CPU time before its last line.
 
 ## 3. Commands
 
@@ -202,7 +202,6 @@ source.
 | `make core` | draws the delay core in Magic (`layout/vdelay.tcl`), then `signoff run signoff/vdelay.toml`: DRC, LVS, C-only extraction and the phase span of the extracted core |
 | `make reference CORNER=tt` | tight-tolerance stage runs at the codes of `tests/cases/reference_codes.txt` |
 | `make window` | the stage at tt with a 1.0 us IRR window |
-CROSSED_ROW
 
 `make bench BENCH=phase CORNER=ss` runs one bench at one corner. A corner
 name that the limits file does not hold stops make with the list of known
@@ -214,8 +213,7 @@ The project needs `signoff`, the sign-off tool installed on this machine (see
 It also needs ngspice 45 with d_cosim, Icarus Verilog 13, tclsh 8.6 and Magic
 with the sky130A PDK, which `.ci/run` checks for.
 
-CROSSED_SECTION
-## 5. Layout of the project
+## 4. Layout of the project
 
 | Folder | Contents |
 |---|---|
