@@ -15,7 +15,7 @@ endif
 
 ENGINE := build/engine/sslms_engine.vvp build/engine/sslms_engine_calmode.vvp
 
-.PHONY: typ stage bench engine lms views test check clean
+.PHONY: typ stage bench engine lms views test check crossed clean
 
 # ---------------------------------------------------------------- main job
 typ:
@@ -53,6 +53,10 @@ check:
 	rm -rf build/engine
 	$(MAKE) engine
 	tclsh scripts/check.tcl
+
+# Outside CI: phase, gain and dac at the crossed corners, into doc/crossed.md
+crossed:
+	tclsh scripts/crossed.tcl
 
 clean:
 	rm -rf build spec

@@ -86,6 +86,16 @@ the last column names a block run.
 | strongarm offset, five seeds | | 3.5 mV rms | | | | block run |
 
 
+The phase, gain and dac benches were also run once at eight crossed corners
+inside the specification's supply and temperature ranges, outside CI, with
+`make crossed` on commit fbcd178. `doc/crossed.md` holds the generated table.
+Six rows were missed there. phase_span fell to 17.62 deg at ff_low_hot (ff,
+1.62 V, 85 C, passives low) and 16.55 deg at fs_hot (fs, 1.8 V, 85 C).
+gain_trim fell to 0.711 dB at ff_low_hot, 1.294 dB at fs_cold, 0.558 dB at
+fs_hot and 1.453 dB at ss_rc_low (ss, 1.62 V, -40 C, passives low). The DAC
+rows held at every crossing. strongarm, regmix and antialias have no short
+bench of their own, so they were not run at the crossings.
+
 ## 2. Simulation time
 
 The stage holds 1018 MOSFETs against a budget of 1200, of which the three
@@ -123,6 +133,7 @@ Two commands set up and exercise a fresh machine. Both build what they need
 |---|---|
 | `make typ` | the stage bench at typical: IRR before and after, with the codes |
 | `make check` | every project test, then `signoff run` on each configuration in `signoff/` |
+| `make crossed` | outside CI: the phase, gain and dac benches at eight crossed corners, written to `doc/crossed.md` |
 
 `make bench BENCH=phase CORNER=ss` runs one bench at one corner. A corner
 name that the limits file does not hold stops make with the list of known
