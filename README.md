@@ -127,6 +127,16 @@ DRC errors in the kit's KLayout deck and in Magic, an LVS match, the planted
 finger slip caught by LVS, 12589 um2 and 474 fF of extracted wiring. Its
 picture is `doc/vdelay_layout.png`.
 
+The phase, gain and dac benches were also run once at eight crossed corners
+inside the specification's supply and temperature ranges, outside CI, with
+`make crossed` on commit fbcd178. `doc/crossed.md` holds the generated table.
+Six rows were missed there. phase_span fell to 17.62 deg at ff_low_hot (ff,
+1.62 V, 85 C, passives low) and 16.55 deg at fs_hot (fs, 1.8 V, 85 C).
+gain_trim fell to 0.711 dB at ff_low_hot, 1.294 dB at fs_cold, 0.558 dB at
+fs_hot and 1.453 dB at ss_rc_low (ss, 1.62 V, -40 C, passives low). The DAC
+rows held at every crossing. strongarm, regmix and antialias have no short
+bench of their own, so they were not run at the crossings.
+
 ## 2. Simulation time
 
 The stage holds 1057 MOSFETs against a budget of 1200, of which the three
@@ -202,6 +212,7 @@ source.
 | `make core` | draws the delay core in Magic (`layout/vdelay.tcl`), then `signoff run signoff/vdelay.toml`: DRC, LVS, C-only extraction and the phase span of the extracted core |
 | `make reference CORNER=tt` | tight-tolerance stage runs at the codes of `tests/cases/reference_codes.txt` |
 | `make window` | the stage at tt with a 1.0 us IRR window |
+| `make crossed` | outside CI: the phase, gain and dac benches at eight crossed corners, written to `doc/crossed.md` |
 
 `make bench BENCH=phase CORNER=ss` runs one bench at one corner. A corner
 name that the limits file does not hold stops make with the list of known
