@@ -45,7 +45,7 @@ other bound is a design target of the plan.
 | IRR before calibration, mid codes | printed | 25.84 dB | | | |
 | IRR with DAC_P one LSB up and down (D8) | printed | 65.47 and 51.44 dB | | | |
 | alias: 416 MHz at CMP_E against 4 MHz at bb (D1) | -60 dB max | -77.89 dB | -85.00 dB | -82.47 dB | -66.92 dB |
-| lo_skew: D2 against D3 at the LO ports (R6) | 2 deg max | 1.21 deg | 1.30 deg | 1.52 deg | 0.97 deg |
+| lo_skew: D2 against D3 at the LO ports, held window (R6, unmet) | 2 deg max | 1.21 deg | 1.30 deg | 1.52 deg (4.04 deg in the CI run of 13db5b0) | 0.97 deg |
 | phase sensitivity of the stage, relative, a code | printed | 0.139 deg | 0.207 deg | 0.153 deg | 0.117 deg |
 | gain sensitivity of the stage, a code | printed | 0.00230 dB | 0.00295 dB | 0.00242 dB | 0.00228 dB |
 | stage_time: whole-stage time of the run | 1.2 us max | 1.135 us | 1.135 us | 1.135 us | 1.135 us |
@@ -63,7 +63,11 @@ gives the worst and best IRR of them (row irr_mismatch, 40 dB min).
 same_draw (a second process of the same text gives the same bb offset at its
 operating point) reads 0 uV in all twelve samples, and every sample keeps
 alias at -66.65 dB or lower. lo_skew is judged at the nominal runs and reads
-0.06 to 3.11 degrees in the samples. Under mismatch the residual at the
+0.06 to 3.11 degrees in the samples. It is read in the IRR window, where the
+regressor mixers are powered down, so it does not describe the calibration,
+in which D3's phase matters. After the regressor replica change of f3ab1ca
+the clean-clone CI run of 13db5b0 read 4.04 degrees at ss_hot, and the row
+stands in `signoff/pending` until it is read with the regressors enabled. Under mismatch the residual at the
 solved codes is 66 to 338 uV against 43 to 85 uV at the nominal runs, so the
 samples land nearer 47 to 52 dB than the nominal runs' 51 to 60 dB.
 
@@ -129,7 +133,10 @@ picture is `doc/vdelay_layout.png`.
 
 The phase, gain and dac benches were also run once at eight crossed corners
 inside the specification's supply and temperature ranges, outside CI, with
-`make crossed` on commit fbcd178. `doc/crossed.md` holds the generated table.
+`make crossed` on commit fbcd178, whose ifmix, bias, vdelay and regmix are
+still the first cut's (the repairs of this README were made beside it), so
+the table describes the first cut and must be made again on the repaired
+stage. `doc/crossed.md` holds the generated table.
 Six rows were missed there. phase_span fell to 17.62 deg at ff_low_hot (ff,
 1.62 V, 85 C, passives low) and 16.55 deg at fs_hot (fs, 1.8 V, 85 C).
 gain_trim fell to 0.711 dB at ff_low_hot, 1.294 dB at fs_cold, 0.558 dB at
