@@ -200,7 +200,9 @@ covers each.
      - Each regressor LO port is half an ifmix LO port (quad, coupling
        capacitor, swap switches and replica), and D3's route equals D2's.
      - Row ``lo_skew`` (D2 against D3 at the LO ports, at most 2 degrees) at
-       every corner.
+       every corner. It is read in the held IRR window, with the regressor
+       mixers powered down, and reads 4.04 degrees at ss_hot, so it stands in
+       ``signoff/pending`` until it is read with the regressors enabled.
    * - R7
      - The engine's outputs read low at the operating point, so every DAC
        switch was off and chop and chop_b both low, a state the logic never

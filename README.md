@@ -45,7 +45,7 @@ other bound is a design target of the plan.
 | IRR before calibration, mid codes | printed | 25.84 dB | | | |
 | IRR with DAC_P one LSB up and down (D8) | printed | 65.47 and 51.44 dB | | | |
 | alias: 416 MHz at CMP_E against 4 MHz at bb (D1) | -60 dB max | -77.89 dB | -85.00 dB | -82.47 dB | -66.92 dB |
-| lo_skew: D2 against D3 at the LO ports, held window (R6, unmet) | 2 deg max | 1.21 deg | 1.30 deg | 1.52 deg (4.04 deg in the CI run of 13db5b0) | 0.97 deg |
+| lo_skew: D2 against D3 at the LO ports, held window (R6, unmet) | 2 deg max | 1.21 deg | 1.30 deg | 1.52 deg (4.04 deg in the CI run of b0f2745) | 0.97 deg |
 | phase sensitivity of the stage, relative, a code | printed | 0.139 deg | 0.207 deg | 0.153 deg | 0.117 deg |
 | gain sensitivity of the stage, a code | printed | 0.00230 dB | 0.00295 dB | 0.00242 dB | 0.00228 dB |
 | stage_time: whole-stage time of the run | 1.2 us max | 1.135 us | 1.135 us | 1.135 us | 1.135 us |
@@ -66,7 +66,7 @@ alias at -66.65 dB or lower. lo_skew is judged at the nominal runs and reads
 0.06 to 3.11 degrees in the samples. It is read in the IRR window, where the
 regressor mixers are powered down, so it does not describe the calibration,
 in which D3's phase matters. After the regressor replica change of f3ab1ca
-the clean-clone CI run of 13db5b0 read 4.04 degrees at ss_hot, and the row
+the clean-clone CI run of b0f2745 read 4.04 degrees at ss_hot, and the row
 stands in `signoff/pending` until it is read with the regressors enabled. Under mismatch the residual at the
 solved codes is 66 to 338 uV against 43 to 85 uV at the nominal runs, so the
 samples land nearer 47 to 52 dB than the nominal runs' 51 to 60 dB.
@@ -204,7 +204,15 @@ The dac bench's nominal run reads all 2048 codes at the DAC output and took
 (`signoff sim`), and a mismatch sample, which reads 32 operating points,
 5 to 25 s.
 
-CI prints its own CPU time before its last line.
+CI prints its own CPU time before its last line. The clean-clone `.ci/run`
+of commit b0f2745 took 45.8 minutes on eight cores and 175.4 core-minutes
+of CPU, ending "101 passed, 0 failed" with `SIGNOFF OPEN` for the stage
+(every failure pending) and `SIGNOFF PASS` for the drawn core. The CPU time
+is within the 200 core-minutes allowed, and the wall time is over the
+30-minute aim, so `ci_time` stands in `signoff/pending`. Its stage rows read
+IRR 56.02 dB at tt (before 25.56 dB, one LSB up and down 54.53 and
+50.76 dB), 53.84 dB at ss, 59.16 dB at ss_hot and 56.43 dB at ff, and
+46.82 to 68.61 dB in the twelve samples.
 
 ## 3. Commands
 
