@@ -274,3 +274,9 @@ dac11
   nodes lengthens the slow path. Steering degeneration of 4.25 um instead
   of 3 um brought it to 0.0949 with the span at ff at 28.57 degrees.
 
+- lo_skew read 4.04 degrees at ss_hot after the regressor replica change,
+  against 1.52 before it. The stage reads D2 against D3 in the held IRR
+  window, where the regressor mixers are powered down, their replica source
+  is off and lo_cm is set by leakage, so D3's load there is not the
+  calibration-mode load. The row stands pending until it is read with the
+  regressors enabled.
