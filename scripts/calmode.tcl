@@ -41,8 +41,7 @@ proc calmode::codes {log} {
 }
 
 proc calmode::figures {log} {
-    set supply [measure::value $log supply_power]
-    set figures [list power_mw [expr {1000.0 * $supply}]]
+    set figures [list power_mw [measure::power_mw $log supply_power]]
     dict for {name sequence} [codes $log] {
         set moves 0
         foreach before [lrange $sequence 0 end-1] after [lrange $sequence 1 end] {

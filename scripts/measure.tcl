@@ -19,19 +19,11 @@ proc measure::tone {name expression frequency from to} {
         "meas tran ${name}_sin integ ${name}_sin_wave from=$from to=$to"] \n]
 }
 
-proc measure::average {name expression from to} {
-    return "meas tran $name avg $expression from=$from to=$to"
-}
-
 # Average power drawn from a supply source, over whole clocks.
 proc measure::power {name source node from to} {
     return [join [list \
         "let ${name}_wave = -v($node) * i($source)" \
         "meas tran $name avg ${name}_wave from=$from to=$to"] \n]
-}
-
-proc measure::sample {name expression at} {
-    return "meas tran $name find $expression at=$at"
 }
 
 # ------------------------------------------------------------------ results

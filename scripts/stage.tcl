@@ -129,6 +129,11 @@ proc ns {value} {
     return [format %.3fn $value]
 }
 
+# measure::tone's control lines, one a session command
+proc tone_lines {args} {
+    return [split [measure::tone {*}$args] \n]
+}
+
 proc magnitude {phasor} {
     return [expr {hypot([lindex $phasor 0], [lindex $phasor 1])}]
 }
@@ -179,7 +184,7 @@ proc preset {session phase gain} {
 
 proc residual_lines {name span} {
     lassign $span from to
-    return [split [measure::tone $name "v(bb_p)-v(bb_n)" $::residual_frequency [ns $from] [ns $to]] \n]
+    return [tone_lines $name "v(bb_p)-v(bb_n)" $::residual_frequency [ns $from] [ns $to]]
 }
 
 proc residual {name span} {
@@ -229,8 +234,8 @@ if {$nominal_tt} {
         -tones [list [list desired 209e6 $q_on {}] [list image 211e6 $q_on {}]]] [concat \
         [list "set xtrtol=7" $optran "save v(bb_p) v(bb_n)" "tran 0.05n [ns $before_to] 0 $max_step"] \
         $operating_lines \
-        [split [measure::tone before_desired "v(bb_p)-v(bb_n)" 4e6 [ns $before_from] [ns $before_to]] \n] \
-        [split [measure::tone before_image "v(bb_p)-v(bb_n)" 6e6 [ns $before_from] [ns $before_to]] \n]]]
+        [tone_lines before_desired "v(bb_p)-v(bb_n)" 4e6 [ns $before_from] [ns $before_to]] \
+        [tone_lines before_image "v(bb_p)-v(bb_n)" 6e6 [ns $before_from] [ns $before_to]]]]
 }
 
 # ------------------------------------------------------------------ main run
@@ -242,7 +247,7 @@ session::command $main "save v(bb_p) v(bb_n) v(xdut.e_p) v(xdut.e_n) v(xdut.lo_q
 
 # one path alone, then the residual at mid codes
 advance $main [lindex $windows 0 1] [concat \
-    [split [measure::tone path "v(bb_p)-v(bb_n)" $residual_frequency [ns [lindex $path_window 0]] [ns [lindex $path_window 1]]] \n] \
+    [tone_lines path "v(bb_p)-v(bb_n)" $residual_frequency [ns [lindex $path_window 0]] [ns [lindex $path_window 1]]] \
     [residual_lines residual_0 [lindex $windows 0]] \
     $operating_lines]
 check_operating_point $log
@@ -277,14 +282,14 @@ preset $main {*}$final
 proc irr_lines {name} {
     global irr_from irr_to
     set lines [concat \
-        [split [measure::tone ${name}_desired "v(bb_p)-v(bb_n)" 4e6 [ns $irr_from] [ns $irr_to]] \n] \
-        [split [measure::tone ${name}_image "v(bb_p)-v(bb_n)" 6e6 [ns $irr_from] [ns $irr_to]] \n]]
+        [tone_lines ${name}_desired "v(bb_p)-v(bb_n)" 4e6 [ns $irr_from] [ns $irr_to]] \
+        [tone_lines ${name}_image "v(bb_p)-v(bb_n)" 6e6 [ns $irr_from] [ns $irr_to]]]
     if {$name eq "irr"} {
-        lappend lines {*}[split [measure::tone alias "v(xdut.e_p)-v(xdut.e_n)" 416e6 [ns $irr_from] [ns $irr_to]] \n]
+        lappend lines {*}[tone_lines alias "v(xdut.e_p)-v(xdut.e_n)" 416e6 [ns $irr_from] [ns $irr_to]]
         # 41 LO cycles
         set lo_to [expr {$irr_from + 200}]
-        lappend lines {*}[split [measure::tone lo_q "v(xdut.lo_q_p)-v(xdut.lo_q_n)" 205e6 [ns $irr_from] [ns $lo_to]] \n]
-        lappend lines {*}[split [measure::tone lo_x "v(xdut.lo_x_p)-v(xdut.lo_x_n)" 205e6 [ns $irr_from] [ns $lo_to]] \n]
+        lappend lines {*}[tone_lines lo_q "v(xdut.lo_q_p)-v(xdut.lo_q_n)" 205e6 [ns $irr_from] [ns $lo_to]]
+        lappend lines {*}[tone_lines lo_x "v(xdut.lo_x_p)-v(xdut.lo_x_n)" 205e6 [ns $irr_from] [ns $lo_to]]
     }
     return $lines
 }
