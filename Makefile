@@ -29,11 +29,14 @@ bench: $(ENGINE)
 
 # ---------------------------------------------------------------- recorded runs
 # The stage at the codes in tests/cases/reference_codes.txt with reltol 1e-5
-# and 1e-3, at the nominal corner and its mismatch samples (a run whose corner
-# and seed have no codes there stops at once), and the stage with a 1.0 us
-# IRR window.
+# (0.1 ns), 1e-3 and 1e-4 (0.2 ns) and 1e-4 (0.1 ns), at the nominal corner,
+# then at its mismatch samples. A sample without codes there stops at once
+# and makes signoff report a failed run, so the second line's status is
+# ignored and its runs are read from their logs. `make window` runs the stage
+# with a 1.0 us IRR window.
 reference: $(ENGINE)
-	signoff sim scripts/records.toml reference held --corner $(CORNER) --out build/reference_$(CORNER)
+	signoff sim scripts/records.toml reference held tight fine --corner $(CORNER) --samples 0 --out build/reference_$(CORNER)
+	-signoff sim scripts/records.toml reference held tight fine --corner $(CORNER) --out build/reference_$(CORNER)_samples
 
 window: $(ENGINE)
 	signoff sim scripts/records.toml window --corner tt --samples 0

@@ -89,7 +89,7 @@ set xtrtol=7
 * Gmin stepping can end on a false operating point, so the operating point
 * is a transient of 10 us from rest alone.
 optran 0 0 0 100n 10u 0
-save v(vdd) i(vdd) v(code_phase10) v(code_phase9) v(code_phase8) v(code_phase7) v(code_phase6) v(code_phase5) v(code_phase4) v(code_phase3) v(code_phase2) v(code_phase1) v(code_phase0) v(code_gain10) v(code_gain9) v(code_gain8) v(code_gain7) v(code_gain6) v(code_gain5) v(code_gain4) v(code_gain3) v(code_gain2) v(code_gain1) v(code_gain0) v(code_offset10) v(code_offset9) v(code_offset8) v(code_offset7) v(code_offset6) v(code_offset5) v(code_offset4) v(code_offset3) v(code_offset2) v(code_offset1) v(code_offset0)
+save v(vdd) i(vdd) v(xdut.chop) v(xdut.lo_q_p) v(xdut.lo_q_n) v(xdut.lo_x_p) v(xdut.lo_x_n) v(code_phase10) v(code_phase9) v(code_phase8) v(code_phase7) v(code_phase6) v(code_phase5) v(code_phase4) v(code_phase3) v(code_phase2) v(code_phase1) v(code_phase0) v(code_gain10) v(code_gain9) v(code_gain8) v(code_gain7) v(code_gain6) v(code_gain5) v(code_gain4) v(code_gain3) v(code_gain2) v(code_gain1) v(code_gain0) v(code_offset10) v(code_offset9) v(code_offset8) v(code_offset7) v(code_offset6) v(code_offset5) v(code_offset4) v(code_offset3) v(code_offset2) v(code_offset1) v(code_offset0)
 tran 0.05n 1250n 0 0.2n
 
 * power over five whole clocks
@@ -108,5 +108,24 @@ foreach at 199.5n 399.5n 599.5n 799.5n 999.5n 1199.5n
   meas tran offset_now find offset_code at=$at
   echo codes_at $at $&phase_now $&gain_now $&offset_now
 end
+
+* D2 against D3 at the LO ports with the regressor mixers running, over 41
+* LO cycles before the chop toggles at the fourth clock and 41 after it
+let lo_q_wave = v(xdut.lo_q_p) - v(xdut.lo_q_n)
+let lo_x_wave = v(xdut.lo_x_p) - v(xdut.lo_x_n)
+let lo_q_cos_wave = lo_q_wave * cos(2*pi*205e6*time)
+let lo_q_sin_wave = lo_q_wave * sin(2*pi*205e6*time)
+let lo_x_cos_wave = lo_x_wave * cos(2*pi*205e6*time)
+let lo_x_sin_wave = lo_x_wave * sin(2*pi*205e6*time)
+meas tran lo_q_early_cos integ lo_q_cos_wave from=440n to=640n
+meas tran lo_q_early_sin integ lo_q_sin_wave from=440n to=640n
+meas tran lo_x_early_cos integ lo_x_cos_wave from=440n to=640n
+meas tran lo_x_early_sin integ lo_x_sin_wave from=440n to=640n
+meas tran lo_q_late_cos integ lo_q_cos_wave from=1000n to=1200n
+meas tran lo_q_late_sin integ lo_q_sin_wave from=1000n to=1200n
+meas tran lo_x_late_cos integ lo_x_cos_wave from=1000n to=1200n
+meas tran lo_x_late_sin integ lo_x_sin_wave from=1000n to=1200n
+meas tran chop_early find v(xdut.chop) at=540n
+meas tran chop_late find v(xdut.chop) at=1100n
 .endc
 .end

@@ -273,10 +273,22 @@ dac11
   the 0.1 target after three floorplans, because the wiring on the delay
   nodes lengthens the slow path. Steering degeneration of 4.25 um instead
   of 3 um brought it to 0.0949 with the span at ff at 28.57 degrees.
-
 - lo_skew read 4.04 degrees at ss_hot after the regressor replica change,
-  against 1.52 before it. The stage reads D2 against D3 in the held IRR
+  against 1.52 before it. The stage read D2 against D3 in the held IRR
   window, where the regressor mixers are powered down, their replica source
-  is off and lo_cm is set by leakage, so D3's load there is not the
-  calibration-mode load. The row stands pending until it is read with the
-  regressors enabled.
+  is off and lo_cm is set by leakage, so D3's load there was not the
+  calibration-mode load that the row is about. The calibration-mode bench
+  now reads it, with the regressor mixers running, in 41 LO cycles on each
+  side of a chop toggle: 0.81 degree at ss_hot and 0.73 at tt
+  (``signoff sim ... calmode``, this commit's circuit).
+- The engine was clocked twice on every clock edge of a transistor run. The
+  view's input bridges read unknown within 50 mV of half supply, and a time
+  point inside that band sent 0, x, 1 on clk, two rising edges at one
+  instant in the co-simulation. The calibration-mode run's chop toggled at
+  the second clock instead of the fourth, and its chop window and gear
+  schedule ran at twice their rate; the held stage runs only loaded their
+  presets twice. clk and reset_n now pass a bridge with one threshold at
+  half supply, as a clock buffer does, while the sign inputs keep the
+  unknown band that lets the engine refuse an undecided comparator.
+  tests/clock.test clocks the view on 20 ns edges and fails on the old
+  view.

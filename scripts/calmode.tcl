@@ -8,6 +8,8 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval calmode {
     variable clocks 6
+    # LO windows of the deck, 41 cycles of 205 MHz each
+    variable windows {early {440n 640n} late {1000n 1200n}}
 }
 
 # Codes after each clock, as {phase {...} gain {...} offset {...}}, from the
@@ -40,8 +42,28 @@ proc calmode::codes {log} {
     return $result
 }
 
+# D2 against D3 at the LO ports in each chop state, with the regressor mixers
+# running: the worst of the two windows, which must see opposite chop levels.
+proc calmode::lo_skew {log} {
+    variable windows
+    set levels {}
+    set worst 0.0
+    dict for {name span} $windows {
+        lappend levels [expr {[measure::value $log chop_$name] > [measure::value $log supply_level] / 2}]
+        lassign $span from to
+        set skew [measure::wrap_deg [expr {[measure::phase_deg $log lo_q_$name $from $to]
+            - [measure::phase_deg $log lo_x_$name $from $to]}]]
+        puts [format "lo_skew_%s_deg = %.3f" $name $skew]
+        set worst [expr {max($worst, abs($skew))}]
+    }
+    if {[lindex $levels 0] == [lindex $levels 1]} {
+        error "the two lo_skew windows see one chop level ([lindex $levels 0])"
+    }
+    return $worst
+}
+
 proc calmode::figures {log} {
-    set figures [list power_mw [measure::power_mw $log supply_power]]
+    set figures [list power_mw [measure::power_mw $log supply_power] lo_skew_deg [lo_skew $log]]
     dict for {name sequence} [codes $log] {
         set moves 0
         foreach before [lrange $sequence 0 end-1] after [lrange $sequence 1 end] {

@@ -172,6 +172,11 @@ proc cosim::digital {names} {
 proc cosim::view {root state} {
     set inputs [bit_nets $root input]
     set outputs [bit_nets $root output]
+    set edges [lmap net $inputs {expr {$net in {clk reset_n} ? $net : [continue]}}]
+    set levels [lmap net $inputs {expr {$net in {clk reset_n} ? [continue] : $net}}]
+    if {[llength $edges] != 2} {
+        error "the engine has no clk and reset_n inputs"
+    }
     set inverted {}
     foreach port [ports $root] {
         lassign $port direction width name
@@ -199,9 +204,15 @@ proc cosim::view {root state} {
         "" \
         [wrapped ".subckt sslms_logic vdd vss" [concat $inputs $outputs]] \
         "" \
-        "* input bridges at half supply" \
-        [wrapped "ainputs \[" [concat $inputs "\] \[" [digital $inputs] "\] bridge_in"]] \
+        "* Level inputs read unknown within 50 mV of half supply, so the engine" \
+        "* can refuse a sign that a comparator left undecided." \
+        [wrapped "ainputs \[" [concat $levels "\] \[" [digital $levels] "\] bridge_in"]] \
         ".model bridge_in adc_bridge in_low={vdd/2-0.05} in_high={vdd/2+0.05}" \
+        "* Edge inputs switch at half supply with no unknown band, as a clock" \
+        "* buffer does: a time point inside the band would send 0, x, 1, two" \
+        "* rising edges at one instant, and clock the engine twice." \
+        [wrapped "aedges \[" [concat $edges "\] \[" [digital $edges] "\] bridge_edge"]] \
+        ".model bridge_edge adc_bridge in_low={vdd/2} in_high={vdd/2}" \
         "" \
         "* engine" \
         [wrapped "aengine \[" [concat [digital $inputs] "\] \[" $engine_outputs "\] sslms_vvp"]] \

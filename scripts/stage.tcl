@@ -243,7 +243,7 @@ set started_ms [clock milliseconds]
 set main [session::open $deck stage.log]
 session::command $main "set xtrtol=7"
 session::command $main $optran
-session::command $main "save v(bb_p) v(bb_n) v(xdut.e_p) v(xdut.e_n) v(xdut.lo_q_p) v(xdut.lo_q_n) v(xdut.lo_x_p) v(xdut.lo_x_n)"
+session::command $main "save v(bb_p) v(bb_n) v(xdut.e_p) v(xdut.e_n)"
 
 # one path alone, then the residual at mid codes
 advance $main [lindex $windows 0 1] [concat \
@@ -286,10 +286,6 @@ proc irr_lines {name} {
         [tone_lines ${name}_image "v(bb_p)-v(bb_n)" 6e6 [ns $irr_from] [ns $irr_to]]]
     if {$name eq "irr"} {
         lappend lines {*}[tone_lines alias "v(xdut.e_p)-v(xdut.e_n)" 416e6 [ns $irr_from] [ns $irr_to]]
-        # 41 LO cycles
-        set lo_to [expr {$irr_from + 200}]
-        lappend lines {*}[tone_lines lo_q "v(xdut.lo_q_p)-v(xdut.lo_q_n)" 205e6 [ns $irr_from] [ns $lo_to]]
-        lappend lines {*}[tone_lines lo_x "v(xdut.lo_x_p)-v(xdut.lo_x_n)" 205e6 [ns $irr_from] [ns $lo_to]]
     }
     return $lines
 }
@@ -327,9 +323,6 @@ lassign [dict get $irr_windows irr] from to
 set desired [measure::amplitude $log irr_desired [ns $from] [ns $to]]
 set image [measure::phasor $log irr_image [ns $from] [ns $to]]
 set alias [expr {20.0 * log10([measure::amplitude $log alias [ns $from] [ns $to]] / $desired)}]
-set lo_to [expr {$from + 200}]
-set lo_skew [measure::wrap_deg [expr {[measure::phase_deg $log lo_q [ns $from] [ns $lo_to]]
-    - [measure::phase_deg $log lo_x [ns $from] [ns $lo_to]]}]]
 
 # Each path's amplitude at 40 MHz is taken as the I path's, the Q path's with
 # the bench's 0.5 dB first-IF error on top.
@@ -362,8 +355,6 @@ puts [format "irr_db = %.2f" [irr_of irr]]
 puts [format "image_real = %.3e" [expr {[lindex $image 0] / $desired}]]
 puts [format "image_imaginary = %.3e" [expr {[lindex $image 1] / $desired}]]
 puts [format "alias_db = %.2f" $alias]
-puts [format "lo_skew_deg = %.3f" [expr {abs($lo_skew)}]]
-puts [format "lo_skew_signed_deg = %.3f" $lo_skew]
 puts [format "operating_offset_uv = %.3f" [expr {1e6 * [measure::value $log operating_offset]}]]
 puts [format "operating_common_v = %.4f" [measure::value $log operating_common]]
 puts [format "draw_delta_uv = %.4f" $draw_delta]

@@ -18,9 +18,23 @@ set readings {
     {1199.5n 1040 1000 1000}
 }
 
+# LO tones: D2 at 0 degrees in both windows, D3 1.5 degrees late before the
+# chop toggles and 0.5 degree early after it; chop low, then high
+proc lo_lines {{late_chop 1.8}} {
+    set lines [list "supply_level = 1.800000e+00" "chop_early = 0.000000e+00" "chop_late = $late_chop"]
+    foreach {name from to x_deg} {early 4.400000e-07 6.400000e-07 -1.5 late 1.000000e-06 1.200000e-06 0.5} {
+        foreach {wave deg} [list q 0.0 x $x_deg] {
+            set radians [expr {$deg * acos(-1) / 180.0}]
+            lappend lines [format "lo_%s_%s_cos = %e from= %s to= %s" $wave $name [expr {1e-8 * cos($radians)}] $from $to]
+            lappend lines [format "lo_%s_%s_sin = %e from= %s to= %s" $wave $name [expr {-1e-8 * sin($radians)}] $from $to]
+        }
+    }
+    return $lines
+}
+
 proc log_of {rows} {
     global power
-    return [join [concat [list $power] [lmap row $rows {string cat "codes_at " [join $row " "]}]] \n]
+    return [join [concat [list $power] [lo_lines] [lmap row $rows {string cat "codes_at " [join $row " "]}]] \n]
 }
 
 test figures_known {power, moves and change of each code} -body {
@@ -51,6 +65,18 @@ test reading_garbled {a code that is no DAC code fails} -body {
 test run_error {an error line of the run fails} -body {
     calmode::codes "[log_of $readings]\nError: measure  phase_now  find(AT) : out of interval"
 } -returnCodes error -match glob -result {the run reports*}
+
+test lo_skew_worst {the worse chop state sets lo_skew} -body {
+    format %.3f [dict get [calmode::figures [log_of $readings]] lo_skew_deg]
+} -output {*lo_skew_early_deg = 1.500*lo_skew_late_deg = -0.500*} -match glob -result 1.500
+
+test lo_skew_one_chop {two windows in one chop state fail} -body {
+    calmode::lo_skew [join [lo_lines 0.0] \n]
+} -output * -match glob -returnCodes error -result {the two lo_skew windows see one chop level*}
+
+test lo_skew_missing {no LO tone in the log fails} -body {
+    calmode::lo_skew [join [lrange [lo_lines] 0 2] \n]
+} -returnCodes error -match glob -result {measure lo_q_early_cos*}
 
 test power_missing {no power measure fails} -body {
     calmode::figures [join [lmap row $readings {string cat "codes_at " [join $row " "]}] \n]
