@@ -79,8 +79,8 @@ check:
 	$(MAKE) engine $(LAYOUT)
 	tclsh scripts/check.tcl
 
-# Outside CI: phase, gain and dac at the crossed corners, into doc/crossed.md
-crossed:
+# Outside CI: phase, gain, dac and calmode at the crossed corners, into doc/crossed.md
+crossed: $(ENGINE) $(LAYOUT)
 	tclsh scripts/crossed.tcl
 
 clean:

@@ -200,9 +200,9 @@ covers each.
      - Each regressor LO port is half an ifmix LO port (quad, coupling
        capacitor, swap switches and replica), and D3's route equals D2's.
      - Row ``lo_skew`` (D2 against D3 at the LO ports, at most 2 degrees) at
-       every corner. It is read in the held IRR window, with the regressor
-       mixers powered down, and reads 4.04 degrees at ss_hot, so it stands in
-       ``signoff/pending`` until it is read with the regressors enabled.
+       every corner, read by the calibration-mode bench with the regressor
+       mixers running, on each side of a chop toggle. The stage's held IRR
+       window, where it was first read, has the regressors powered down.
    * - R7
      - The engine's outputs read low at the operating point, so every DAC
        switch was off and chop and chop_b both low, a state the logic never
@@ -316,7 +316,11 @@ cases held and were fixed in the plan before this work, and one was wrong.
      - Wrong accuracy gate
      - The image phasor must lie within 3e-4 of the desired amplitude of a
        reference run.
-     - ``make reference``, recorded in the README.
+     - ``make reference``, recorded in the README. Unmet after three
+       attempts (the 0.2 ns step shifts the phasor by about 1.1e-3; a
+       0.1 ns step meets it at tt and ss_hot but not at ss_hot sample 2, at
+       1.65 times the run time), so ``stage_accuracy`` stands in
+       ``signoff/pending``.
    * - P5
      - LO route estimates inside vdelay would go when it is drawn, leaving
        the extracted core without its routes.
