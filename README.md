@@ -25,51 +25,59 @@ that the image-rejection ratio (IRR) holds at every corner.
 
 The delay cells are simulated as drawn and extracted (C only), and every
 other block as schematic, in ngspice 45 with the sky130A models. Unless a
-row says otherwise the figures come from `signoff sim` runs of commit
-b9275f5: the stage bench at every corner and sample (`signoff sim
-signoff/kolweave.toml stage`), the phase and gain benches at every corner
-and calmode at tt. The codes of the stage rows are the zero-image point that
-the bench solves from its characterisation windows and refines with one
-Newton step, the point an ideal loop converges to. The model and its
-calibration are not built yet, so no row carries codes found by the engine,
-and `codes_from_model` stands in `signoff/pending`.
+row says otherwise the figures come from the clean-clone CI run of commit
+716e042 (`.ci/run` with an empty HOME, which runs `signoff run` on both
+configurations): the stage bench at every corner and sample, the phase,
+gain, dac and calmode benches at every corner. The codes of the stage rows
+are the zero-image point that the bench solves from its characterisation
+windows and refines with one Newton step, the point an ideal loop converges
+to. The model and its calibration are not built yet, so no row carries
+codes found by the engine, and `codes_from_model` stands in
+`signoff/pending`.
 
-The table below gives the stage figures at each corner's nominal run. In
-both tables the bound of a named row is the specification's limit, and every
-other bound is a design target of the plan.
+The table below gives the stage and calmode figures at each corner's nominal
+run. In both tables the bound of a named row is the specification's limit,
+and every other bound is a design target of the plan.
 
 | Row or figure | Bound | tt | ss | ss_hot | ff |
 |---|---|---|---|---|---|
-| irr_typ and irr_corners: IRR with stored codes | 45 dB (tt), 40 dB min | 56.80 dB | 51.29 dB | 60.02 dB | 58.42 dB |
-| codes (phase, gain) | | 1063, 757 | 1050, 810 | 1059, 784 | 1071, 737 |
-| IRR before calibration, mid codes | printed | 25.84 dB | | | |
-| IRR with DAC_P one LSB up and down (D8) | printed | 65.47 and 51.44 dB | | | |
-| alias: 416 MHz at CMP_E against 4 MHz at bb (D1) | -60 dB max | -77.89 dB | -85.00 dB | -82.47 dB | -66.92 dB |
-| lo_skew: D2 against D3 at the LO ports, held window (R6, unmet) | 2 deg max | 1.21 deg | 1.30 deg | 1.52 deg (4.04 deg in the CI run of b0f2745) | 0.97 deg |
-| phase sensitivity of the stage, relative, a code | printed | 0.139 deg | 0.207 deg | 0.153 deg | 0.117 deg |
-| gain sensitivity of the stage, a code | printed | 0.00230 dB | 0.00295 dB | 0.00242 dB | 0.00228 dB |
+| irr_typ and irr_corners: IRR with stored codes | 45 dB (tt), 40 dB min | 70.98 dB | 58.04 dB | 57.17 dB | 57.00 dB |
+| codes (phase, gain) | | 1064, 758 | 1051, 808 | 1059, 804 | 1071, 739 |
+| IRR before calibration, mid codes | printed | 25.56 dB | | | |
+| IRR with DAC_P one LSB up and down (D8) | printed | 62.55 and 57.69 dB | | | |
+| alias: 416 MHz at CMP_E against 4 MHz at bb (D1) | -60 dB max | -77.97 dB | -85.05 dB | -82.36 dB | -66.91 dB |
+| lo_skew: D2 against D3 at the LO ports, regressors running, worse chop state (R6) | 2 deg max | 0.73 deg | 0.59 deg | 0.81 deg | 0.55 deg |
+| phase sensitivity of the stage, relative, a code | printed | 0.138 deg | 0.208 deg | 0.152 deg | 0.117 deg |
+| gain sensitivity of the stage, a code | printed | 0.00231 dB | 0.00298 dB | 0.00249 dB | 0.00228 dB |
 | stage_time: whole-stage time of the run | 1.2 us max | 1.135 us | 1.135 us | 1.135 us | 1.135 us |
 
+The IRR figures near 57 dB and above carry several dB of numerical error
+(section 2, the reference runs): the 70.98 dB at tt is such a reading, and
+the reference runs at the codes one LSB away (1063, 757) read 62.77 dB with
+tight tolerances and 58.70 dB with the stage's own. The rows' margins do not
+rest on it.
+
 Each corner also runs three fixed-seed mismatch samples. The table below
-gives the worst and best IRR of them (row irr_mismatch, 40 dB min).
+gives the IRR of each (row irr_mismatch, 40 dB min).
 
 | Corner | Samples 1, 2, 3 |
 |---|---|
-| tt | 46.98, 49.19, 59.86 dB |
-| ss | 47.89, 51.98, 52.41 dB |
-| ss_hot | 46.97, 48.70, 62.64 dB |
-| ff | 47.05, 55.10, 50.84 dB |
+| tt | 46.70, 47.97, 59.59 dB |
+| ss | 48.95, 48.31, 47.12 dB |
+| ss_hot | 46.34, 48.76, 70.87 dB |
+| ff | 47.22, 51.31, 50.89 dB |
 
 same_draw (a second process of the same text gives the same bb offset at its
 operating point) reads 0 uV in all twelve samples, and every sample keeps
-alias at -66.65 dB or lower. lo_skew is judged at the nominal runs and reads
-0.06 to 3.11 degrees in the samples. It is read in the IRR window, where the
-regressor mixers are powered down, so it does not describe the calibration,
-in which D3's phase matters. After the regressor replica change of f3ab1ca
-the clean-clone CI run of b0f2745 read 4.04 degrees at ss_hot, and the row
-stands in `signoff/pending` until it is read with the regressors enabled. Under mismatch the residual at the
-solved codes is 66 to 338 uV against 43 to 85 uV at the nominal runs, so the
-samples land nearer 47 to 52 dB than the nominal runs' 51 to 60 dB.
+alias at -66.62 dB or lower. lo_skew is read by the calibration-mode bench
+at each corner's nominal run, with the regressor mixers running, over 41 LO
+cycles on each side of the chop toggle; the two sides agree within 0.01
+degree. The stage reads no lo_skew: in its held IRR window the regressor
+mixers are powered down, so D3's phase there does not describe the
+calibration (the first reading, 4.04 degrees at ss_hot in the CI run of
+b0f2745, was taken there). Under mismatch the residual at the solved codes
+is 34 to 336 uV against 38 to 128 uV at the nominal runs, and nine of the
+twelve samples land between 46 and 51 dB.
 
 The stage's sensitivities come from its Jacobian in physical units, with one
 path's amplitude from a window in which only the I input carries the tone.
@@ -83,21 +91,23 @@ which is the figure the stage's sensitivity is compared with.
 
 | Sensitivity | Source | tt | ss | ss_hot | ff |
 |---|---|---|---|---|---|
-| phase, deg a code | stage | 0.139 | 0.207 | 0.153 | 0.117 |
+| phase, deg a code | stage | 0.138 | 0.208 | 0.152 | 0.117 |
 | phase, deg a code | phase bench, mixer_step_deg | 0.134 | 0.188 | 0.142 | 0.115 |
 | phase, deg a code | phase bench, step_deg (LO fundamental) | 0.076 | 0.095 | 0.087 | 0.065 |
-| gain, dB a code | stage (512-code lever arm) | 0.00230 | 0.00295 | 0.00242 | 0.00228 |
+| gain, dB a code | stage (512-code lever arm) | 0.00231 | 0.00298 | 0.00249 | 0.00228 |
 | gain, dB a code | gain bench, trim_down_db over 1024 codes | 0.00227 | 0.00285 | 0.00232 | 0.00225 |
 
-In calmode the engine calibrates on the pilot from mid codes at tt. Over six
-clocks (the chop toggles at the fourth) the phase code stepped 1024, 1032,
-1048, 1040, 1040, 1040 and the gain code 1024, 1032, 1032, 1024, 1008, 992,
-toward the tt zero-image point (1063, 757). The offset code moved from 1024
-to 1008. Six clocks are too few to show the update polarities, which the
-model's calibration must show.
+In calmode the engine calibrates on the pilot from mid codes. Over six
+clocks, with the chop toggling at the fourth, the codes moved at tt as
+follows: phase 1024, 1024, 1024, 1016, 1008, 1016; gain 1024, 1024, 1024,
+1016, 1008, 1000; offset 1024, 1024, 1024, 1016, 1008, 1016. The first two
+clocks load the preset and fill the sign registers. Six clocks are too few
+to show the update polarities, which the model's calibration must show.
+Supply power in calibration mode reads 10.03 mW at tt (8.81 mW at ss,
+8.95 mW at ss_hot and 11.14 mW at ff).
 
-The block figures below come from the phase and gain benches of the same
-commit, unless the last column names another run.
+The block figures below come from the phase, gain, dac and calmode benches
+of the same CI run, unless the last column names another run.
 
 | Row or figure | Bound | tt | ss | ss_hot | ff | Source |
 |---|---|---|---|---|---|---|
@@ -110,10 +120,11 @@ commit, unless the last column names another run.
 | gain_trim: gain trim about nominal | 1.5 dB min, 1.8 dB target | 1.976 dB | 2.217 dB | 2.023 dB | 1.937 dB | gain |
 | tail_headroom: steered tail, codes 0, 1024, 2047 | 50 mV min | 542 mV | 244 mV | 307 mV | 777 mV | gain |
 | tail_current: steered tail against 0.3 mA | 10 % max | 1.95 % | 3.58 % | 0.63 % | 3.69 % | gain |
-| bias_currents: worst of 14 against nominal (R4) | 10 % max | 2.73 % | 6.13 % | 6.74 % | 4.71 % | gain, commit f3ab1ca |
-| dac_dnl: DNL under mismatch, 10 samples a corner | -1 LSB min | worst -0.243 LSB at ss_hot | | | | dac bench |
-| DNL at out, nominal run, all 2048 codes | -1 LSB min | -0.0093 LSB | -0.1692 LSB | -0.2356 LSB | -0.0082 LSB | dac bench, `signoff sim` |
-| tree_errors: codes off their string level or out of order | 0 max | 0 | 0 | 0 | 0 | dac bench, `signoff sim` |
+| bias_currents: worst of 14 against nominal (R4) | 10 % max | 2.73 % | 6.13 % | 6.74 % | 4.71 % | gain |
+| dac_dnl: DNL under mismatch, 10 samples a corner | -1 LSB min | worst -0.243 LSB at ss_hot sample 2 | | | | dac |
+| DNL at out, nominal run, all 2048 codes | -1 LSB min | -0.0093 LSB | -0.1692 LSB | -0.2356 LSB | -0.0082 LSB | dac |
+| INL at out, nominal run, untrimmed | printed | -0.27 to 0.00 LSB | -0.49 to 0.00 LSB | -0.51 to 0.00 LSB | -0.38 to 0.08 LSB | dac |
+| tree_errors: codes off their string level or out of order | 0 max | 0 | 0 | 0 | 0 | dac |
 | power_cal: supply power in calibration mode | 14 mW max | 10.03 mW | | | | calmode |
 | lms_bench and lms_reset | 0 | 0 failures, 0 unknown outputs | | | | lms |
 | strongarm trim range for 0.2 V of control | | 21 mV | 47 mV | | 20 mV | block run |
@@ -121,10 +132,9 @@ commit, unless the last column names another run.
 
 At b9275f5 the regressor mixer's LO replica ran 13 % low at ss and ss_hot,
 after its quad went to a quarter of the ifmix quad for R6. Commit f3ab1ca
-widened the replica source and cut its margin resistor, and the bias row
-above is from the gain bench of that commit. The stage rows do not depend on
-that replica, because the regressor mixers are powered down while codes are
-held.
+widened the replica source and cut its margin resistor; the bias row above
+includes that replica. The stage's IRR rows do not depend on it, because the
+regressor mixers are powered down while codes are held, but lo_skew does.
 
 The drawn core passes `make core` (`signoff run signoff/vdelay.toml`): zero
 DRC errors in the kit's KLayout deck and in Magic, an LVS match, the planted
@@ -263,20 +273,29 @@ The 1.0 us IRR window of `make window`, in which every tone has whole
 cycles, read 56.34 dB at tt on commit b9275f5 against 56.80 dB in the
 0.5 us window, a difference of 0.46 dB.
 
-The dac bench's nominal run reads all 2048 codes at the DAC output and took
-3.5 min at tt, 3 at ss_hot, 8 at ss and 12 at ff with two runs side by side
-(`signoff sim`), and a mismatch sample, which reads 32 operating points,
-5 to 25 s.
+The dac bench's nominal run reads all 2048 codes at the DAC output, one
+operating point a code solved from scratch. In the clean-clone CI run of
+commit 716e042 it took 1.9 min at tt, 1.8 at ss_hot, 4.3 at ss and 6.4 at ff
+(wall time of each run with CI's other runs beside it); a mismatch sample,
+which reads 32 operating points, takes 5 to 25 s. A DC sweep of the code,
+each point starting from the one before, was tried: without the simulator's
+HSPICE mode it took 42 s at tt, against about 100 s, but ended 55 of 2048
+codes on false solutions, and in that mode, which signoff sets for the kit,
+every point fell back to gmin stepping and it saved nothing, so the bench
+keeps one operating point a code.
 
 CI prints its own CPU time before its last line. The clean-clone `.ci/run`
-of commit b0f2745 took 45.8 minutes on eight cores and 175.4 core-minutes
-of CPU, ending "101 passed, 0 failed" with `SIGNOFF OPEN` for the stage
-(every failure pending) and `SIGNOFF PASS` for the drawn core. The CPU time
-is within the 200 core-minutes allowed, and the wall time is over the
-30-minute aim, so `ci_time` stands in `signoff/pending`. Its stage rows read
-IRR 56.02 dB at tt (before 25.56 dB, one LSB up and down 54.53 and
-50.76 dB), 53.84 dB at ss, 59.16 dB at ss_hot and 56.43 dB at ff, and
-46.82 to 68.61 dB in the twelve samples.
+of commit 716e042 (empty HOME, eight cores) took 25.0 minutes and
+105.3 core-minutes of CPU, ending "105 passed, 0 failed" with `SIGNOFF
+OPEN` for the stage (spec 21 of 26, every failure pending: the model, cal
+and flow rows) and `SIGNOFF PASS` for the drawn core, with every planted
+fault caught (chop_timing, vdelay_load_cap, dac_tree_crossed and
+vdelay_output_finger). Both figures are within CI's budget (30 minutes,
+200 core-minutes). The run of commit b0f2745 had taken 45.8 minutes and
+175.4 core-minutes; the same benches took about twice as long a run there
+(the DAC sweep 12 min at ff against 6.4), and the machine's other load
+during that run was not recorded, so the cause of the difference is not
+established.
 
 ## 3. Commands
 
@@ -289,7 +308,7 @@ source.
 | `make typ` | the stage bench at typical without samples: IRR before and after, with the codes |
 | `make check` | every project test, then `signoff run` on each configuration in `signoff/` |
 | `make core` | draws the delay core in Magic (`layout/vdelay.tcl`), then `signoff run signoff/vdelay.toml`: DRC, LVS, C-only extraction and the phase span of the extracted core |
-| `make reference CORNER=tt` | tight-tolerance stage runs at the codes of `tests/cases/reference_codes.txt` |
+| `make reference CORNER=tt` | stage runs at the codes of `tests/cases/reference_codes.txt` with reltol 1e-5 (0.1 ns), the stage's own tolerances, and reltol 1e-4 at 0.2 ns and at 0.1 ns, at the corner and then at its samples |
 | `make window` | the stage at tt with a 1.0 us IRR window |
 | `make crossed` | outside CI: the phase, gain, dac and calmode benches at eight crossed corners, written into section 1 of this README (`tclsh scripts/crossed.tcl table` writes it again from the last run's logs) |
 
