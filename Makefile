@@ -15,7 +15,7 @@ endif
 
 ENGINE := build/engine/sslms_engine.vvp build/engine/sslms_engine_calmode.vvp
 
-.PHONY: typ stage bench reference window engine lms views core test check crossed clean
+.PHONY: typ stage bench reference window engine lms flow views core test check crossed clean
 
 # ---------------------------------------------------------------- main job
 typ:
@@ -53,6 +53,10 @@ engine: $(ENGINE)
 
 lms:
 	tclsh scripts/lms.tcl
+
+# the engine through the kit's stock OpenROAD flow (sky130hd, slow and fast)
+flow:
+	signoff sim $(CONFIG) flow
 
 # ---------------------------------------------------------------- drawn delay core
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

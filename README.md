@@ -127,6 +127,8 @@ of the same CI run, unless the last column names another run.
 | tree_errors: codes off their string level or out of order | 0 max | 0 | 0 | 0 | 0 | dac |
 | power_cal: supply power in calibration mode | 14 mW max | 10.03 mW | | | | calmode |
 | lms_bench and lms_reset | 0 | 0 failures, 0 unknown outputs | | | | lms |
+| flow_setup, flow_hold: worst slack over slow and fast, 5 % derate | 0 ns min | setup 96.59 ns, hold 0.099 ns | | | | flow, `make flow` |
+| flow_route: violations after detailed route | 0 max | 0 | | | | flow, `make flow` |
 | strongarm trim range for 0.2 V of control | | 21 mV | 47 mV | | 20 mV | block run |
 | strongarm offset, five seeds | | 3.5 mV rms | | | | block run |
 
@@ -135,6 +137,17 @@ after its quad went to a quarter of the ifmix quad for R6. Commit f3ab1ca
 widened the replica source and cut its margin resistor; the bias row above
 includes that replica. The stage's IRR rows do not depend on it, because the
 regressor mixers are powered down while codes are held, but lo_skew does.
+
+The engine goes through the kit's stock OpenROAD flow (`make flow`:
+flow/flow.tcl with flow/config.mk and flow/engine.sdc, sky130hd, a 200 ns
+clock, CORNERS = slow fast with the kit's ss_100C_1v60 and ff_n40C_1v95
+Liberty, 5 % early and late derates in the SDC). The flow rows above come
+from `make flow` on this README's commit; the flow's own `make lvs` fails as
+installed and is not run, so the engine's GDS is not checked by LVS here.
+The flow reports 1207 cells (9279 um2 of cells on a 160 um square die) and
+0.077 mW for the engine, its own power estimate with the flow's default
+activity. Added to the 10.03 mW that calmode reads from the transistors at
+tt, the calibration-mode power is 10.11 mW against the 14 mW of power_cal.
 
 The drawn core passes `make core` (`signoff run signoff/vdelay.toml`): zero
 DRC errors in the kit's KLayout deck and in Magic, an LVS match, the planted
@@ -310,6 +323,7 @@ source.
 | `make core` | draws the delay core in Magic (`layout/vdelay.tcl`), then `signoff run signoff/vdelay.toml`: DRC, LVS, C-only extraction and the phase span of the extracted core |
 | `make reference CORNER=tt` | stage runs at the codes of `tests/cases/reference_codes.txt` with reltol 1e-5 (0.1 ns), the stage's own tolerances, and reltol 1e-4 at 0.2 ns and at 0.1 ns, at the corner and then at its samples |
 | `make window` | the stage at tt with a 1.0 us IRR window |
+| `make flow` | the engine through the kit's stock OpenROAD flow (sky130hd, slow and fast corners), printing the flow rows' figures |
 | `make crossed` | outside CI: the phase, gain, dac and calmode benches at eight crossed corners, written into section 1 of this README (`tclsh scripts/crossed.tcl table` writes it again from the last run's logs) |
 
 `make bench BENCH=phase CORNER=ss` runs one bench at one corner. A corner
@@ -329,6 +343,7 @@ with the sky130A PDK, which `.ci/run` checks for.
 | `circuits/` | one block a file, hand-written SPICE on sky130A, the top cell `kolweave` and the route cell `wireload` |
 | `layout/` | the Magic script that draws the delay core from the kit's device generators |
 | `rtl/` | the SS-LMS engine and its ngspice view |
+| `flow/` | the engine's OpenROAD flow: its configuration, SDC and the Tcl script that runs the kit's stock flow and prints its figures |
 | `benches/` | ngspice decks, the Icarus testbench and the bench sources |
 | `scripts/` | Tcl: the stage bench and its pipe session, the solve, measurements, posts, the engine's co-simulation wrapper; the layout picture (Python, KLayout) |
 | `signoff/` | the sign-off configurations, the locked limits and `pending` |
