@@ -26,14 +26,14 @@ that the image-rejection ratio (IRR) holds at every corner.
 The delay cells are simulated as drawn and extracted (C only), and every
 other block as schematic, in ngspice 45 with the sky130A models. Unless a
 row says otherwise the figures come from the clean-clone CI run of commit
-716e042 (`.ci/run` with an empty HOME, which runs `signoff run` on both
-configurations): the stage bench at every corner and sample, the phase,
-gain, dac and calmode benches at every corner. The codes of the stage rows
-are the zero-image point that the bench solves from its characterisation
-windows and refines with one Newton step, the point an ideal loop converges
-to. The model and its calibration are not built yet, so no row carries
-codes found by the engine, and `codes_from_model` stands in
-`signoff/pending`.
+73f0a39 (`.ci/run` with an empty HOME, which runs `signoff run` on both
+configurations; the run of 716e042 before it gave the same stage figures):
+the stage bench at every corner and sample, the phase, gain, dac and calmode
+benches at every corner. The codes of the stage rows are the zero-image
+point that the bench solves from its characterisation windows and refines
+with one Newton step, the point an ideal loop converges to. The model and
+its calibration are not built yet, so no row carries codes found by the
+engine, and `codes_from_model` stands in `signoff/pending`.
 
 The table below gives the stage and calmode figures at each corner's nominal
 run. In both tables the bound of a named row is the specification's limit,
@@ -142,8 +142,8 @@ The engine goes through the kit's stock OpenROAD flow (`make flow`:
 flow/flow.tcl with flow/config.mk and flow/engine.sdc, sky130hd, a 200 ns
 clock, CORNERS = slow fast with the kit's ss_100C_1v60 and ff_n40C_1v95
 Liberty, 5 % early and late derates in the SDC). The flow rows above come
-from `make flow` on this README's commit; the flow's own `make lvs` fails as
-installed and is not run, so the engine's GDS is not checked by LVS here.
+from the CI run of 73f0a39; the flow's own `make lvs` fails as installed and
+is not run, so the engine's GDS is not checked by LVS here.
 The flow reports 1207 cells (9279 um2 of cells on a 160 um square die) and
 0.077 mW for the engine, its own power estimate with the flow's default
 activity. Added to the 10.03 mW that calmode reads from the transistors at
@@ -298,17 +298,18 @@ every point fell back to gmin stepping and it saved nothing, so the bench
 keeps one operating point a code.
 
 CI prints its own CPU time before its last line. The clean-clone `.ci/run`
-of commit 716e042 (empty HOME, eight cores) took 25.0 minutes and
-105.3 core-minutes of CPU, ending "105 passed, 0 failed" with `SIGNOFF
-OPEN` for the stage (spec 21 of 26, every failure pending: the model, cal
-and flow rows) and `SIGNOFF PASS` for the drawn core, with every planted
-fault caught (chop_timing, vdelay_load_cap, dac_tree_crossed and
-vdelay_output_finger). Both figures are within CI's budget (30 minutes,
-200 core-minutes). The run of commit b0f2745 had taken 45.8 minutes and
-175.4 core-minutes; the same benches took about twice as long a run there
-(the DAC sweep 12 min at ff against 6.4), and the machine's other load
-during that run was not recorded, so the cause of the difference is not
-established.
+of commit 73f0a39 (empty HOME, eight cores) took 26.8 minutes and
+111.2 core-minutes of CPU, ending "105 passed, 0 failed" with `SIGNOFF
+OPEN` for the stage (spec 24 of 26, every failure pending: irr_cal and
+model_agree, which need the model) and `SIGNOFF PASS` for the drawn core,
+with every planted fault caught (chop_timing, vdelay_load_cap,
+dac_tree_crossed and vdelay_output_finger). The run of 716e042 before the
+flow bench took 25.0 minutes and 105.3 core-minutes. Both are within CI's
+budget (30 minutes, 200 core-minutes). The run of commit b0f2745 had taken
+45.8 minutes and 175.4 core-minutes; the same benches took about twice as
+long a run there (the DAC sweep 12 min at ff against 6.4), and the
+machine's other load during that run was not recorded, so the cause of the
+difference is not established.
 
 ## 3. Commands
 
