@@ -209,8 +209,16 @@ is printed there beyond its scope: the specification gives power at 1.8 V
 and typical only. Four rows were missed, all at 85 C with fast NMOS:
 phase_span fell to 19.52 deg at ff_low_hot and 18.45 deg at fs_hot against
 25, and gain_trim to 1.06 dB at ff_low_hot and 0.86 dB at fs_hot against
-1.5. Their cause was not analysed and the blocks were not mended, so they
-stand in `signoff/pending` as `crossed_corners`. lo_skew, the DAC rows, the
+1.5. At both corners the low side is the short one (phase span 18.45 deg
+below mid against 29.76 above at fs_hot, gain trim 0.86 dB down against
+1.58 dB up), and the gain bench's steering split at full code reaches only
+58 % of the tail at fs_hot and 56 % at ff_low_hot, against 72 to 84 % at the
+other crossings and the locked corners (the same runs' logs). The mixer's
+steering pair does not complete its steer inside the DAC window there, and
+the delay cell's short low side points the same way, although its own split
+was not read. Why the window or the pairs fall short at 85 C with fast NMOS
+was not examined, and the blocks were not mended, so the four rows stand in
+`signoff/pending` as `crossed_corners`. lo_skew, the DAC rows, the
 headroom rows and the mixer's tail held at every crossing, and calmode ran
 the whole stage without failure at all eight.
 
