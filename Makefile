@@ -15,7 +15,7 @@ endif
 
 ENGINE := build/engine/sslms_engine.vvp build/engine/sslms_engine_calmode.vvp
 
-.PHONY: typ stage bench reference window engine lms flow views core test check crossed clean
+.PHONY: typ stage bench reference window engine lms flow views core loop test check crossed clean
 
 # ---------------------------------------------------------------- main job
 typ:
@@ -69,6 +69,17 @@ $(LAYOUT): layout/vdelay.tcl
 
 core: $(LAYOUT)
 	signoff run signoff/vdelay.toml
+
+# ---------------------------------------------------------------- behavioural model
+# the model calibrating with the engine over all 6000 clocks, about 5 minutes
+LOOP := build/model_loop
+
+loop:
+	mkdir -p $(LOOP)
+	openvaf model/kolweave.va -o $(LOOP)/kolweave.osdi
+	tclsh scripts/engine.tcl $(LOOP)/engine.vvp
+	echo "set num_threads=1" > $(LOOP)/.spiceinit
+	cd $(LOOP) && ngspice -b ../../benches/model_loop.sp
 
 # ---------------------------------------------------------------- generated view
 views:
