@@ -154,6 +154,35 @@ DRC errors in the kit's KLayout deck and in Magic, an LVS match, the planted
 finger slip caught by LVS, 12589 um2 and 474 fF of extracted wiring. Its
 picture is `doc/vdelay_layout.png`.
 
+### Behavioural model
+
+model/kolweave.va is the stage at the second IF in Verilog-A (OpenVAF). Its
+inputs are the complex envelopes of the two first-IF paths and the three
+codes, and it gives y, the three comparator inputs after the antialias pole
+and the IRR of the two-path sum at the present codes. `make loop` runs it on
+the pilot with three clocked XSPICE comparators and the engine in d_cosim
+for the whole calibration (benches/model_loop.sp). Its parameters are set by
+hand to the stage's typical figures (0.138 degree and 0.0023 dB a code, the
+zero-image point at 1064 and 758), and its regressor gains and offsets are
+placeholders. Nothing is characterised from transistor runs yet, so the
+model carries no row. The table below gives `make loop` on commit ae712b4.
+
+| Figure | Value |
+|---|---|
+| IRR at mid codes | 24.40 dB |
+| IRR after 6000 clocks | 89.28 dB (the model's own null, within a fraction of a code) |
+| every code within 2 LSB of its final value | from 0.503 ms |
+| IRR above 50 dB | from 0.409 ms |
+| final codes (phase, gain, offset) | 1064, 758, 858 |
+
+With the engine's committed polarities the codes reach the model's
+zero-image point and the offset code cancels CMP_E's 3.5 mV offset (1024
+less 3.5 mV over 21 uV a code). An engine built with all three polarities
+inverted drove the codes to the rails within 0.3 ms (a run of the same deck
+outside the repository). One loop run takes about 5 minutes on one thread.
+tests/model.test checks the model's IRR against the two-path formula, its
+antialias pole and the regressor's sign in both chop states.
+
 ### Crossed corners
 
 The phase, gain, dac and calmode benches also run once at eight crossed
@@ -332,6 +361,7 @@ source.
 | `make core` | draws the delay core in Magic (`layout/vdelay.tcl`), then `signoff run signoff/vdelay.toml`: DRC, LVS, C-only extraction and the phase span of the extracted core |
 | `make reference CORNER=tt` | stage runs at the codes of `tests/cases/reference_codes.txt` with reltol 1e-5 (0.1 ns), the stage's own tolerances, and reltol 1e-4 at 0.2 ns and at 0.1 ns, at the corner and then at its samples |
 | `make window` | the stage at tt with a 1.0 us IRR window |
+| `make loop` | the behavioural model calibrating with the engine over 6000 clocks, printing IRR before and after and the convergence time |
 | `make flow` | the engine through the kit's stock OpenROAD flow (sky130hd, slow and fast corners), printing the flow rows' figures |
 | `make crossed` | outside CI: the phase, gain, dac and calmode benches at eight crossed corners, written into section 1 of this README (`tclsh scripts/crossed.tcl table` writes it again from the last run's logs) |
 
@@ -352,6 +382,7 @@ with the sky130A PDK, which `.ci/run` checks for.
 | `circuits/` | one block a file, hand-written SPICE on sky130A, the top cell `kolweave` and the route cell `wireload` |
 | `layout/` | the Magic script that draws the delay core from the kit's device generators |
 | `rtl/` | the SS-LMS engine and its ngspice view |
+| `model/` | the behavioural model of the stage in Verilog-A |
 | `flow/` | the engine's OpenROAD flow: its configuration, SDC and the Tcl script that runs the kit's stock flow and prints its figures |
 | `benches/` | ngspice decks, the Icarus testbench and the bench sources |
 | `scripts/` | Tcl: the stage bench and its pipe session, the solve, measurements, posts, the engine's co-simulation wrapper; the layout picture (Python, KLayout) |
