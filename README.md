@@ -335,18 +335,21 @@ every point fell back to gmin stepping and it saved nothing, so the bench
 keeps one operating point a code.
 
 CI prints its own CPU time before its last line. The clean-clone `.ci/run`
-of commit 73f0a39 (empty HOME, eight cores) took 26.8 minutes and
-111.2 core-minutes of CPU, ending "105 passed, 0 failed" with `SIGNOFF
+of commit 7e819cd (empty HOME, eight cores) took 29.8 minutes and
+118.1 core-minutes of CPU, ending "112 passed, 0 failed" with `SIGNOFF
 OPEN` for the stage (spec 24 of 26, every failure pending: irr_cal and
-model_agree, which need the model) and `SIGNOFF PASS` for the drawn core,
-with every planted fault caught (chop_timing, vdelay_load_cap,
-dac_tree_crossed and vdelay_output_finger). The run of 716e042 before the
-flow bench took 25.0 minutes and 105.3 core-minutes. Both are within CI's
-budget (30 minutes, 200 core-minutes). The run of commit b0f2745 had taken
-45.8 minutes and 175.4 core-minutes; the same benches took about twice as
-long a run there (the DAC sweep 12 min at ff against 6.4), and the
-machine's other load during that run was not recorded, so the cause of the
-difference is not established.
+model_agree, which need the characterised model) and `SIGNOFF PASS` for the
+drawn core, with every planted fault caught (chop_timing, vdelay_load_cap,
+dac_tree_crossed and vdelay_output_finger). Its figures equal those of the
+run of 73f0a39 quoted in this README. Earlier clean-clone runs took 25.0
+minutes and 105.3 core-minutes (716e042, before the flow bench) and 26.8
+minutes and 111.2 core-minutes (73f0a39, before the model's test). All are
+within CI's budget of 200 core-minutes, and the last lies only just inside
+the 30-minute aim. The run of commit b0f2745 had taken 45.8 minutes and
+175.4 core-minutes; the same benches took about twice as long a run there
+(the DAC sweep 12 min at ff against 6.4), and the machine's other load
+during that run was not recorded, so the cause of the difference is not
+established.
 
 ## 3. Commands
 
