@@ -74,10 +74,10 @@ core: $(LAYOUT)
 # the model calibrating with the engine over all 6000 clocks, about 5 minutes
 LOOP := build/model_loop
 
-loop:
+loop: $(ENGINE)
 	mkdir -p $(LOOP)
 	openvaf model/kolweave.va -o $(LOOP)/kolweave.osdi
-	tclsh scripts/engine.tcl $(LOOP)/engine.vvp
+	cp build/engine/sslms_engine.vvp $(LOOP)/engine.vvp
 	echo "set num_threads=1" > $(LOOP)/.spiceinit
 	cd $(LOOP) && ngspice -b ../../benches/model_loop.sp
 
@@ -94,7 +94,7 @@ check:
 	$(MAKE) engine $(LAYOUT)
 	tclsh scripts/check.tcl
 
-# Outside CI: phase, gain, dac and calmode at the crossed corners, into doc/crossed.md
+# Outside CI: phase, gain, dac and calmode at the crossed corners, into README section 1
 crossed: $(ENGINE) $(LAYOUT)
 	tclsh scripts/crossed.tcl
 

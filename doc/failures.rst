@@ -290,5 +290,18 @@ dac11
   presets twice. clk and reset_n now pass a bridge with one threshold at
   half supply, as a clock buffer does, while the sign inputs keep the
   unknown band that lets the engine refuse an undecided comparator.
-  tests/clock.test clocks the view on 20 ns edges and fails on the old
+  tests/reset.test clocks the view on 20 ns edges and fails on the old
   view.
+- The stage's image phasor sat up to 9.2e-4 of the desired tone from
+  reference runs (reltol 1e-5, 0.1 ns), against 3e-4. A tighter reltol at
+  the stage's 0.2 ns step moved every phasor by about -1.1e-3 j, so the step
+  sets the error, and `option reltol` between stop and resume does not reach
+  the resumed transient. A 0.1 ns step met the target at tt and ss_hot but
+  not at ss_hot sample 2, at 1.65 times the run time. No fix fits CI's
+  budget, and the row stands pending after three attempts.
+- At two crossed corners (ff_low_hot and fs_hot, both 85 C with fast NMOS)
+  phase_span fell to 18.4 to 19.5 degrees and gain_trim to 0.86 to 1.06 dB,
+  both short on the low side. The mixer's steering pair reaches only 56 to
+  58 % of its tail at full code there, against 72 to 84 % elsewhere, so the
+  pairs do not finish their steer inside the DAC window. The cause of the
+  short steer was not found and the blocks are not mended.

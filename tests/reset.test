@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------------
 # reset.test
-# Engine view in reset from time zero, and the stage stimulus loading codes
+# Engine view in reset from time zero, loading codes, one clock an edge
 # ----------------------------------------------------------------------------
 package require tcltest
 namespace import ::tcltest::*
@@ -107,6 +107,55 @@ test reset_state_at_zero {every output holds the reset state at the operating po
 test preset_loaded {the first edge after the reset pulse loads the preset codes} -body {
     wrong loaded $loaded
 } -result {}
+
+# ------------------------------------------------------------------ slow clock edges
+# The engine built as calmode builds it (chop window counter from 13) runs
+# with calibrate high on clock edges of 20 ns, read at a step of 0.05 ns, as
+# slow through half supply as the transistor runs' edges. Each edge must
+# clock the engine once, so the chop toggles at the fourth clock (about
+# 660 ns). A bridge with an unknown band gives 0, x, 1 at such an edge, two
+# rising edges at one instant, and the chop toggles at the second clock.
+set clocked [file join $work clock]
+file mkdir $clocked
+set deck [open [file join $clocked clock.sp] w]
+puts $deck "* engine view clocked on slow edges"
+puts $deck ".param vdd=1.8"
+puts $deck ".include [file join $root rtl sslms_logic.spice]"
+puts $deck ".model sslms_vvp d_cosim simulation=\"ivlng\" sim_args=\[\"engine.vvp\"\]"
+puts $deck "vdd vdd 0 1.8"
+puts $deck "vss vss 0 0"
+puts $deck "vreset_pulse clock_pulse 0 pwl(0 0 9.5n 0 10.5n 1.8 19.5n 1.8 20.5n 0)"
+puts $deck "vclock clock_source clock_pulse pulse(0 1.8 49.5n 20n 20n 80n 200n)"
+puts $deck "rclock clock_source clk 50"
+puts $deck "vreset reset_n 0 pwl(0 0 25n 0 25.2n 1.8)"
+puts $deck "vcalibrate calibrate 0 dc 1.8"
+puts $deck "vpreset preset 0 dc 0"
+foreach port $ports {
+    if {[string match preset_* $port] || [string match sign_* $port]} {
+        puts $deck "v$port $port 0 0"
+    }
+}
+puts $deck "xlogic $ports sslms_logic"
+puts $deck "rload_chop chop 0 100k"
+puts $deck ".control"
+puts $deck "tran 0.05n 800n 0 0.05n"
+set instants {300n 500n 640n 700n 780n}
+foreach at $instants {
+    puts $deck "meas tran chop_$at find v(chop) at=$at"
+}
+puts $deck ".endc"
+puts $deck ".end"
+close $deck
+
+exec tclsh [file join $root scripts engine.tcl] [file join $clocked engine.vvp] CHOP_START=13
+cd $clocked
+set clock_log [exec ngspice -b clock.sp 2>@1]
+
+test chop_at_fourth_clock {the chop toggles at the fourth clock edge and at no other} -body {
+    lmap at $instants {
+        expr {[regexp -line "^chop_$at\\s*=\\s*(\\S+)" $clock_log -> volts] ? $volts > 0.9 : "unread"}
+    }
+} -result {0 0 0 1 1}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests
