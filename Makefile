@@ -15,7 +15,7 @@ endif
 
 ENGINE := build/engine/sslms_engine.vvp build/engine/sslms_engine_calmode.vvp
 
-.PHONY: typ stage bench reference window engine lms flow views core loop test check crossed clean
+.PHONY: typ stage bench reference window hold offsets engine lms flow views core cal loop datasheet test check crossed clean
 
 # ---------------------------------------------------------------- main job
 typ:
@@ -40,6 +40,16 @@ reference: $(ENGINE)
 
 window: $(ENGINE)
 	signoff sim scripts/records.toml window --corner tt --samples 0
+
+# regressor comparator offsets of 0.5 to 1.5 times the regressor amplitude
+# in the model's calibration at ss_hot (D5), about 6 minutes
+offsets: $(ENGINE)
+	signoff sim scripts/records.toml offset_sweep --corner ss_hot --samples 0 --out build/offsets
+
+# the model's codes held on the transistors in calibration for 128 clocks
+# at typical (D1), about 45 minutes
+hold: $(ENGINE)
+	signoff sim scripts/records.toml hold_codes --corner tt --samples 0 --out build/hold
 
 # ---------------------------------------------------------------- logic
 build/engine/sslms_engine.vvp: rtl/sslms_engine.sv scripts/engine.tcl scripts/cosim.tcl
@@ -71,19 +81,24 @@ core: $(LAYOUT)
 	signoff run signoff/vdelay.toml
 
 # ---------------------------------------------------------------- behavioural model
-# the model calibrating with the engine over all 6000 clocks, about 5 minutes
-LOOP := build/model_loop
+# The stage's characterisation windows at the corner, then the model's
+# calibration with the engine over 6000 clocks. `make loop` runs the
+# calibration alone on the model's hand-set typical figures.
+cal: $(ENGINE)
+	signoff sim $(CONFIG) cal --corner $(CORNER) --samples 0 --out build/cal_$(CORNER)
 
-loop: $(ENGINE)
-	mkdir -p $(LOOP)
-	openvaf model/kolweave.va -o $(LOOP)/kolweave.osdi
-	cp build/engine/sslms_engine.vvp $(LOOP)/engine.vvp
-	echo "set num_threads=1" > $(LOOP)/.spiceinit
-	cd $(LOOP) && ngspice -b ../../benches/model_loop.sp
+loop:
+	tclsh scripts/model.tcl build/model_loop
 
 # ---------------------------------------------------------------- generated view
 views:
 	tclsh scripts/logic_view.tcl > rtl/sslms_logic.spice
+	tclsh scripts/logic_view.tcl codes > rtl/sslms_codes.spice
+
+# ---------------------------------------------------------------- datasheet
+# tables and plots from the last sign-off run (make check), gnuplot needed
+datasheet:
+	tclsh scripts/datasheet.tcl
 
 # ---------------------------------------------------------------- tests and sign-off
 test: $(ENGINE)

@@ -3,12 +3,14 @@ kolweave model calibration loop
 * model_loop.sp
 * Behavioural stage calibrating on the pilot with the engine
 * ----------------------------------------------------------------------------
-* Run from a folder under build/ that holds kolweave.osdi (openvaf
-* model/kolweave.va), engine.vvp (scripts/engine.tcl, default parameters)
-* and a .spiceinit with num_threads=1. d_cosim lowercases its file name, so
-* the engine must keep the lowercase name engine.vvp.
+* Run from a folder that holds kolweave.osdi (openvaf model/kolweave.va),
+* engine.vvp (scripts/engine.tcl, default parameters), a .spiceinit with
+* num_threads=1 and model_parameters.spice, the .model line of the stage
+* at its corner. d_cosim lowercases its file name, so the engine must keep
+* the lowercase name engine.vvp.
 
-.include ../rtl/sslms_logic.spice
+.include ../rtl/sslms_codes.spice
+.include model_parameters.spice
 .model sslms_vvp d_cosim simulation="ivlng" sim_args=["engine.vvp"]
 
 .param vdd=1.8
@@ -22,7 +24,8 @@ vlow       low 0 0
 * ---------------------------------------------------------------- pilot envelopes
 * 211.1 MHz against LO2 at 205 MHz is +6.1 MHz. The pilot is on the image
 * side in negative sequence, Q leading I, so S_Q = +j S_I. The model applies
-* the Q path's first-IF error itself, so both envelopes are 10 mV.
+* the Q path's first-IF error itself, so both envelopes are 10 mV, the
+* first-IF amplitude of the stage bench's tones.
 vi_re      i_re 0 dc 0 sin(0 10m 6.1e6 0 0 90)
 vi_im      i_im 0 dc 0 sin(0 10m 6.1e6 0 0 0)
 vq_re      q_re 0 dc 0 sin(0 10m 6.1e6 0 0 180)
@@ -30,7 +33,6 @@ vq_im      q_im 0 dc 0 sin(0 10m 6.1e6 0 0 90)
 
 * ---------------------------------------------------------------- stage
 nstage     i_re i_im q_re q_im phase_level gain_level offset_level chop y e r1 r2 irr kolweave_model
-.model kolweave_model kolweave
 
 * ---------------------------------------------------------------- DAC codes from the engine's code bits
 * The bits are weighted by level, not thresholded, so the bits of a code
@@ -66,23 +68,7 @@ xlogic vdd vss clk reset_n calibrate low low low low low low low low low low low
 + code_phase5 code_phase4 code_phase3 code_phase2 code_phase1 code_phase0 code_gain10 code_gain9
 + code_gain8 code_gain7 code_gain6 code_gain5 code_gain4 code_gain3 code_gain2 code_gain1 code_gain0
 + code_offset10 code_offset9 code_offset8 code_offset7 code_offset6 code_offset5 code_offset4
-+ code_offset3 code_offset2 code_offset1 code_offset0 select_phase_14 select_phase_13
-+ select_phase_12 select_phase_11 select_phase_10 select_phase_9 select_phase_8 select_phase_7
-+ select_phase_6 select_phase_5 select_phase_4 select_phase_3 select_phase_2 select_phase_1
-+ select_phase_0 select_b_phase_14 select_b_phase_13 select_b_phase_12 select_b_phase_11
-+ select_b_phase_10 select_b_phase_9 select_b_phase_8 select_b_phase_7 select_b_phase_6
-+ select_b_phase_5 select_b_phase_4 select_b_phase_3 select_b_phase_2 select_b_phase_1
-+ select_b_phase_0 select_gain_14 select_gain_13 select_gain_12 select_gain_11 select_gain_10
-+ select_gain_9 select_gain_8 select_gain_7 select_gain_6 select_gain_5 select_gain_4 select_gain_3
-+ select_gain_2 select_gain_1 select_gain_0 select_b_gain_14 select_b_gain_13 select_b_gain_12
-+ select_b_gain_11 select_b_gain_10 select_b_gain_9 select_b_gain_8 select_b_gain_7 select_b_gain_6
-+ select_b_gain_5 select_b_gain_4 select_b_gain_3 select_b_gain_2 select_b_gain_1 select_b_gain_0
-+ select_offset_14 select_offset_13 select_offset_12 select_offset_11 select_offset_10
-+ select_offset_9 select_offset_8 select_offset_7 select_offset_6 select_offset_5 select_offset_4
-+ select_offset_3 select_offset_2 select_offset_1 select_offset_0 select_b_offset_14
-+ select_b_offset_13 select_b_offset_12 select_b_offset_11 select_b_offset_10 select_b_offset_9
-+ select_b_offset_8 select_b_offset_7 select_b_offset_6 select_b_offset_5 select_b_offset_4
-+ select_b_offset_3 select_b_offset_2 select_b_offset_1 select_b_offset_0 sslms_logic
++ code_offset3 code_offset2 code_offset1 code_offset0 sslms_codes
 
 * ---------------------------------------------------------------- clock, reset, mode
 * A pulse at 10 ns, while reset_n is low, applies the engine's asynchronous
@@ -97,8 +83,8 @@ vcalibrate   calibrate 0 dc {vdd}
 .control
 pre_osdi kolweave.osdi
 set xtrtol=7
-save v(irr) v(phase_level) v(gain_level) v(offset_level) v(cal_done)
-tran 2n 1.25m 0 2n
+save v(irr) v(phase_level) v(gain_level) v(offset_level) v(cal_done) v(r1) v(r2)
+tran 1u 1.25m 0 20n
 
 * ---------------------------------------------------------------- figures
 meas tran irr_before_db find v(irr) at=150n
@@ -107,6 +93,16 @@ meas tran phase_code find v(phase_level) at=1.25m
 meas tran gain_code find v(gain_level) at=1.25m
 meas tran offset_code find v(offset_level) at=1.25m
 meas tran done_level find v(cal_done) at=1.25m
+
+* regressor amplitude at the comparators, chop low, before the first toggle
+meas tran r1_high max v(r1) from=0.2u to=3u
+meas tran r1_low min v(r1) from=0.2u to=3u
+meas tran r2_high max v(r2) from=0.2u to=3u
+meas tran r2_low min v(r2) from=0.2u to=3u
+let r1_swing = r1_high - r1_low
+let r2_swing = r2_high - r2_low
+let regressor_mv = 0.25e3 * (r1_swing + r2_swing - abs(r1_swing - r2_swing))
+print regressor_mv
 
 * convergence, every code within 2 LSB of its final value from then on
 let phase_band = abs(v(phase_level) - phase_code)
@@ -127,5 +123,10 @@ meas tran irr_above_50db when v(irr)=50 cross=last
 let irr_settled_ms = irr_settled * 1e3
 let irr_50db_ms = irr_above_50db * 1e3
 print irr_settled_ms irr_50db_ms
+
+* IRR on the 1 us grid of the step above, for the datasheet's plot
+linearize v(irr)
+let irr_trace = v(irr)
+wrdata irr_trace.txt irr_trace
 .endc
 .end

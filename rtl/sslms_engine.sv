@@ -10,7 +10,7 @@ module sslms_engine #(
     // raises the Q mixer's gain, so at the pilot both raise y along x1 and x2:
     // they must step down on agreement. A higher offset code adds a positive
     // comparator offset, so it must step down on a high error sign. The
-    // derivation is written out in the datasheet, section 4.
+    // derivation is written out in the datasheet, section 7.
     parameter int PHASE_POLARITY  = -1,
     parameter int GAIN_POLARITY   = -1,
     parameter int OFFSET_POLARITY = 1,

@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------------
 # check.tcl
-# Project tests, then signoff run on every configuration
+# Project tests, signoff run on every configuration, datasheet
 # ----------------------------------------------------------------------------
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -41,6 +41,19 @@ foreach config [lsort [glob signoff/*.toml]] {
         puts "check: $config ended with '$verdict'"
         incr failed
     }
+}
+
+# ------------------------------------------------------------------ datasheet
+# The datasheet's tables and plots from the sign-off run above, in this clone
+set handle [open |[list tclsh scripts/datasheet.tcl 2>@1]]
+set output [read $handle]
+set status [catch {close $handle}]
+puts $output
+if {$status} {
+    puts "check: make datasheet failed"
+    incr failed
+} else {
+    incr passed
 }
 
 puts "pending:"

@@ -1,15 +1,13 @@
 # ----------------------------------------------------------------------------
 # solve.tcl
-# Zero-image code solve from characterised residual phasors
+# Slopes of characterised residuals and their secant update
 # ----------------------------------------------------------------------------
 # The image residual r (a phasor, {real imaginary}) is taken as linear in the
 # phase and gain codes c = {phase gain} near the windows that measured it,
 # r = r0 + J (c - c0), with J a real 2 x 2 matrix {{dre/dp dre/dg} {dim/dp dim/dg}}.
+# The stage takes the same slopes of rho's angle and size (model.tcl).
 
-namespace eval solve {
-    # columns of J closer than this sine of their angle are taken as parallel
-    variable least_sine 0.05
-}
+namespace eval solve {}
 
 proc solve::determinant {matrix} {
     lassign $matrix top bottom
@@ -73,18 +71,7 @@ proc solve::column_sine {jacobian} {
     return [expr {abs([determinant $jacobian]) / ($phase_norm * $gain_norm)}]
 }
 
-# ------------------------------------------------------------------ steps
-# Codes where the linear residual through (codes, residual) vanishes.
-proc solve::zero {jacobian codes residual} {
-    variable least_sine
-    set sine [column_sine $jacobian]
-    if {$sine < $least_sine} {
-        error [format "phase and gain moves are near parallel (sine %.3f), no zero-image point" $sine]
-    }
-    set step [times [inverse $jacobian] $residual]
-    return [minus $codes $step]
-}
-
+# ------------------------------------------------------------------ update
 # Broyden's update: J changed along the last move so that it carries the
 # residual change actually measured between two code sets.
 proc solve::broyden {jacobian codes_from residual_from codes_to residual_to} {

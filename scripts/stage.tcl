@@ -1,12 +1,12 @@
 # ----------------------------------------------------------------------------
 # stage.tcl
-# Whole-stage characterisation, code solve and IRR run
+# Whole-stage characterisation, model calibration and IRR run
 # ----------------------------------------------------------------------------
 # Runs as a command bench of signoff, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST,
 # SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD and, for a mismatch sample, SIGNOFF_SEED.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach script {measure stimulus session solve} {
+foreach script {measure stimulus session solve model} {
     source [file join $root scripts $script.tcl]
 }
 
@@ -23,13 +23,20 @@ set seed [expr {$seeded ? $env(SIGNOFF_SEED) : "none"}]
 # A reference run holds the codes that a normal run found, from a file of
 # 'corner seed phase gain' lines, and runs the same sequence with tight
 # tolerances, so the two image phasors can be compared at the same codes.
-set options [dict merge {-reference "" -irr_window 500 -reltol "" -max_step ""} $argv]
+# The cal mode characterises, runs the model's calibration and stops.
+set options [dict merge {-reference "" -irr_window 500 -reltol "" -max_step "" -mode stage} $argv]
 foreach key [dict keys $options] {
-    if {$key ni {-reference -irr_window -reltol -max_step}} {
+    if {$key ni {-reference -irr_window -reltol -max_step -mode}} {
         puts stderr "stage: unknown option $key"
         exit 2
     }
 }
+set mode [dict get $options -mode]
+if {$mode ni {stage cal hold offsets}} {
+    puts stderr "stage: unknown mode $mode"
+    exit 2
+}
+set cal [expr {$mode ne "stage"}]
 set reference ""
 if {[dict get $options -reference] ne ""} {
     set handle [open [file join $root [dict get $options -reference]]]
@@ -46,7 +53,7 @@ if {[dict get $options -reference] ne ""} {
     }
 }
 set nominal_tt [expr {$env(SIGNOFF_CORNER) eq "tt" && !$seeded && $reference eq ""
-    && [dict get $options -irr_window] == 500}]
+    && [dict get $options -irr_window] == 500 && !$cal}]
 set reltol [expr {$reference eq "" ? "1e-3" : "1e-5"}]
 set max_step [expr {$reference eq "" ? "0.2n" : "0.1n"}]
 if {[dict get $options -reltol] ne ""} {
@@ -56,8 +63,14 @@ if {[dict get $options -max_step] ne ""} {
     set max_step [dict get $options -max_step]
 }
 
-# ngspice opens the engine by a relative name from the run folder
-exec tclsh [file join $root scripts engine.tcl] [file join $dir engine.vvp] 2>@ stderr
+# ngspice opens the engine by a relative name from the run folder. The hold
+# mode's engine steps one count (1/8 LSB) from the start, the step that the
+# calibration ends with.
+exec tclsh [file join $root scripts engine.tcl] [file join $dir engine.vvp] \
+    {*}[expr {$mode eq "hold" ? "FIRST_STEP_LOG=0" : ""}] 2>@ stderr
+if {$reference eq ""} {
+    model::prepare $root [file join $dir model]
+}
 cd $dir
 
 # settings of signoff's own decks, so every run is one thread
@@ -68,10 +81,13 @@ close $handle
 # ------------------------------------------------------------------ plan
 # Times in ns. An image-type tone at 245 MHz leaves a 40 MHz residual at bb,
 # read over 100 ns windows, which hold whole cycles of 40, 410 and 450 MHz.
+# The cal mode stops after the lever arms.
 # The tone runs on the I input alone at first, which gives one path's
 # amplitude. Codes load at clock edges and settle before each window.
 set char_frequency  245e6
 set residual_frequency 40e6
+set sum_frequency   450e6
+set pilot_envelope  10e-3
 set path_window     {30 80}
 set q_on            85
 set settle          20
@@ -101,6 +117,9 @@ set irr_from [expr {$switch_at + $irr_settle}]
 set irr_to [expr {$irr_from + $irr_window}]
 set stop $irr_to
 set irr_runs {irr}
+if {$cal} {
+    set stop [lindex $windows 2 1]
+}
 if {$nominal_tt} {
     # DAC_P one LSB up, then down, from the final codes
     foreach name {irr_plus irr_minus} {
@@ -113,9 +132,10 @@ if {$nominal_tt} {
 
 set tones [list \
     [list image $char_frequency {} $switch_at i] \
-    [list image $char_frequency $q_on $switch_at q] \
-    [list desired 209e6 $switch_at {}] \
-    [list image 211e6 $switch_at {}]]
+    [list image $char_frequency $q_on $switch_at q]]
+if {!$cal} {
+    lappend tones [list desired 209e6 $switch_at {}] [list image 211e6 $switch_at {}]
+}
 
 # ------------------------------------------------------------------ helpers
 proc write_deck {name text} {
@@ -245,13 +265,18 @@ session::command $main "set xtrtol=7"
 session::command $main $optran
 session::command $main "save v(bb_p) v(bb_n) v(xdut.e_p) v(xdut.e_n)"
 
-# one path alone, then the residual at mid codes
-advance $main [lindex $windows 0 1] [concat \
+# one path alone, then the residual at mid codes and the sum product at
+# CMP_E's input
+lassign [lindex $windows 0] from to
+advance $main $to [concat \
     [tone_lines path "v(bb_p)-v(bb_n)" $residual_frequency [ns [lindex $path_window 0]] [ns [lindex $path_window 1]]] \
     [residual_lines residual_0 [lindex $windows 0]] \
+    [tone_lines sum "v(xdut.e_p)-v(xdut.e_n)" $sum_frequency [ns $from] [ns $to]] \
     $operating_lines]
 check_operating_point $log
-set path_amplitude [measure::amplitude $log path [ns [lindex $path_window 0]] [ns [lindex $path_window 1]]]
+set path [measure::phasor $log path [ns [lindex $path_window 0]] [ns [lindex $path_window 1]]]
+set path_amplitude [magnitude $path]
+set sum_amplitude [measure::amplitude $log sum [ns $from] [ns $to]]
 
 # the two lever arms
 set points [list [list $mid [residual residual_0 [lindex $windows 0]]]]
@@ -261,23 +286,189 @@ foreach index {1 2} {
     lappend points [list [lindex $codes $index] [residual residual_$index [lindex $windows $index]]]
 }
 
-# solve, then check the residual where the solve lands
+# ------------------------------------------------------------------ held codes in calibration
+# The model's codes on the transistors with the engine calibrating on the
+# pilot for 128 clocks after four held ones, at a step of one count. The
+# offset code is held at mid, because the model's comparator offsets are
+# not characterised yet and its offset code would blind the error sign.
+proc hold_codes {codes} {
+    global root optran operating_lines max_step reltol
+    lassign $codes phase gain
+    set edges {}
+    for {set clock 0} {$clock < 132} {incr clock} {
+        lappend edges [expr {100 + 200 * $clock}]
+    }
+    set release [expr {[lindex $edges 3] + 10}]
+    set stop [expr {[lindex $edges end] + 100}]
+    set lines [list "set xtrtol=7" $optran "save v(bb_p) v(bb_n) [join [lmap net [concat \
+        [bus code_phase 11] [bus code_gain 11] [bus code_offset 11]] {string cat v( $net )}]]" \
+        "tran 0.05n [ns $stop] 0 $max_step" {*}$operating_lines]
+    foreach name {phase gain offset} {
+        set terms [lmap bit [lsearch -all [bus x 11] *] {
+            format "%d*v(code_%s%d)" [expr {1 << (10 - $bit)}] $name [expr {10 - $bit}]
+        }]
+        lappend lines "let ${name}_level = ([join $terms +]) / $::env(SIGNOFF_VDD)"
+    }
+    foreach edge [lrange $edges 4 end] index [lsearch -all [lrange $edges 4 end] *] {
+        foreach name {phase gain offset} {
+            lappend lines "meas tran ${name}_at_$index find ${name}_level at=[ns [expr {$edge + 50}]]"
+        }
+    }
+    set pipe [start_batch hold [stimulus::deck $root -tones [list [list image 211.1e6 {} {}]] \
+        -edges $edges -codes [list $phase $gain 1024] -release $release -reltol $reltol] $lines]
+    set log [finish_batch hold $pipe]
+
+    set worst {phase 0 gain 0 offset 0}
+    puts "Codes are the model's calibration at this corner, held for four clocks and"
+    puts "then calibrated on the transistors at one count a clock."
+    puts [format "model_phase = %d" $phase]
+    puts [format "model_gain = %d" $gain]
+    foreach name {phase gain offset} start [list $phase $gain 1024] {
+        set trace {}
+        for {set index 0} {$index < 128} {incr index} {
+            set code [expr {round([measure::value $log ${name}_at_$index])}]
+            lappend trace $code
+            dict set worst $name [expr {max([dict get $worst $name], abs($code - $start))}]
+        }
+        puts "${name}_codes: [join $trace { }]"
+        puts [format "${name}_drift_lsb = %d" [dict get $worst $name]]
+    }
+    puts [format "drift_lsb = %d" [expr {max([dict get $worst phase], [dict get $worst gain])}]]
+    puts [format "stage_us = %.3f" [expr {$stop / 1000.0}]]
+}
+
+# ------------------------------------------------------------------ regressor offsets
+# The model's calibration with both regressor comparators given an offset of
+# 0.5 to 1.5 times the regressor amplitude at their inputs (D5), the
+# regressor mixers' offsets at zero. A run with no offset reads the
+# amplitude. The chop flips the regressor, not the offset, so an offset
+# above the amplitude leaves a sign with no gradient in it.
+proc sweep_offsets {law} {
+    global root dir
+    set quiet [dict merge $law {mx1_offset 0 mx2_offset 0 cmp_x1_offset 0 cmp_x2_offset 0}]
+    set baseline [model::calibrate $root [file join $dir model] $quiet offset_0]
+    set amplitude [expr {[dict get $baseline regressor_mv] * 1e-3}]
+    puts "Figures are the model's, with its parameters from this run's characterisation."
+    puts [format "regressor_mv = %.3f" [dict get $baseline regressor_mv]]
+    puts [format "IRR after with no offset: %.2f dB" [dict get $baseline irr_after_db]]
+    set blind ""
+    foreach ratio {0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5} {
+        set offset [expr {$ratio * $amplitude}]
+        set result [model::calibrate $root [file join $dir model] \
+            [dict merge $quiet [list cmp_x1_offset $offset cmp_x2_offset $offset]] offset_$ratio]
+        set irr [dict get $result irr_after_db]
+        puts [format "offset %.1f A: IRR after %.2f dB, codes %d, %d" $ratio $irr \
+            [solve::code [dict get $result phase_code]] [solve::code [dict get $result gain_code]]]
+        if {$blind eq "" && $irr < 50} {
+            set blind $ratio
+        }
+    }
+    if {$blind eq ""} {
+        puts "blind_ratio = none below 50 dB up to 1.5"
+    } else {
+        puts [format "blind_ratio = %.1f" $blind]
+    }
+}
+
+# ------------------------------------------------------------------ model
+# rho = A_Q / A_I at each window, and its slopes in degrees and dB a code.
+# The model's alias term is the sum product at CMP_E's input over the path,
+# moved from 450 to 416.1 MHz through bbload's pole and the two antialias
+# sections. The path is read at 40 MHz, where bbload's pole puts it about
+# 4 dB below its 6.1 MHz value, so the ratio reads high.
 set jacobian [solve::jacobian $points]
-set solved [lmap value [solve::zero $jacobian $mid [lindex $points 0 1]] {solve::code $value}]
-if {$reference ne ""} {
+set rho_points [lmap point $points {list [lindex $point 0] [model::rho $path [lindex $point 1]]}]
+set slopes [solve::jacobian $rho_points]
+set alias_ratio [expr {$sum_amplitude / $path_amplitude * ($sum_frequency / 416.1e6) ** 3}]
+set common [dict create gain_i [expr {$path_amplitude / $pilot_envelope}] alias_ratio $alias_ratio]
+set law [dict merge $common [model::law $mid [lindex $rho_points 0 1] $slopes]]
+
+if {$cal} {
+    set calibration [model::calibrate $root [file join $dir model] $law]
+    session::close $main
+    set operating_log [finish_batch operating $operating]
+    set draw_delta [expr {1e6 * abs([measure::value $operating_log operating_offset]
+        - [measure::value $log operating_offset])}]
+    if {$mode eq "hold"} {
+        hold_codes [lmap name {phase gain} {solve::code [dict get $calibration ${name}_code]}]
+        exit 0
+    }
+    if {$mode eq "offsets"} {
+        sweep_offsets $law
+        exit 0
+    }
+    puts "Figures are the model's, with its parameters from this run's characterisation."
+    puts [format "irr_before_db = %.2f" [dict get $calibration irr_before_db]]
+    puts [format "irr_after_db = %.2f" [dict get $calibration irr_after_db]]
+    puts [format "converge_ms = %.4f" [dict get $calibration converge_ms]]
+    foreach name {phase gain offset} {
+        puts [format "code_$name = %d" [solve::code [dict get $calibration ${name}_code]]]
+    }
+    puts [format "phase_step_deg = %.4f" [lindex $slopes 0 0]]
+    puts [format "gain_step_db = %.6f" [lindex $slopes 1 1]]
+    puts [format "q_phase_deg = %.4f" [dict get $law q_phase_deg]]
+    puts [format "q_gain_db = %.4f" [dict get $law q_gain_db]]
+    puts [format "alias_ratio_db = %.2f" [expr {20.0 * log10($alias_ratio)}]]
+    puts [format "path_amplitude_mv = %.4f" [expr {1e3 * $path_amplitude}]]
+    puts [format "draw_delta_uv = %.4f" $draw_delta]
+    puts [format "stage_us = %.3f" [expr {$stop / 1000.0}]]
+    exit 0
+}
+
+# The model calibrates from the law at mid, the transistors hold its codes
+# for one window, and the law is moved there (Broyden's update of the slopes
+# along the move) for the model's second calibration, whose codes the IRR
+# runs hold.
+if {$reference eq ""} {
+    set first [model::calibrate $root [file join $dir model] $law first]
+    set solved [lmap name {phase gain} {solve::code [dict get $first ${name}_code]}]
+} else {
     set solved $reference
 }
 preset $main {*}$solved
 advance $main [lindex $windows 3 1] [residual_lines residual_3 [lindex $windows 3]]
 set landed [residual residual_3 [lindex $windows 3]]
-
-# one Newton step from there, with J updated along the move from mid
-set updated [solve::broyden $jacobian $mid [lindex $points 0 1] $solved $landed]
-set final [lmap value [solve::zero $updated $solved $landed] {solve::code $value}]
-if {$reference ne ""} {
+set rho_landed [model::rho $path $landed]
+set updated [solve::broyden $slopes $mid [lindex $rho_points 0 1] $solved $rho_landed]
+set law [dict merge $common [model::law $solved $rho_landed $updated]]
+if {$reference eq ""} {
+    set second [model::calibrate $root [file join $dir model] $law second]
+    set final [lmap name {phase gain} {solve::code [dict get $second ${name}_code]}]
+} else {
     set final $reference
 }
 preset $main {*}$final
+
+# ------------------------------------------------------------------ model against transistors
+# At typical, a process beside the main run holds the calibrated codes with
+# DAC_P moved 32 LSB each way and DAC_G 300 LSB each way, one IRR window a
+# set, on the same text. Mid codes are the before run's.
+if {$nominal_tt} {
+    lassign $final phase gain
+    set agree_codes [list [list [expr {$phase + 32}] $gain] [list [expr {$phase - 32}] $gain] \
+        [list $phase [expr {$gain + 300}]] [list $phase [expr {$gain - 300}]]]
+    set agree_steps {}
+    set agree_edges {}
+    set agree_windows {}
+    set agree_lines {}
+    set edge [expr {$q_on + 15}]
+    foreach set_codes $agree_codes index {0 1 2 3} {
+        lappend agree_steps [list [expr {$index == 0 ? 0 : $edge - 4}] {*}$set_codes 1024]
+        lappend agree_edges $edge
+        set from [expr {$edge + $irr_settle}]
+        set to [expr {$from + $irr_window}]
+        lappend agree_windows [list $from $to]
+        lappend agree_lines {*}[tone_lines agree_${index}_desired "v(bb_p)-v(bb_n)" 4e6 [ns $from] [ns $to]] \
+            {*}[tone_lines agree_${index}_image "v(bb_p)-v(bb_n)" 6e6 [ns $from] [ns $to]]
+        set edge [expr {$to + 5}]
+    }
+    set agree_stop [lindex $agree_windows end 1]
+    set agree [start_batch agree [stimulus::deck $root \
+        -tones [list [list desired 209e6 $q_on {}] [list image 211e6 $q_on {}]] \
+        -edges $agree_edges -steps $agree_steps -reltol $reltol] [concat \
+        [list "set xtrtol=7" $optran "save v(bb_p) v(bb_n)" "tran 0.05n [ns $agree_stop] 0 $max_step"] \
+        $operating_lines $agree_lines]]
+}
 
 proc irr_lines {name} {
     global irr_from irr_to
@@ -307,6 +498,13 @@ set main_seconds [expr {([clock milliseconds] - $started_ms) / 1000}]
 if {$nominal_tt} {
     set before_log [finish_batch before $before]
     set irr_before [measure::irr_db $before_log before_desired before_image [ns $before_from] [ns $before_to]]
+    set agree_log [finish_batch agree $agree]
+    set transistor [list $irr_before]
+    foreach window $agree_windows index {0 1 2 3} {
+        lassign $window from to
+        lappend transistor [measure::irr_db $agree_log agree_${index}_desired agree_${index}_image [ns $from] [ns $to]]
+    }
+    set modelled [model::irr_at [file join $dir model] $law [concat [list $mid] $agree_codes [list $final]]]
 }
 set operating_log [finish_batch operating $operating]
 set draw_delta [expr {1e6 * abs([measure::value $operating_log operating_offset]
@@ -324,33 +522,41 @@ set desired [measure::amplitude $log irr_desired [ns $from] [ns $to]]
 set image [measure::phasor $log irr_image [ns $from] [ns $to]]
 set alias [expr {20.0 * log10([measure::amplitude $log alias [ns $from] [ns $to]] / $desired)}]
 
-# Each path's amplitude at 40 MHz is taken as the I path's, the Q path's with
+# The chord sensitivities come from the residual phasors at the lever arms,
+# each path's amplitude at 40 MHz taken as the I path's, the Q path's with
 # the bench's 0.5 dB first-IF error on top.
-lassign [solve::sensitivities $updated $path_amplitude [expr {$path_amplitude * 10 ** (0.5 / 20)}]] \
-    phase_sensitivity gain_sensitivity
 lassign [solve::sensitivities $jacobian $path_amplitude [expr {$path_amplitude * 10 ** (0.5 / 20)}]] \
     phase_chord gain_chord
 
 # whole-stage time of the run itself, and of the extra runs at typical
 lassign [dict get $irr_windows irr] from to
 set microseconds [expr {$to / 1000.0}]
-set extra_microseconds [expr {$nominal_tt ? ($stop - $to + $before_to) / 1000.0 : 0.0}]
+set extra_microseconds [expr {$nominal_tt ? ($stop - $to + $before_to + $agree_stop) / 1000.0 : 0.0}]
 
-puts "Codes are the zero-image point of the characterised residual after one"
-puts "Newton step, the point an ideal loop reaches; the model does not supply them yet."
+if {$reference eq ""} {
+    puts "Codes are those of the model's second calibration, its law read at the"
+    puts "codes of its first, in this run at this corner and seed."
+} else {
+    puts "Codes are held from [dict get $options -reference]."
+}
 puts [format "code_phase = %d" [lindex $final 0]]
 puts [format "code_gain = %d" [lindex $final 1]]
 puts [format "code_offset = %d" 1024]
-puts [format "solved_phase = %d" [lindex $solved 0]]
-puts [format "solved_gain = %d" [lindex $solved 1]]
+puts [format "first_phase = %d" [lindex $solved 0]]
+puts [format "first_gain = %d" [lindex $solved 1]]
+if {$reference eq ""} {
+    puts [format "model_irr_after_db = %.2f" [dict get $second irr_after_db]]
+    puts [format "model_converge_ms = %.4f" [dict get $second converge_ms]]
+}
 puts [format "residual_mid_mv = %.4f" [expr {1e3 * [magnitude [lindex $points 0 1]]}]]
-puts [format "residual_solved_uv = %.3f" [expr {1e6 * [magnitude $landed]}]]
+puts [format "residual_first_uv = %.3f" [expr {1e6 * [magnitude $landed]}]]
 puts [format "path_amplitude_mv = %.4f" [expr {1e3 * $path_amplitude}]]
-puts [format "phase_step_deg = %.4f" $phase_sensitivity]
-puts [format "gain_step_db = %.6f" $gain_sensitivity]
+puts [format "phase_step_deg = %.4f" [expr {abs([lindex $updated 0 0])}]]
+puts [format "gain_step_db = %.6f" [expr {abs([lindex $updated 1 1])}]]
 puts [format "phase_chord_deg = %.4f" $phase_chord]
 puts [format "gain_chord_db = %.6f" $gain_chord]
 puts [format "column_sine = %.4f" [solve::column_sine $updated]]
+puts [format "alias_ratio_db = %.2f" [expr {20.0 * log10($alias_ratio)}]]
 puts [format "irr_db = %.2f" [irr_of irr]]
 puts [format "image_real = %.3e" [expr {[lindex $image 0] / $desired}]]
 puts [format "image_imaginary = %.3e" [expr {[lindex $image 1] / $desired}]]
@@ -362,6 +568,18 @@ if {$nominal_tt} {
     puts [format "irr_before_db = %.2f" $irr_before]
     puts [format "irr_phase_plus_lsb_db = %.2f" [irr_of irr_plus]]
     puts [format "irr_phase_minus_lsb_db = %.2f" [irr_of irr_minus]]
+
+    # model against transistors, the calibrated codes apart
+    set worst 0.0
+    foreach name {"mid codes" "DAC_P +32" "DAC_P -32" "DAC_G +300" "DAC_G -300"} \
+            model_irr [lrange $modelled 0 4] transistor_irr $transistor {
+        set delta [expr {$model_irr - $transistor_irr}]
+        puts [format "IRR at %-10s model %6.2f dB, transistors %6.2f dB, difference %+.2f dB" \
+            $name: $model_irr $transistor_irr $delta]
+        set worst [expr {max($worst, abs($delta))}]
+    }
+    puts [format "model_delta_db = %.2f" $worst]
+    puts [format "model_delta_calibrated_db = %.2f" [expr {[lindex $modelled 5] - [irr_of irr]}]]
 }
 puts [format "stage_us = %.3f" $microseconds]
 puts [format "extra_us = %.3f" $extra_microseconds]

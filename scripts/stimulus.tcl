@@ -83,6 +83,15 @@ proc stimulus::tones {tones} {
 }
 
 # ------------------------------------------------------------------ deck
+proc stimulus::release_lines {release} {
+    if {$release eq ""} {
+        return [list "vcalibrate calibrate 0 dc 0" "vpreset   preset 0 dc {vdd}"]
+    }
+    set from [format %.1fn $release]
+    set to [format %.1fn [expr {$release + 0.2}]]
+    return [list "vcalibrate calibrate 0 dc {vdd}" "vpreset   preset 0 pwl(0 {vdd} $from {vdd} $to 0)"]
+}
+
 proc stimulus::top_ports {root} {
     set handle [open [file join $root circuits kolweave.spice]]
     set text [read $handle]
@@ -105,18 +114,52 @@ proc stimulus::presets {phase gain offset} {
     return $lines
 }
 
+# Preset bit sources that step through code sets, from {{time_ns phase gain
+# offset} ...} with the first at time zero. Each bit moves in 0.2 ns.
+proc stimulus::preset_steps {steps} {
+    if {[lindex $steps 0 0] != 0} {
+        error "the first code set must start at time zero"
+    }
+    set lines {}
+    foreach name {phase gain offset} column {1 2 3} {
+        for {set bit 0} {$bit < 11} {incr bit} {
+            set points ""
+            set last ""
+            foreach step $steps {
+                set time [lindex $step 0]
+                set level [expr {(([lindex $step $column] >> $bit) & 1) ? "{vdd}" : "0"}]
+                if {$last eq ""} {
+                    set points "0 $level"
+                } elseif {$level ne $last} {
+                    append points [format " %.1fn %s %.1fn %s" $time $last [expr {$time + 0.2}] $level]
+                }
+                set last $level
+            }
+            set source [expr {[llength $points] == 2 ? "dc $last" : "pwl($points)"}]
+            lappend lines [format "vpreset_%s%d preset_%s%d 0 %s" $name $bit $name $bit $source]
+        }
+    }
+    return $lines
+}
+
 # A whole-stage deck for a command bench. Options:
 #   -tones   {{kind frequency on_ns off_ns} ...}, see stimulus::tones
 #   -edges   clock edges in ns after the reset pulse; each loads the presets
 #   -codes   {phase gain offset} of the preset sources at time zero
+#   -steps   {{time_ns phase gain offset} ...}, preset sources that step
+#            through code sets instead (stimulus::preset_steps)
 #   -reltol  1e-3 holds with xtrtol 7, which the bench sets before tran
+#   -release time in ns at which preset falls, with calibrate high from the
+#            start, so the engine runs its sequencer while the codes are
+#            held and calibrates from them after
 # The preset line is high, so every edge loads the preset sources and the
 # engine holds them. The engine's view gives mid codes from time zero.
 proc stimulus::deck {root args} {
     global env
-    set options [dict merge {-tones {} -edges {} -codes {1024 1024 1024} -reltol 1e-3} $args]
+    set options [dict merge {-tones {} -edges {} -codes {1024 1024 1024} -steps {} -reltol 1e-3
+        -release ""} $args]
     dict for {key value} $options {
-        if {$key ni {-tones -edges -codes -reltol}} {
+        if {$key ni {-tones -edges -codes -steps -reltol -release}} {
             error "stimulus::deck has no option $key"
         }
     }
@@ -158,8 +201,8 @@ proc stimulus::deck {root args} {
         "vclock    clock_source 0 pwl($clock)" \
         "rclock    clock_source clk 50" \
         "vreset    reset_n 0 pwl(0 0 25n 0 25.2n {vdd})" \
-        "vcalibrate calibrate 0 dc 0" \
-        "vpreset   preset 0 dc {vdd}" \
-        {*}[presets {*}[dict get $options -codes]] \
+        {*}[release_lines [dict get $options -release]] \
+        {*}[expr {[dict get $options -steps] eq "" ? [presets {*}[dict get $options -codes]]
+            : [preset_steps [dict get $options -steps]]}] \
         ".end"] \n]
 }

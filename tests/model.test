@@ -1,11 +1,12 @@
 # ----------------------------------------------------------------------------
 # model.test
-# Behavioural stage: IRR readout, antialias pole, regressor chop
+# Behavioural stage, its characterisation and its calibration log
 # ----------------------------------------------------------------------------
 package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts model.tcl]
 set work [file join $root build tests model]
 file delete -force $work
 file mkdir $work
@@ -15,19 +16,10 @@ file mkdir $work
 # here on their own so that a slip in the model's algebra shows.
 proc two_path_irr {phase gain} {
     set radians [expr {acos(-1) / 180.0}]
-    set p [expr {$phase - 1024.0}]
-    set g [expr {$gain - 1024.0}]
-    set delay_i [expr {0.069 * $p - 2.86e-8 * $p ** 3}]
-    set delay_q [expr {-$delay_i}]
-    set trim_db [expr {0.0023 * $g - 2.86e-7 * $g ** 2 - 1.44e-10 * $g ** 3}]
-    set magnitude_q [expr {4.0599 * 10 ** (($trim_db + 0.5) / 20.0)}]
-    set angle_q [expr {(5.52 + $delay_q) * $radians}]
-    set i_re [expr {4.0 * cos($delay_i * $radians)}]
-    set i_im [expr {4.0 * sin($delay_i * $radians)}]
-    set q_re [expr {$magnitude_q * cos($angle_q)}]
-    set q_im [expr {$magnitude_q * sin($angle_q)}]
-    set desired [expr {($i_re + $q_re) ** 2 + ($i_im + $q_im) ** 2}]
-    set image [expr {($i_re - $q_re) ** 2 + ($i_im - $q_im) ** 2}]
+    set angle [expr {(5.52 - 0.138 * ($phase - 1024.0)) * $radians}]
+    set size [expr {10 ** ((0.63 + 0.0023 * ($gain - 1024.0)) / 20.0)}]
+    set desired [expr {(1 + $size * cos($angle)) ** 2 + ($size * sin($angle)) ** 2}]
+    set image [expr {(1 - $size * cos($angle)) ** 2 + ($size * sin($angle)) ** 2}]
     return [expr {10 * log10($desired / $image)}]
 }
 
@@ -113,6 +105,76 @@ test antialias_pole {the 63 % point of the step gives a 15 MHz pole within 1 %} 
 test regressor_chop {r1 changes sign with chop and keeps its offsets} -body {
     list [near [reading r1_low] -22.5e-3 1e-5] [near [reading r1_high] 17.5e-3 1e-5]
 } -result {1 1}
+
+test irr_at_held_codes {the model's IRR readout at held codes against the two-path sum} -body {
+    set readings [model::irr_at $work $model::typical {{1024 1024} {1100 900} {1064 749}}]
+    lmap reading $readings codes {{1024 1024} {1100 900} {1064 749}} {
+        near $reading [two_path_irr {*}$codes] 0.001
+    }
+} -result {1 1 1}
+
+# ------------------------------------------------------------------ alias term
+test alias_on_error {e carries alias_ratio times the I path's output} -body {
+    set card [model::card [dict merge $model::typical {alias_ratio 0.01}]]
+    set handle [open [file join $work alias.sp] w]
+    puts $handle "* alias term\n$card\nvre i_re 0 10m\nvzero zero 0 0\nvcode code 0 1024"
+    puts $handle "nplain zero zero zero zero code code code zero y0 e0 r10 r20 irr0 plain\n.model plain kolweave"
+    puts $handle "nalias i_re zero zero zero code code code zero y1 e1 r11 r21 irr1 kolweave_model"
+    puts $handle ".control\npre_osdi kolweave.osdi\nop\nlet moved = v(e1) - v(y1) - v(e0)\nprint moved\n.endc\n.end"
+    close $handle
+    set output [exec ngspice -b alias.sp 2>@1]
+    regexp -line {^moved\s*=\s*(\S+)} $output -> moved
+    near $moved [expr {0.01 * 4.0 * 10e-3}] 1e-9
+} -result 1
+
+# ------------------------------------------------------------------ characterisation
+proc near_list {values expected tolerance} {
+    lmap value $values answer $expected {near $value $answer $tolerance}
+}
+
+test rho_real {a residual in phase with the path leaves rho short of one} -body {
+    near_list [model::rho {0.02 0} {0.002 0}] [list 0.0 [expr {20 * log10(0.9)}]] 1e-9
+} -result {1 1}
+
+test rho_quadrature {a residual leading the path turns rho back} -body {
+    near_list [model::rho {0 0.02} {-0.002 0.002}] \
+        [list [expr {atan2(-0.1, 0.9) * 180 / acos(-1)}] [expr {10 * log10(0.82)}]] 1e-9
+} -result {1 1}
+
+test rho_both_orders {path and residual are not exchanged} -body {
+    expr {[model::rho {0.02 0} {0.002 0}] eq [model::rho {0.002 0} {0.02 0}]}
+} -result 0
+
+test rho_no_path {a missing path fails} -body {
+    model::rho {0 0} {0.002 0}
+} -returnCodes error -match glob -result {*path phasor is zero*}
+
+test law_columns {the slopes keep their places} -body {
+    set law [model::law {1000 900} {1.5 0.2} {{-0.13 0.001} {0.0002 0.0024}}]
+    lmap name {anchor_phase anchor_gain q_phase_deg q_gain_db phase_slope phase_gain_slope gain_phase_slope gain_slope} {
+        dict get $law $name
+    }
+} -result {1000 900 1.5 0.2 -0.13 0.001 0.0002 0.0024}
+
+# ------------------------------------------------------------------ calibration log
+set good "irr_before_db = 2.4e1\nirr_after_db = 6.5e1\nphase_code = 1.066e3\ngain_code = 7.56e2
+offset_code = 8.57e2\ndone_level = 1.8\nconverge_ms = 4.88e-1\nregressor_mv = 18.5"
+
+test figures_read {every figure of a whole log} -body {
+    dict get [model::figures $good] converge_ms
+} -result 4.88e-1
+
+test figures_missing {a log without converge_ms fails} -body {
+    model::figures [string map {"converge_ms = 4.88e-1" ""} $good]
+} -returnCodes error -match glob -result {*no converge_ms*}
+
+test figures_garbled {a figure that is not a number fails} -body {
+    model::figures [string map {"irr_after_db = 6.5e1" "irr_after_db = 6.5e1dB"} $good]
+} -returnCodes error -match glob -result {*no irr_after_db*}
+
+test figures_not_done {a run whose cal_done stayed low fails} -body {
+    model::figures [string map {"done_level = 1.8" "done_level = 0"} $good]
+} -returnCodes error -match glob -result {*cal_done*}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -45,23 +45,6 @@ test jacobian_any_order {the windows may come in any order} -body {
     close_to [concat {*}$jacobian] [concat {*}$known] 1e-15
 } -result 1
 
-test zero_known {the solved codes null the residual} -body {
-    set codes [solve::zero $known {1024 1024} $base]
-    # by hand, J d = -base gives d = {-15.385 69.231}
-    list [close_to [residual $known $codes] {0 0} 1e-15] \
-         [format %.3f [lindex $codes 0]] [format %.3f [lindex $codes 1]]
-} -result {1 1008.615 1093.231}
-
-test zero_sign {a swapped gain column moves the gain code the wrong way} -body {
-    set swapped [list [list 2.0e-6 1.0e-6] [list 5.0e-7 -3.0e-6]]
-    set codes [solve::zero $swapped {1024 1024} $base]
-    close_to [residual $known $codes] {0 0} 1e-12
-} -result 0
-
-test zero_near_parallel {near-parallel moves have no zero-image point} -body {
-    solve::zero {{1.0e-6 1.0e-6} {1.0e-6 1.01e-6}} {1024 1024} $base
-} -returnCodes error -match glob -result {*near parallel*}
-
 test jacobian_collinear {codes on one line give no Jacobian} -body {
     solve::jacobian [list [window $known {1024 1024}] [window $known {1056 1056}] \
         [window $known {1088 1088}]]

@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------------
 # stimulus.test
-# Gated first-IF tones of the stage deck
+# Gated first-IF tones and preset steps of the stage deck
 # ----------------------------------------------------------------------------
 package require tcltest
 namespace import ::tcltest::*
@@ -64,6 +64,40 @@ test q_tone_gated_on {the Q tone is zero before 100 ns and 5.3 mV after} -body {
 test cancelled_tone_gone {after 300 ns only the desired tone is left on I} -body {
     expr {abs([value rest_late]) < 1e-9 && abs([value rest_late_low]) < 1e-9}
 } -result 1
+
+# ------------------------------------------------------------------ preset steps
+# Code 1064 has bits 3 and 10 set, 1096 bits 3, 6 and 10, 1032 bits 3 and
+# 10, so bit 6 rises at 150 ns and falls at 700 ns and bit 3 holds.
+set steps [stimulus::preset_steps {{0 1064 758 1024} {150 1096 758 1024} {700 1032 758 1024}}]
+
+proc source_of {lines name} {
+    foreach line $lines {
+        if {[regexp "^$name \\S+ 0 (.*)$" $line -> source]} {
+            return $source
+        }
+    }
+    return missing
+}
+
+test steps_bit_moves {a bit that changes follows each step in 0.2 ns} -body {
+    source_of $steps vpreset_phase6
+} -result "pwl(0 0 150.0n 0 150.2n {vdd} 700.0n {vdd} 700.2n 0)"
+
+test steps_bit_holds {a bit that never changes is a DC source} -body {
+    list [source_of $steps vpreset_phase3] [source_of $steps vpreset_gain0]
+} -result [list "dc {vdd}" "dc 0"]
+
+test steps_all_bits {33 preset sources} -body {
+    llength $steps
+} -result 33
+
+test steps_start_at_zero {a first set after time zero fails} -body {
+    stimulus::preset_steps {{10 1064 758 1024}}
+} -returnCodes error -match glob -result {*time zero*}
+
+test release_levels {calibrate high and preset falling at the release} -body {
+    stimulus::release_lines 890
+} -result {{vcalibrate calibrate 0 dc {vdd}} {vpreset   preset 0 pwl(0 {vdd} 890.0n {vdd} 890.2n 0)}}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -19,6 +19,20 @@ test logic_view_current {} -body {
           [string trimright [committed [file join $root rtl sslms_logic.spice]] \n]}
 } -result 1
 
+test codes_view_current {} -body {
+    expr {[exec tclsh [file join $root scripts logic_view.tcl] codes] eq
+          [string trimright [committed [file join $root rtl sslms_codes.spice]] \n]}
+} -result 1
+
+test codes_view_ports {the model's loop wires the codes view in its port order} -body {
+    set view [string map {"\n+" " "} [committed [file join $root rtl sslms_codes.spice]]]
+    regexp {\.subckt sslms_codes ([^\n]+)} $view -> ports
+    set deck [string map {"\n+" " "} [committed [file join $root benches model_loop.sp]]]
+    regexp -line {^xlogic (.*) sslms_codes$} $deck -> nets
+    set expected [lmap port $ports {expr {[string match preset* $port] ? "low" : $port}}]
+    expr {[list {*}$nets] eq $expected}
+} -result 1
+
 test engine_instance_ports {the top cell wires the engine in the view's port order} -body {
     set view [string map {"\n+" " "} [committed [file join $root rtl sslms_logic.spice]]]
     regexp {\.subckt sslms_logic ([^\n]+)} $view -> ports

@@ -154,34 +154,65 @@ DRC errors in the kit's KLayout deck and in Magic, an LVS match, the planted
 finger slip caught by LVS, 12589 um2 and 474 fF of extracted wiring. Its
 picture is `doc/vdelay_layout.png`.
 
-### Behavioural model
+### Behavioural model and calibration
 
 model/kolweave.va is the stage at the second IF in Verilog-A (OpenVAF). Its
 inputs are the complex envelopes of the two first-IF paths and the three
-codes, and it gives y, the three comparator inputs after the antialias pole
-and the IRR of the two-path sum at the present codes. `make loop` runs it on
-the pilot with three clocked XSPICE comparators and the engine in d_cosim
-for the whole calibration (benches/model_loop.sp). Its parameters are set by
-hand to the stage's typical figures (0.138 degree and 0.0023 dB a code, the
-zero-image point at 1064 and 758), and its regressor gains and offsets are
-placeholders. Nothing is characterised from transistor runs yet, so the
-model carries no row. The table below gives `make loop` on commit ae712b4.
+codes. It forms rho, the Q path's complex gain over the I path's with the
+first-IF error included, whose angle and size in dB are linear in the phase
+and gain codes about the codes where they were read, and gives y, the three
+comparator inputs after the antialias pole (with the pilot's aliased sum
+product on the error) and the IRR of the two-path sum, |1 + rho| over
+|1 - rho|. benches/model_loop.sp runs it on the pilot with three clocked
+XSPICE comparators and the engine in d_cosim for the whole calibration
+(6000 clocks, 1.25 ms). The engine's view there (rtl/sslms_codes.spice,
+generated beside rtl/sslms_logic.spice) bridges only the code readback,
+chop, enable and cal_done: the 90 DAC select bridges took three quarters of
+the run, which now takes about 20 s on one thread.
 
-| Figure | Value |
+The model's parameters come from the stage's own characterisation windows in
+the top-level netlist, at the corner and seed of the bench that uses them:
+rho from the I path alone and the residual at mid codes, its four slopes
+from the two lever arms, the path gain, and the aliased sum product at
+CMP_E's input (450 MHz of the 245 MHz characterisation tone, taken to
+416.1 MHz through bbload's pole and the two antialias sections; the path is
+read at 40 MHz, where bbload's pole puts it about 4 dB low, so the ratio
+reads high). The regressor gains, the regmix and comparator offsets and
+CMP_E's trim step are still hand-set (signoff/pending:
+chop_gain_characterisation, trim_characterisation, regressor_offset_ratio).
+
+- The cal bench (`make cal CORNER=ss`) runs the characterisation windows
+  (0.455 us of the whole stage) and the model's calibration, and prints
+  irr_before_db, irr_after_db, converge_ms and the codes (rows irr_cal,
+  irr_cal_stretch and converge_stretch).
+- The stage bench calibrates the model from the law at mid codes, holds the
+  model's codes on the transistors for one window, moves the law there
+  (Broyden's update of its slopes along the move) and calibrates the model
+  again. The IRR rows hold the codes of that second calibration, at the same
+  corner and seed. At tt a process beside the main run holds the calibrated
+  codes with DAC_P moved 32 LSB each way and DAC_G 300 LSB each way, one
+  500 ns IRR window a set, and the model reads its own IRR at the same codes
+  (row model_agree, together with the mid-code run).
+- A planted fault (tests/faults/antialias_removed.patch) feeds CMP_E through
+  its coupling capacitors alone. cal at tt then read an alias ratio of
+  -10.9 dB and IRR after calibration of 17.39 dB (working tree of this
+  commit, `git apply` of the patch and `signoff sim ... cal --corner tt`),
+  and CI runs it at every corner.
+- `make offsets` runs the model's calibration at ss_hot with both regressor
+  comparators given an offset of 0.5 to 1.5 times the regressor amplitude at
+  their inputs (D5). The amplitude is the model's own (18.4 mV with its
+  hand-set regressor gains), so the result is a ratio.
+- `make hold` holds the model's codes at tt on the transistors in
+  calibration for 128 clocks at the final step of one count (D1).
+- `make loop` runs the calibration alone on the model's hand-set typical
+  figures (0.138 degree and 0.0023 dB a code).
+
+The recorded runs gave the figures below.
+
+| Run | Figure |
 |---|---|
-| IRR at mid codes | 24.40 dB |
-| IRR after 6000 clocks | 89.28 dB (the model's own null, within a fraction of a code) |
-| every code within 2 LSB of its final value | from 0.503 ms |
-| IRR above 50 dB | from 0.409 ms |
-| final codes (phase, gain, offset) | 1064, 758, 858 |
-
-With the engine's committed polarities the codes reach the model's
-zero-image point and the offset code cancels CMP_E's 3.5 mV offset (1024
-less 3.5 mV over 21 uV a code). An engine built with all three polarities
-inverted drove the codes to the rails within 0.3 ms (a run of the same deck
-outside the repository). One loop run takes about 5 minutes on one thread.
-tests/model.test checks the model's IRR against the two-path formula, its
-antialias pole and the regressor's sign in both chop states.
+| `make offsets`, ss_hot | IRR after calibration 63.15, 60.09, 60.09, 60.36 and 59.44 dB with offsets of 0.5 to 0.9 regressor amplitudes, 19.70 dB at 1.0 and 13.67 dB from 1.1 to 1.5, where the codes ran to 1209, 1209 (blind_ratio 1.0) |
+| `make loop` | IRR 24.39 dB at mid codes, 76.84 dB after, codes 1064, 749, 858, every code within 2 LSB from 0.592 ms |
 
 ### Crossed corners
 
@@ -256,24 +287,29 @@ the whole stage without failure at all eight.
 The stage holds 1057 MOSFETs against a budget of 1200, of which the three
 DACs take 759. One ngspice process runs each stage sample: ngspice's command
 pipe stops the transient at the end of each window, the bench reads the
-window's measures, alters the preset sources and resumes, so the
-characterisation, the check at the solved codes and the IRR window share
-one operating point and one draw. Each run sets `xtrtol=7` and reltol 1e-3,
-with a maximum step of 0.2 ns.
+window's measures, runs the model's calibration where it needs codes,
+alters the preset sources and resumes, so the characterisation, the check
+at the model's first codes and the IRR window share one operating point and
+one draw. Each run sets `xtrtol=7` and reltol 1e-3, with a maximum step of
+0.2 ns. The two model calibrations of a stage run take about 20 s each on
+one thread and no whole-stage time.
 
 A stage run simulates 1.135 us of the whole stage: 50 ns with the tone on
 the I input alone, three characterisation windows of 100 ns, one window at
-the solved codes, and a 500 ns IRR window after 50 ns. At tt without a seed
-three more windows add 1.745 us (DAC_P one LSB up and down in the same
-process, and the mid-code run beside it). The table below counts the
-whole-stage microseconds of CI against the budget of 25.
+the model's first codes, and a 500 ns IRR window after 50 ns. At tt without
+a seed more runs add 4.06 us: DAC_P one LSB up and down in the same
+process, the mid-code run beside it, and the four model_agree code sets in
+a process of their own. The table below counts the whole-stage microseconds
+of CI against the plan's budget of 25, which CI now exceeds.
 
 | Bench | Runs | Whole-stage us |
 |---|---|---|
 | stage | 4 corners and 12 samples | 18.2 |
-| stage, extra runs at tt | 1 | 1.7 |
+| stage, extra runs at tt | 1 | 4.1 |
 | calmode (lo_skew at every corner) | 4 | 5.0 |
-| total | | 24.9 |
+| cal | 4 | 1.8 |
+| cal under the planted antialias fault | 4 | 1.8 |
+| total | | 30.9 |
 
 The stage bench at tt without samples was timed beside the first cut's
 (commit 5f67927), both started together on one machine with other runs
@@ -360,11 +396,15 @@ source.
 | Command | What it does |
 |---|---|
 | `make typ` | the stage bench at typical without samples: IRR before and after, with the codes |
-| `make check` | every project test, then `signoff run` on each configuration in `signoff/` |
+| `make check` | every project test, `signoff run` on each configuration in `signoff/`, then `make datasheet` |
 | `make core` | draws the delay core in Magic (`layout/vdelay.tcl`), then `signoff run signoff/vdelay.toml`: DRC, LVS, C-only extraction and the phase span of the extracted core |
 | `make reference CORNER=tt` | stage runs at the codes of `tests/cases/reference_codes.txt` with reltol 1e-5 (0.1 ns), the stage's own tolerances, and reltol 1e-4 at 0.2 ns and at 0.1 ns, at the corner and then at its samples |
 | `make window` | the stage at tt with a 1.0 us IRR window |
-| `make loop` | the behavioural model calibrating with the engine over 6000 clocks, printing IRR before and after and the convergence time |
+| `make cal CORNER=ss` | the stage's characterisation windows at the corner, then the behavioural model calibrating with the engine over 6000 clocks: IRR before and after, the convergence time and the codes |
+| `make datasheet` | the characteristics tables of `doc/datasheet.rst` and its plots, from the last `signoff run` (`make check`), with gnuplot |
+| `make offsets` | the model's calibration at ss_hot with regressor comparator offsets of 0.5 to 1.5 regressor amplitudes (D5), about 6 minutes |
+| `make hold` | the model's codes at tt held on the transistors in calibration for 128 clocks (D1), about 45 minutes |
+| `make loop` | the behavioural model alone calibrating on its hand-set typical figures |
 | `make flow` | the engine through the kit's stock OpenROAD flow (sky130hd, slow and fast corners), printing the flow rows' figures |
 | `make crossed` | outside CI: the phase, gain, dac and calmode benches at eight crossed corners, written into section 1 of this README (`tclsh scripts/crossed.tcl table` writes it again from the last run's logs) |
 
@@ -375,8 +415,10 @@ corners.
 The project needs `signoff`, the sign-off tool installed on this machine (see
 `signoff help`). Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
-It also needs ngspice 45 with d_cosim, Icarus Verilog 13, tclsh 8.6 and Magic
-with the sky130A PDK, which `.ci/run` checks for.
+It also needs ngspice 45 with d_cosim, OpenVAF, Icarus Verilog 13, tclsh 8.6,
+Magic with the sky130A PDK, OpenROAD with the flow scripts, Yosys, KLayout
+with its Python module ($PYTHON_EXE) and gnuplot (Debian's gnuplot-nox),
+which `.ci/run` installs or checks for.
 
 ## 4. Layout of the project
 
@@ -384,11 +426,11 @@ with the sky130A PDK, which `.ci/run` checks for.
 |---|---|
 | `circuits/` | one block a file, hand-written SPICE on sky130A, the top cell `kolweave` and the route cell `wireload` |
 | `layout/` | the Magic script that draws the delay core from the kit's device generators |
-| `rtl/` | the SS-LMS engine and its ngspice view |
+| `rtl/` | the SS-LMS engine and its two ngspice views, generated by `scripts/logic_view.tcl` |
 | `model/` | the behavioural model of the stage in Verilog-A |
 | `flow/` | the engine's OpenROAD flow: its configuration, SDC and the Tcl script that runs the kit's stock flow and prints its figures |
 | `benches/` | ngspice decks, the Icarus testbench and the bench sources |
-| `scripts/` | Tcl: the stage bench and its pipe session, the solve, measurements, posts, the engine's co-simulation wrapper; the layout picture (Python, KLayout) |
+| `scripts/` | Tcl: the stage, cal, hold and offset benches and their pipe session, the model's parameters and runs, the solve, measurements, posts, the engine's co-simulation wrapper, the datasheet; the layout picture (Python, KLayout) |
 | `signoff/` | the sign-off configurations, the locked limits and `pending` |
 | `tests/` | project tests (`tclsh tests/all.tcl`), planted faults, cases |
 | `doc/` | datasheet, design review and design failures |
