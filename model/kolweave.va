@@ -34,14 +34,20 @@ module kolweave(i_re, i_im, q_re, q_im, code_phase, code_gain, code_offset, chop
     parameter real gain_phase_slope = 0.0;
 
     // ------------------------------------------------------------------ regressors
-    // MX2 sees the Q input with the first-IF error alone. D3 follows D2.
+    // MX1 gives Re{k1 S_I exp(j phase_3)} and MX2 Re{k2 S_Q' exp(j phase_3)},
+    // where S_Q' carries the first-IF error alone and k is complex, one for
+    // each chop state. D3 follows D2.
     parameter real q_if_phase_deg   = 5.0;
     parameter real q_if_gain_db     = 0.5;
     parameter real d3_skew          = 0.0;
-    parameter real x1_gain_low      = 2.0;
-    parameter real x1_gain_high     = -2.0;
-    parameter real x2_gain_low      = 2.0;
-    parameter real x2_gain_high     = -2.0;
+    parameter real x1_low_re        = 0.0;
+    parameter real x1_low_im        = 2.0;
+    parameter real x1_high_re       = 0.0;
+    parameter real x1_high_im       = -2.0;
+    parameter real x2_low_re        = 0.0;
+    parameter real x2_low_im        = 2.0;
+    parameter real x2_high_re       = 0.0;
+    parameter real x2_high_im       = -2.0;
     parameter real mx1_offset       = 1.0e-3;
     parameter real mx2_offset       = -1.0e-3;
 
@@ -58,7 +64,7 @@ module kolweave(i_re, i_im, q_re, q_im, code_phase, code_gain, code_offset, chop
 
     real phase_moved, gain_moved, offset_moved, path_phase, path_db, magnitude_q;
     real phase_1, phase_2, phase_3, radians, tau;
-    real mix_i, mix_q, if_q_re, if_q_im, x1, x2, x1_gain, x2_gain;
+    real mix_i, mix_q, if_q_re, if_q_im, x1, x2, k1_re, k1_im, k2_re, k2_im;
     real rho_re, rho_im, desired, image;
 
     analog begin
@@ -87,23 +93,29 @@ module kolweave(i_re, i_im, q_re, q_im, code_phase, code_gain, code_offset, chop
                 * (V(q_re) * cos(q_if_phase_deg * radians) - V(q_im) * sin(q_if_phase_deg * radians));
         if_q_im = pow(10, q_if_gain_db / 20)
                 * (V(q_re) * sin(q_if_phase_deg * radians) + V(q_im) * cos(q_if_phase_deg * radians));
-        x1 = -V(i_re) * sin(phase_3 * radians) - V(i_im) * cos(phase_3 * radians);
-        x2 = -if_q_re * sin(phase_3 * radians) - if_q_im * cos(phase_3 * radians);
         if (V(chop) > vdd / 2) begin
-            x1_gain = x1_gain_high;
-            x2_gain = x2_gain_high;
+            k1_re = x1_high_re;
+            k1_im = x1_high_im;
+            k2_re = x2_high_re;
+            k2_im = x2_high_im;
         end else begin
-            x1_gain = x1_gain_low;
-            x2_gain = x2_gain_low;
+            k1_re = x1_low_re;
+            k1_im = x1_low_im;
+            k2_re = x2_low_re;
+            k2_im = x2_low_im;
         end
+        x1 = k1_re * (V(i_re) * cos(phase_3 * radians) - V(i_im) * sin(phase_3 * radians))
+           - k1_im * (V(i_re) * sin(phase_3 * radians) + V(i_im) * cos(phase_3 * radians));
+        x2 = k2_re * (if_q_re * cos(phase_3 * radians) - if_q_im * sin(phase_3 * radians))
+           - k2_im * (if_q_re * sin(phase_3 * radians) + if_q_im * cos(phase_3 * radians));
 
         // antialias poles
         tau = 1 / (2 * `M_PI * aa_pole);
         I(y_aa)  <+ V(y_aa) - V(y);
         I(y_aa)  <+ ddt(tau * V(y_aa));
-        I(x1_aa) <+ V(x1_aa) - (x1_gain * x1 + mx1_offset);
+        I(x1_aa) <+ V(x1_aa) - (x1 + mx1_offset);
         I(x1_aa) <+ ddt(tau * V(x1_aa));
-        I(x2_aa) <+ V(x2_aa) - (x2_gain * x2 + mx2_offset);
+        I(x2_aa) <+ V(x2_aa) - (x2 + mx2_offset);
         I(x2_aa) <+ ddt(tau * V(x2_aa));
 
         // comparator inputs, the aliased sum product on the error

@@ -109,12 +109,19 @@ lappend main_rows [concat [list "IRR after calibration, IRR before beside it" "m
     }]]
 lappend main_rows [concat [list "Convergence time, every code within 2 LSB" "model with the engine, cal" "1.2 ms stretch"] \
     [lmap corner $corners {fixed [row_at converge_stretch $corner] 3 ms}]]
-lappend main_rows [concat [list "Calibrated codes (phase, gain, offset)" "model with the engine, cal" ""] \
+lappend main_rows [concat [list "Calibrated codes (phase, gain)" "model with the engine, cal" ""] \
     [lmap corner $corners {
-        join [lmap name {code_phase code_gain code_offset} {
+        join [lmap name {code_phase code_gain} {
             format %d [expr {round([logged cal $corner command.log $name])}]
         }] ", "
     }]]
+lappend main_rows [concat [list "Regressor gain, chop high over chop low (MX1, MX2)" "transistors, cal" "-1 ideally"] \
+    [lmap corner $corners {
+        format "%s, %s" [fixed [logged cal $corner command.log x1_chop_ratio] 3] \
+            [fixed [logged cal $corner command.log x2_chop_ratio] 3]
+    }]]
+lappend main_rows [concat [list "Regressor amplitude at the comparators, pilot" "model with the engine, cal" ""] \
+    [lmap corner $corners {fixed [logged cal $corner command.log regressor_mv] 2 mV}]]
 lappend main_rows [concat [list "IRR with the model's codes held" "transistors, extracted delay core, stage" "45 dB at tt, 40 dB min"] \
     [lmap corner $corners {fixed [row_at irr_corners $corner] 2 dB}]]
 lappend main_rows [concat [list "IRR with the model's codes, worst of three mismatch samples" "transistors, extracted delay core, stage" "40 dB min"] \

@@ -17,19 +17,26 @@ namespace eval model {
 # one image-type tone, as {angle_deg size_db}. Both paths add, so the
 # residual is path (1 - rho).
 proc model::rho {path residual} {
-    lassign $path p_re p_im
-    lassign $residual r_re r_im
-    set size2 [expr {$p_re ** 2 + $p_im ** 2}]
-    if {$size2 == 0.0} {
+    if {[catch {ratio $residual $path} quotient]} {
         error "the path phasor is zero"
     }
-    # residual / path
-    set ratio_re [expr {($r_re * $p_re + $r_im * $p_im) / $size2}]
-    set ratio_im [expr {($r_im * $p_re - $r_re * $p_im) / $size2}]
+    lassign $quotient ratio_re ratio_im
     set rho_re [expr {1.0 - $ratio_re}]
     set rho_im [expr {-$ratio_im}]
     return [list [expr {atan2($rho_im, $rho_re) * 180.0 / acos(-1)}] \
                  [expr {10.0 * log10($rho_re ** 2 + $rho_im ** 2)}]]
+}
+
+# a / b of two phasors {real imaginary}
+proc model::ratio {a b} {
+    lassign $a a_re a_im
+    lassign $b b_re b_im
+    set size2 [expr {double($b_re) ** 2 + double($b_im) ** 2}]
+    if {$size2 == 0.0} {
+        error "division by a zero phasor"
+    }
+    return [list [expr {($a_re * $b_re + $a_im * $b_im) / $size2}] \
+                 [expr {($a_im * $b_re - $a_re * $b_im) / $size2}]]
 }
 
 # Parameters of a law anchored at codes, from rho there and the slopes

@@ -63,11 +63,19 @@ if {[dict get $options -max_step] ne ""} {
     set max_step [dict get $options -max_step]
 }
 
-# ngspice opens the engine by a relative name from the run folder. The hold
-# mode's engine steps one count (1/8 LSB) from the start, the step that the
-# calibration ends with.
-exec tclsh [file join $root scripts engine.tcl] [file join $dir engine.vvp] \
-    {*}[expr {$mode eq "hold" ? "FIRST_STEP_LOG=0" : ""}] 2>@ stderr
+# ngspice opens the engine by a relative name from the run folder. In the
+# cal modes the engine runs its sequencer from the first clock, so the
+# regressor mixers and comparators run, and its chop toggles at the second
+# clock. The hold mode's engine steps one count (1/8 LSB) from the start,
+# the step that the calibration ends with.
+set settings {}
+if {$cal} {
+    lappend settings CHOP_START=15
+}
+if {$mode eq "hold"} {
+    lappend settings FIRST_STEP_LOG=0
+}
+exec tclsh [file join $root scripts engine.tcl] [file join $dir engine.vvp] {*}$settings 2>@ stderr
 if {$reference eq ""} {
     model::prepare $root [file join $dir model]
 }
@@ -83,13 +91,16 @@ close $handle
 # read over 100 ns windows, which hold whole cycles of 40, 410 and 450 MHz.
 # The cal mode stops after the lever arms.
 # The tone runs on the I input alone at first, which gives one path's
-# amplitude. Codes load at clock edges and settle before each window.
+# amplitude. Codes load at clock edges and settle before each window. The
+# cal modes start 100 ns later, after a first clock at 27 ns has powered the
+# regressor mixers up, and take the gain lever before the phase lever, so
+# MX1 and MX2 are read in both chop states with D3 at mid code.
 set char_frequency  245e6
 set residual_frequency 40e6
 set sum_frequency   450e6
 set pilot_envelope  10e-3
-set path_window     {30 80}
-set q_on            85
+set path_window     [expr {$cal ? {130 180} : {30 80}}]
+set q_on            [expr {$cal ? 185 : 85}]
 set settle          20
 set window          100
 set irr_settle      50
@@ -99,6 +110,9 @@ set gain_lever      -512
 
 set mid {1024 1024}
 set codes [list $mid [list [expr {1024 + $phase_lever}] 1024] [list 1024 [expr {1024 + $gain_lever}]]]
+if {$cal} {
+    set codes [list $mid [lindex $codes 2] [lindex $codes 1]]
+}
 
 # window k starts after edge k (none for the first, at mid codes)
 set char_from [expr {$q_on + $settle}]
@@ -240,7 +254,8 @@ set operating_lines [list \
 # at its operating point must equal the main run's, which shows that a seed
 # gives one draw. Both solve the operating point the same way, so any
 # difference is the draw.
-set deck [write_deck stage [stimulus::deck $root -tones $tones -edges $edges -reltol $reltol]]
+set deck [write_deck stage [stimulus::deck $root -tones $tones -reltol $reltol \
+    -edges [expr {$cal ? [concat 27 $edges] : $edges}] -calibrate $cal]]
 set operating [start_batch operating [read [set handle [open $deck]]][close $handle] \
     [concat [list "set xtrtol=7" $optran "save v(bb_p) v(bb_n)" "tran 0.05n 0.1n 0 0.05n"] $operating_lines]]
 
@@ -263,18 +278,40 @@ set started_ms [clock milliseconds]
 set main [session::open $deck stage.log]
 session::command $main "set xtrtol=7"
 session::command $main $optran
-session::command $main "save v(bb_p) v(bb_n) v(xdut.e_p) v(xdut.e_n)"
+session::command $main "save v(bb_p) v(bb_n) v(xdut.e_p) v(xdut.e_n)[expr {$cal ? " v(xdut.r1_p) v(xdut.r1_n) v(xdut.r2_p) v(xdut.r2_n)" : ""}]"
+
+# the comparator inputs, each after its antialias cell
+set error_input "v(xdut.e_p)-v(xdut.e_n)"
+set regressor_inputs {x1 "v(xdut.r1_p)-v(xdut.r1_n)" x2 "v(xdut.r2_p)-v(xdut.r2_n)"}
+
+# In the cal modes the regressors are read at 40 MHz as the error is, with
+# their DC at the comparator inputs: MX1 with the I path alone (chop low),
+# MX2 at mid codes (chop low) and both at the gain lever (chop high).
+proc regressor_lines {span names} {
+    global regressor_inputs residual_frequency
+    lassign $span from to
+    set lines {}
+    foreach name $names {
+        set input [dict get $regressor_inputs [string range $name 0 1]]
+        lappend lines {*}[tone_lines $name $input $residual_frequency [ns $from] [ns $to]] \
+            "let ${name}_level = $input" "meas tran ${name}_dc avg ${name}_level from=[ns $from] to=[ns $to]"
+    }
+    return $lines
+}
 
 # one path alone, then the residual at mid codes and the sum product at
 # CMP_E's input
 lassign [lindex $windows 0] from to
+lassign $path_window path_from path_to
 advance $main $to [concat \
-    [tone_lines path "v(bb_p)-v(bb_n)" $residual_frequency [ns [lindex $path_window 0]] [ns [lindex $path_window 1]]] \
+    [tone_lines path "v(bb_p)-v(bb_n)" $residual_frequency [ns $path_from] [ns $path_to]] \
     [residual_lines residual_0 [lindex $windows 0]] \
-    [tone_lines sum "v(xdut.e_p)-v(xdut.e_n)" $sum_frequency [ns $from] [ns $to]] \
+    [tone_lines sum $error_input $sum_frequency [ns $from] [ns $to]] \
+    [expr {$cal ? [concat [tone_lines path_e $error_input $residual_frequency [ns $path_from] [ns $path_to]] \
+        [regressor_lines $path_window x1_low] [regressor_lines [lindex $windows 0] x2_low]] : ""}] \
     $operating_lines]
 check_operating_point $log
-set path [measure::phasor $log path [ns [lindex $path_window 0]] [ns [lindex $path_window 1]]]
+set path [measure::phasor $log path [ns $path_from] [ns $path_to]]
 set path_amplitude [magnitude $path]
 set sum_amplitude [measure::amplitude $log sum [ns $from] [ns $to]]
 
@@ -282,7 +319,8 @@ set sum_amplitude [measure::amplitude $log sum [ns $from] [ns $to]]
 set points [list [list $mid [residual residual_0 [lindex $windows 0]]]]
 foreach index {1 2} {
     preset $main {*}[lindex $codes $index]
-    advance $main [lindex $windows $index 1] [residual_lines residual_$index [lindex $windows $index]]
+    advance $main [lindex $windows $index 1] [concat [residual_lines residual_$index [lindex $windows $index]] \
+        [expr {$cal && $index == 1 ? [regressor_lines [lindex $windows 1] {x1_high x2_high}] : ""}]]
     lappend points [list [lindex $codes $index] [residual residual_$index [lindex $windows $index]]]
 }
 
@@ -381,6 +419,30 @@ set rho_points [lmap point $points {list [lindex $point 0] [model::rho $path [li
 set slopes [solve::jacobian $rho_points]
 set alias_ratio [expr {$sum_amplitude / $path_amplitude * ($sum_frequency / 416.1e6) ** 3}]
 set common [dict create gain_i [expr {$path_amplitude / $pilot_envelope}] alias_ratio $alias_ratio]
+
+# Regressor gains as complex ratios to the I path at the error comparator's
+# input, both read after identical antialias cells, times the path gain.
+# MX2's input is the Q envelope, +j times the I envelope for this tone with
+# the bench's first-IF error on top (0.5 dB, 5 degrees), which the model
+# applies itself. The DC at each regressor comparator's input stands for the
+# model's regmix offset.
+if {$cal} {
+    set error_path [measure::phasor $log path_e [ns $path_from] [ns $path_to]]
+    set q_if [list [expr {10 ** (0.5 / 20) * cos(5 * acos(-1) / 180)}] [expr {10 ** (0.5 / 20) * sin(5 * acos(-1) / 180)}]]
+    foreach name {x1_low x2_low x1_high x2_high} {
+        set span [expr {$name eq "x1_low" ? $path_window : [lindex $windows [expr {$name eq "x2_low" ? 0 : 1}]]}]
+        set ratio [model::ratio [measure::phasor $log $name {*}[lmap time $span {ns $time}]] $error_path]
+        if {[string match x2* $name]} {
+            set ratio [model::ratio $ratio [list [expr {-[lindex $q_if 1]}] [lindex $q_if 0]]]
+        }
+        set gain($name) [lmap part $ratio {expr {$part * [dict get $common gain_i]}}]
+        dict set common ${name}_re [lindex $gain($name) 0]
+        dict set common ${name}_im [lindex $gain($name) 1]
+    }
+    foreach name {x1 x2} offset {mx1_offset mx2_offset} {
+        dict set common $offset [measure::value $log ${name}_low_dc]
+    }
+}
 set law [dict merge $common [model::law $mid [lindex $rho_points 0 1] $slopes]]
 
 if {$cal} {
@@ -410,6 +472,16 @@ if {$cal} {
     puts [format "q_gain_db = %.4f" [dict get $law q_gain_db]]
     puts [format "alias_ratio_db = %.2f" [expr {20.0 * log10($alias_ratio)}]]
     puts [format "path_amplitude_mv = %.4f" [expr {1e3 * $path_amplitude}]]
+    foreach name {x1_low x1_high x2_low x2_high} {
+        lassign $gain($name) real imaginary
+        puts [format "%s_gain = %.4f at %.1f deg" $name [expr {hypot($real, $imaginary)}] \
+            [expr {atan2($imaginary, $real) * 180 / acos(-1)}]]
+    }
+    foreach name {x1 x2} {
+        puts [format "${name}_chop_ratio = %.4f" [lindex [model::ratio $gain(${name}_high) $gain(${name}_low)] 0]]
+        puts [format "${name}_dc_mv = %.4f" [expr {1e3 * [measure::value $log ${name}_low_dc]}]]
+    }
+    puts [format "regressor_mv = %.3f" [dict get $calibration regressor_mv]]
     puts [format "draw_delta_uv = %.4f" $draw_delta]
     puts [format "stage_us = %.3f" [expr {$stop / 1000.0}]]
     exit 0

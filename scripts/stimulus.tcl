@@ -83,9 +83,9 @@ proc stimulus::tones {tones} {
 }
 
 # ------------------------------------------------------------------ deck
-proc stimulus::release_lines {release} {
+proc stimulus::release_lines {release {calibrate 0}} {
     if {$release eq ""} {
-        return [list "vcalibrate calibrate 0 dc 0" "vpreset   preset 0 dc {vdd}"]
+        return [list "vcalibrate calibrate 0 dc [expr {$calibrate ? "{vdd}" : 0}]" "vpreset   preset 0 dc {vdd}"]
     }
     set from [format %.1fn $release]
     set to [format %.1fn [expr {$release + 0.2}]]
@@ -149,17 +149,19 @@ proc stimulus::preset_steps {steps} {
 #   -steps   {{time_ns phase gain offset} ...}, preset sources that step
 #            through code sets instead (stimulus::preset_steps)
 #   -reltol  1e-3 holds with xtrtol 7, which the bench sets before tran
+#   -calibrate 1 holds calibrate high with preset high, so the engine runs
+#            its sequencer (regressor mixers and comparators on) and holds
+#            the preset codes
 #   -release time in ns at which preset falls, with calibrate high from the
-#            start, so the engine runs its sequencer while the codes are
-#            held and calibrates from them after
+#            start, so the engine calibrates from the codes held before it
 # The preset line is high, so every edge loads the preset sources and the
 # engine holds them. The engine's view gives mid codes from time zero.
 proc stimulus::deck {root args} {
     global env
     set options [dict merge {-tones {} -edges {} -codes {1024 1024 1024} -steps {} -reltol 1e-3
-        -release ""} $args]
+        -calibrate 0 -release ""} $args]
     dict for {key value} $options {
-        if {$key ni {-tones -edges -codes -steps -reltol -release}} {
+        if {$key ni {-tones -edges -codes -steps -reltol -calibrate -release}} {
             error "stimulus::deck has no option $key"
         }
     }
@@ -201,7 +203,7 @@ proc stimulus::deck {root args} {
         "vclock    clock_source 0 pwl($clock)" \
         "rclock    clock_source clk 50" \
         "vreset    reset_n 0 pwl(0 0 25n 0 25.2n {vdd})" \
-        {*}[release_lines [dict get $options -release]] \
+        {*}[release_lines [dict get $options -release] [dict get $options -calibrate]] \
         {*}[expr {[dict get $options -steps] eq "" ? [presets {*}[dict get $options -codes]]
             : [preset_steps [dict get $options -steps]]}] \
         ".end"] \n]

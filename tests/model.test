@@ -149,6 +149,18 @@ test rho_no_path {a missing path fails} -body {
     model::rho {0 0} {0.002 0}
 } -returnCodes error -match glob -result {*path phasor is zero*}
 
+test ratio_known {(1 + 2j) / (1 - 1j) is -0.5 + 1.5j} -body {
+    near_list [model::ratio {1 2} {1 -1}] {-0.5 1.5} 1e-12
+} -result {1 1}
+
+test ratio_both_orders {the divisor is the second phasor} -body {
+    near_list [model::ratio {1 -1} {1 2}] {-0.2 -0.6} 1e-12
+} -result {1 1}
+
+test ratio_by_zero {a zero divisor fails} -body {
+    model::ratio {1 2} {0 0}
+} -returnCodes error -match glob -result {*zero phasor*}
+
 test law_columns {the slopes keep their places} -body {
     set law [model::law {1000 900} {1.5 0.2} {{-0.13 0.001} {0.0002 0.0024}}]
     lmap name {anchor_phase anchor_gain q_phase_deg q_gain_db phase_slope phase_gain_slope gain_phase_slope gain_slope} {

@@ -99,6 +99,14 @@ test release_levels {calibrate high and preset falling at the release} -body {
     stimulus::release_lines 890
 } -result {{vcalibrate calibrate 0 dc {vdd}} {vpreset   preset 0 pwl(0 {vdd} 890.0n {vdd} 890.2n 0)}}
 
+test calibrate_held {calibrate and preset both high} -body {
+    stimulus::release_lines "" 1
+} -result {{vcalibrate calibrate 0 dc {vdd}} {vpreset   preset 0 dc {vdd}}}
+
+test held_by_default {calibrate low and preset high} -body {
+    stimulus::release_lines ""
+} -result {{vcalibrate calibrate 0 dc 0} {vpreset   preset 0 dc {vdd}}}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

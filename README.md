@@ -177,14 +177,24 @@ from the two lever arms, the path gain, and the aliased sum product at
 CMP_E's input (450 MHz of the 245 MHz characterisation tone, taken to
 416.1 MHz through bbload's pole and the two antialias sections; the path is
 read at 40 MHz, where bbload's pole puts it about 4 dB low, so the ratio
-reads high). The regressor gains, the regmix and comparator offsets and
-CMP_E's trim step are still hand-set (signoff/pending:
-chop_gain_characterisation, trim_characterisation, regressor_offset_ratio).
+reads high). The comparator offsets (3.5 mV) and CMP_E's trim step (21 uV a
+code) are still hand-set (signoff/pending: trim_characterisation,
+regressor_offset_ratio).
 
 - The cal bench (`make cal CORNER=ss`) runs the characterisation windows
-  (0.455 us of the whole stage) and the model's calibration, and prints
-  irr_before_db, irr_after_db, converge_ms and the codes (rows irr_cal,
-  irr_cal_stretch and converge_stretch).
+  (0.555 us of the whole stage) with the engine's sequencer on from a first
+  clock at 27 ns, so the regressor mixers and comparators run, and the chop
+  toggling between the mid-code window and the gain lever. It reads MX1 and
+  MX2 at their comparator inputs at 40 MHz in both chop states, as complex
+  gains over the I path at CMP_E's input (both after identical antialias
+  cells), with their DC there as the regmix offsets, and passes them to the
+  model. It then runs the model's calibration and prints irr_before_db,
+  irr_after_db, converge_ms, the codes and the regressor gains (rows
+  irr_cal, irr_cal_stretch and converge_stretch). The stage bench's model
+  keeps hand-set regressor gains, because its held windows have the
+  regressor mixers powered down (chop_gain_characterisation in
+  signoff/pending); they set the direction of the model's steps, not its
+  zero-image point.
 - The stage bench calibrates the model from the law at mid codes, holds the
   model's codes on the transistors for one window, moves the law there
   (Broyden's update of its slopes along the move) and calibrates the model
@@ -307,9 +317,9 @@ of CI against the plan's budget of 25, which CI now exceeds.
 | stage | 4 corners and 12 samples | 18.2 |
 | stage, extra runs at tt | 1 | 4.1 |
 | calmode (lo_skew at every corner) | 4 | 5.0 |
-| cal | 4 | 1.8 |
-| cal under the planted antialias fault | 4 | 1.8 |
-| total | | 30.9 |
+| cal | 4 | 2.2 |
+| cal under the planted antialias fault | 4 | 2.2 |
+| total | | 31.7 |
 
 The stage bench at tt without samples was timed beside the first cut's
 (commit 5f67927), both started together on one machine with other runs
