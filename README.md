@@ -26,14 +26,20 @@ that the image-rejection ratio (IRR) holds at every corner.
 The delay cells are simulated as drawn and extracted (C only), and every
 other block as schematic, in ngspice 45 with the sky130A models. Unless a
 row says otherwise the figures come from the clean-clone CI run of commit
-73f0a39 (`.ci/run` with an empty HOME, which runs `signoff run` on both
-configurations; the run of 716e042 before it gave the same stage figures):
-the stage bench at every corner and sample, the phase, gain, dac and calmode
-benches at every corner. The codes of the stage rows are the zero-image
-point that the bench solves from its characterisation windows and refines
-with one Newton step, the point an ideal loop converges to. The model and
-its calibration are not built yet, so no row carries codes found by the
-engine, and `codes_from_model` stands in `signoff/pending`.
+0c5f548 (`.ci/run` with an empty HOME, which runs `signoff run` on both
+configurations): the stage bench at every corner and sample, the phase,
+gain, dac and calmode benches at every corner. Both configurations ended
+`SIGNOFF PASS` there, the stage's with all 26 rows of the specification met
+and its four planted faults caught. The rows of the model (irr_cal,
+model_agree) are described under the behavioural model below, with the cal
+figures of the later CI run that section names.
+
+The codes of the stage rows are those of the model's calibration at the
+same corner and seed. The stage bench characterises the stage in three
+windows of its own run, calibrates the model with the engine, holds the
+model's codes on the transistors for one window, moves the model's law to
+what that window read and calibrates the model again, and the IRR windows
+hold the codes of that second calibration.
 
 The table below gives the stage and calmode figures at each corner's nominal
 run. In both tables the bound of a named row is the specification's limit,
@@ -41,60 +47,75 @@ and every other bound is a design target of the plan.
 
 | Row or figure | Bound | tt | ss | ss_hot | ff |
 |---|---|---|---|---|---|
-| irr_typ and irr_corners: IRR with stored codes | 45 dB (tt), 40 dB min | 70.98 dB | 58.04 dB | 57.17 dB | 57.00 dB |
-| codes (phase, gain) | | 1064, 758 | 1051, 808 | 1059, 804 | 1071, 739 |
+| irr_typ and irr_corners: IRR with the model's codes | 45 dB (tt), 40 dB min | 56.88 dB | 49.35 dB | 57.04 dB | 55.29 dB |
+| codes (phase, gain), the model's second calibration | | 1063, 762 | 1050, 811 | 1059, 808 | 1071, 743 |
+| codes of the model's first calibration | | 1066, 758 | 1053, 794 | 1062, 792 | 1074, 742 |
+| IRR after the model's second calibration, on the model | printed | 64.36 dB | 62.29 dB | 62.81 dB | 60.43 dB |
 | IRR before calibration, mid codes | printed | 25.56 dB | | | |
-| IRR with DAC_P one LSB up and down (D8) | printed | 62.55 and 57.69 dB | | | |
-| alias: 416 MHz at CMP_E against 4 MHz at bb (D1) | -60 dB max | -77.97 dB | -85.05 dB | -82.36 dB | -66.91 dB |
+| IRR with DAC_P one LSB up and down (D8) | printed | 58.37 and 51.55 dB | | | |
+| model_agree: model against transistors, five code sets | 3 dB max | 0.84 dB | | | |
+| alias: 416 MHz at CMP_E against 4 MHz at bb (D1) | -60 dB max | -77.92 dB | -84.91 dB | -82.28 dB | -66.93 dB |
 | lo_skew: D2 against D3 at the LO ports, regressors running, worse chop state (R6) | 2 deg max | 0.73 deg | 0.59 deg | 0.81 deg | 0.55 deg |
-| phase sensitivity of the stage, relative, a code | printed | 0.138 deg | 0.208 deg | 0.152 deg | 0.117 deg |
-| gain sensitivity of the stage, a code | printed | 0.00231 dB | 0.00298 dB | 0.00249 dB | 0.00228 dB |
+| phase sensitivity of the stage, relative, a code | printed | 0.127 deg | 0.186 deg | 0.139 deg | 0.107 deg |
+| gain sensitivity of the stage, a code | printed | 0.00243 dB | 0.00323 dB | 0.00265 dB | 0.00234 dB |
 | stage_time: whole-stage time of the run | 1.2 us max | 1.135 us | 1.135 us | 1.135 us | 1.135 us |
 
-The IRR figures near 57 dB and above carry several dB of numerical error
-(section 2, the reference runs): the 70.98 dB at tt is such a reading, and
-the reference runs at the codes one LSB away (1063, 757) read 62.77 dB with
-tight tolerances and 58.70 dB with the stage's own. The rows' margins do not
-rest on it.
+IRR figures near 50 dB and above carry a few dB of numerical error
+(section 2, the reference runs), and one phase code moves the phase by 0.13
+to 0.19 degree, so a reading between 49 and 58 dB at the nominal runs says
+as much about the last LSB as about the stage. The commit before (73f0a39,
+codes from a linear solve and one Newton step) read 70.98, 58.04, 57.17 and
+57.00 dB at codes within one phase code and 17 gain codes of these. The
+rows' margins do not rest on either.
 
 Each corner also runs three fixed-seed mismatch samples. The table below
 gives the IRR of each (row irr_mismatch, 40 dB min).
 
 | Corner | Samples 1, 2, 3 |
 |---|---|
-| tt | 46.70, 47.97, 59.59 dB |
-| ss | 48.95, 48.31, 47.12 dB |
-| ss_hot | 46.34, 48.76, 70.87 dB |
-| ff | 47.22, 51.31, 50.89 dB |
+| tt | 46.40, 48.86, 55.17 dB |
+| ss | 48.58, 49.03, 46.44 dB |
+| ss_hot | 46.93, 46.88, 61.05 dB |
+| ff | 46.61, 52.77, 49.93 dB |
 
 same_draw (a second process of the same text gives the same bb offset at its
 operating point) reads 0 uV in all twelve samples, and every sample keeps
-alias at -66.62 dB or lower. lo_skew is read by the calibration-mode bench
+alias at -66.95 dB or lower. lo_skew is read by the calibration-mode bench
 at each corner's nominal run, with the regressor mixers running, over 41 LO
 cycles on each side of the chop toggle; the two sides agree within 0.01
 degree. The stage reads no lo_skew: in its held IRR window the regressor
 mixers are powered down, so D3's phase there does not describe the
 calibration (the first reading, 4.04 degrees at ss_hot in the CI run of
-b0f2745, was taken there). Under mismatch the residual at the solved codes
-is 34 to 336 uV against 38 to 128 uV at the nominal runs, and nine of the
-twelve samples land between 46 and 51 dB.
+b0f2745, was taken there). Under mismatch the residual where the model's
+first calibration lands is 67 to 346 uV, against 124 to 225 uV at the
+nominal runs.
 
-The stage's sensitivities come from its Jacobian in physical units, with one
-path's amplitude from a window in which only the I input carries the tone.
-They agree with the block benches within 10 %. The phase bench's step_deg
-reads the LO fundamental at the mixer's port, which moves about half as far
-a code (0.076 deg at tt) as the mixer's own phase, because the quad commutes
-near the LO's zero crossings and those move about three times as far as the
-fundamental when the mix of fast and slow paths changes. The phase bench
-therefore also prints mixer_step_deg, the phase of the mixer's output at bb,
-which is the figure the stage's sensitivity is compared with.
+The stage's sensitivities are the slopes of the model's law in physical
+units: the phase and size of rho against code, from the lever arms and the
+secant update at the first codes. The chord figures come from the residual
+phasors at the lever arms, with one path's amplitude from a window in which
+only the I input carries the tone. The phase slopes agree with the phase
+bench's mixer_step_deg within 11 %. The secant's gain slopes read 7 to 14 %
+above the gain bench's (most at ss and ss_hot): the secant is the local slope
+near the calibrated codes, 210 to 280 codes below mid, while the gain bench
+gives an average over 1024 codes, and the two were not compared at the same
+codes. The phase
+bench's step_deg reads the LO fundamental at the mixer's port, which moves
+about half as far a code (0.076 deg at tt) as the mixer's own phase, because
+the quad commutes near the LO's zero crossings and those move about three
+times as far as the fundamental when the mix of fast and slow paths changes.
+The phase bench therefore also prints mixer_step_deg, the phase of the
+mixer's output at bb, which is the figure the stage's sensitivity is
+compared with.
 
 | Sensitivity | Source | tt | ss | ss_hot | ff |
 |---|---|---|---|---|---|
-| phase, deg a code | stage | 0.138 | 0.208 | 0.152 | 0.117 |
+| phase, deg a code | stage, the model's law after the secant update | 0.127 | 0.186 | 0.139 | 0.107 |
+| phase, deg a code | stage, chord of the lever arms | 0.138 | 0.208 | 0.152 | 0.117 |
 | phase, deg a code | phase bench, mixer_step_deg | 0.134 | 0.188 | 0.142 | 0.115 |
 | phase, deg a code | phase bench, step_deg (LO fundamental) | 0.076 | 0.095 | 0.087 | 0.065 |
-| gain, dB a code | stage (512-code lever arm) | 0.00231 | 0.00298 | 0.00249 | 0.00228 |
+| gain, dB a code | stage, the model's law after the secant update | 0.00243 | 0.00323 | 0.00265 | 0.00234 |
+| gain, dB a code | stage, chord of the 512-code lever arm | 0.00226 | 0.00282 | 0.00232 | 0.00222 |
 | gain, dB a code | gain bench, trim_down_db over 1024 codes | 0.00227 | 0.00285 | 0.00232 | 0.00225 |
 
 In calmode the engine calibrates on the pilot from mid codes. Over six
@@ -102,9 +123,10 @@ clocks, with the chop toggling at the fourth, the codes moved at tt as
 follows: phase 1024, 1024, 1024, 1016, 1008, 1016; gain 1024, 1024, 1024,
 1016, 1008, 1000; offset 1024, 1024, 1024, 1016, 1008, 1016. The first two
 clocks load the preset and fill the sign registers. Six clocks are too few
-to show the update polarities, which the model's calibration must show.
-Supply power in calibration mode reads 10.03 mW at tt (8.81 mW at ss,
-8.95 mW at ss_hot and 11.14 mW at ff).
+to show the update polarities; the model's calibration with the regressors
+read from the transistors (cal) and the hold run below show them. Supply
+power in calibration mode reads 10.03 mW at tt (8.81 mW at ss, 8.95 mW at
+ss_hot and 11.14 mW at ff).
 
 The block figures below come from the phase, gain, dac and calmode benches
 of the same CI run, unless the last column names another run.
@@ -217,12 +239,20 @@ regressor_offset_ratio).
 - `make loop` runs the calibration alone on the model's hand-set typical
   figures (0.138 degree and 0.0023 dB a code).
 
-The recorded runs gave the figures below.
+The recorded runs gave the figures below, each on the circuits of commit
+5a80040.
 
 | Run | Figure |
 |---|---|
-| `make offsets`, ss_hot | IRR after calibration 63.15, 60.09, 60.09, 60.36 and 59.44 dB with offsets of 0.5 to 0.9 regressor amplitudes, 19.70 dB at 1.0 and 13.67 dB from 1.1 to 1.5, where the codes ran to 1209, 1209 (blind_ratio 1.0) |
+| `make offsets`, ss_hot (commit 5a80040) | regressor amplitude 10.20 mV at the comparators; IRR after calibration 66.21, 58.81, 70.89, 64.21 and 64.21 dB with offsets of 0.5 to 0.9 amplitudes, 15.83 dB at 1.0, and 11.09 to 18.87 dB from 1.1 to 1.5, where the codes ran off (blind_ratio 1.0) |
+| `make hold`, tt (commit 0c5f548, the cal characterisation before the regressors were read) | model codes 1066, 756; over 128 clocks on the transistors at one count a clock the phase code stayed within 1064 to 1067, the gain code within 755 to 757 and the offset code within 1022 to 1024, so every code stayed within 2 LSB (row hold_drift, 2 LSB); 26.4 us of the whole stage, 52.5 minutes |
 | `make loop` | IRR 24.39 dB at mid codes, 76.84 dB after, codes 1064, 749, 858, every code within 2 LSB from 0.592 ms |
+
+The hold run shows the transistors' own loop, started at the model's codes
+with its final step, keeping them: the phase code spends most clocks at
+1065 and 1066, one or two codes above the 1063 at which the stage bench's
+second model calibration lands. Its offset code was held at mid rather
+than at the model's, because the model's comparator offsets are hand-set.
 
 ### Crossed corners
 
