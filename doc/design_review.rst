@@ -32,15 +32,19 @@ its severity, the fix taken and the test or run that covers it. A cover marked
      - One antialias cell (AC coupling and two RC sections near 15 MHz) in
        front of each comparator, all three identical.
      - ``stage.alias_db`` (416 MHz at the CMP_E input against 4 MHz at bb, at
-       most -60 dB). The planted fault that removes the filter and the model
-       run it must fail are not built yet.
+       most -60 dB). The planted fault ``antialias_removed`` (CMP_E fed
+       through its coupling alone) must pull ``cal.irr_after_db`` below
+       50 dB at every corner. ``make hold`` holds the model's codes on the
+       transistors in calibration for 128 clocks at tt (row ``hold_drift``
+       in ``scripts/records.toml``, at most 2 LSB).
    * - D2
      - At the calibrated codes the model's residual is rounding only, so a
        3 dB agreement there asks for 0.02 to 0.07 degree a path.
      - Likely to fail model_agree
      - Compare over five code sets away from the null, and print the
        difference at the calibrated codes beside them.
-     - Not built yet (the model).
+     - Row ``model_agree`` (``stage.model_delta_db``, at most 3 dB), with
+       ``model_delta_calibrated_db`` printed beside it.
    * - D3
      - A DAC centred at VDD/2 starves an NMOS steering pair over its tail at
        ss, so the tail drops into triode and one code moves the phase about
@@ -66,7 +70,11 @@ its severity, the fix taken and the test or run that covers it. A cover marked
      - Margin risk under mismatch
      - Regressor amplitude at least three times the offsets. The antialias
        coupling removes the regmix DC offset.
-     - Regressor amplitude against comparator offset is not built yet.
+     - ``make offsets`` runs the model's calibration at ss_hot with
+       regressor comparator offsets of 0.5 to 1.5 regressor amplitudes (row
+       ``blind_ratio`` in ``scripts/records.toml``). The ratio for each seed
+       is not built yet (``regressor_offset_ratio`` in ``signoff/pending``),
+       because the comparator offsets are not characterised.
    * - D6
      - Unequal fast and slow path amplitudes shrink the short side of the
        phase span toward 25 degrees at ff.
@@ -148,8 +156,10 @@ held for the plan, so both are kept below with what now covers them.
        The regressor mixer runs showed the chop inverting the output by
        180.0 degrees with equal amplitude at tt, ss and ff. The signed gain of
        MX1 and MX2 in both chop states must go to the model.
-     - ``calmode`` prints the codes of every clock. The signed gains in the
-       model are not built yet (``chop_gain_characterisation``).
+     - ``calmode`` prints the codes of every clock. The cal bench reads MX1
+       and MX2 in both chop states at every corner and gives them to the
+       model. The stage bench's model keeps hand-set gains
+       (``chop_gain_characterisation``).
 
 3. Review of the first landing
 ==============================
@@ -247,8 +257,9 @@ covers each.
        step predicted.
      - Blocks irr_mismatch
      - Lever arms of +64 phase codes and -512 gain codes, which bracket the
-       usual solution, a window at the solved codes and one Newton step with
-       J updated along the move (Broyden). The stage prints its sensitivities
+       usual solution, a window at the codes of the model's first
+       calibration, and the model's law moved there with its slopes updated
+       along the move (Broyden) for a second calibration. The stage prints its sensitivities
        in degrees and dB a code. The factor of two is the LO waveform: the
        phase bench reads the fundamental at the LO port, while the quad
        switches near the zero crossings, which move about three times as far
@@ -295,15 +306,18 @@ cases held and were fixed in the plan before this work, and one was wrong.
        offsets at 5 MHz cost 0.2 us a decision.
      - Likely to fail the CI time limit
      - The budget counts whole-stage microseconds, at most 1.2 a stage run
-       and 25 in CI. The Newton step reuses the characterised slopes.
-       Comparator decisions are to run in a burst on a fast clock.
-     - ``stage.stage_us`` and the count in the README.
+       and 25 in CI. The update at the model's first codes reuses the
+       characterised slopes. Comparator decisions are to run in a burst on a
+       fast clock.
+     - ``stage.stage_us`` and the count in the README, where CI's count now
+       stands at 31.7 us against the 25 (cal at every corner, the
+       model_agree code sets and calmode at every corner were added).
    * - P2
      - model_agree at DAC_G moved by 32 codes reads the transistors' own
        residual, so it can differ by -5 to +12 dB with no model error.
      - Likely to fail model_agree
      - DAC_G moved by 300 codes.
-     - Not built yet (the model).
+     - Row ``model_agree``.
    * - P3
      - step_deg was taken for one cell's step.
      - None

@@ -305,3 +305,19 @@ dac11
   58 % of its tail at full code there, against 72 to 84 % elsewhere, so the
   pairs do not finish their steer inside the DAC window. The cause of the
   short steer was not found and the blocks are not mended.
+- The model's calibration with the engine took about 5 minutes a run at a
+  2 ns step and still 2 minutes at 10 to 50 ns, about 50 time points a
+  clock at 0.4 ms each. The cost sat in the engine view's 123 output
+  bridges, 90 of them DAC selects that the model never reads, whose 200 ps
+  edges and event cascades each clock the bridges must follow. A second
+  generated view, rtl/sslms_codes.spice, bridges only the code readback,
+  chop, enable and cal_done, and the run takes about 20 s, so the stage
+  bench can calibrate the model twice in every run.
+- The model's calibration first used hand-set regressor gains, so a
+  regressor wired or chopped the wrong way on the transistors would still
+  have calibrated on the model. The cal bench now reads MX1 and MX2 at
+  their comparator inputs in both chop states and gives them to the model.
+  At tt they lie 16 to 19 degrees off the model's assumed quadrature
+  (1.21 at 109.1 degrees with chop low for MX1), and the chop ratio is
+  -0.96 for MX1 and -1.06 for MX2, so the committed polarities hold
+  (``signoff sim ... cal --corner tt`` on commit 5a80040, IRR after 62.71 dB).
