@@ -26,13 +26,13 @@ that the image-rejection ratio (IRR) holds at every corner.
 The delay cells are simulated as drawn and extracted (C only), and every
 other block as schematic, in ngspice 45 with the sky130A models. Unless a
 row says otherwise the figures come from the clean-clone CI run of commit
-0c5f548 (`.ci/run` with an empty HOME, which runs `signoff run` on both
-configurations): the stage bench at every corner and sample, the phase,
-gain, dac and calmode benches at every corner. Both configurations ended
-`SIGNOFF PASS` there, the stage's with all 26 rows of the specification met
-and its four planted faults caught. The rows of the model (irr_cal,
-model_agree) are described under the behavioural model below, with the cal
-figures of the later CI run that section names.
+b39dc4a (`.ci/run` with an empty HOME, which runs `signoff run` on both
+configurations): the stage bench at every corner and sample, the cal,
+phase, gain, dac and calmode benches at every corner. The run of 0c5f548
+before it gave the same figures for every bench but cal. Both
+configurations ended `SIGNOFF PASS` there, the stage's with all 26 rows of
+the specification met and its four planted faults caught. The model's rows
+(irr_cal, model_agree) are described under the behavioural model below.
 
 The codes of the stage rows are those of the model's calibration at the
 same corner and seed. The stage bench characterises the stage in three
@@ -164,7 +164,7 @@ The engine goes through the kit's stock OpenROAD flow (`make flow`:
 flow/flow.tcl with flow/config.mk and flow/engine.sdc, sky130hd, a 200 ns
 clock, CORNERS = slow fast with the kit's ss_100C_1v60 and ff_n40C_1v95
 Liberty, 5 % early and late derates in the SDC). The flow rows above come
-from the CI run of 73f0a39; the flow's own `make lvs` fails as installed and
+from the CI run of b39dc4a; the flow's own `make lvs` fails as installed and
 is not run, so the engine's GDS is not checked by LVS here.
 The flow reports 1207 cells (9279 um2 of cells on a 160 um square die) and
 0.077 mW for the engine, its own power estimate with the flow's default
@@ -226,10 +226,7 @@ regressor_offset_ratio).
   500 ns IRR window a set, and the model reads its own IRR at the same codes
   (row model_agree, together with the mid-code run).
 - A planted fault (tests/faults/antialias_removed.patch) feeds CMP_E through
-  its coupling capacitors alone. cal at tt then read an alias ratio of
-  -10.9 dB and IRR after calibration of 17.39 dB (working tree of this
-  commit, `git apply` of the patch and `signoff sim ... cal --corner tt`),
-  and CI runs it at every corner.
+  its coupling capacitors alone, and CI runs cal under it at every corner.
 - `make offsets` runs the model's calibration at ss_hot with both regressor
   comparators given an offset of 0.5 to 1.5 times the regressor amplitude at
   their inputs (D5). The amplitude is the model's own (18.4 mV with its
@@ -238,6 +235,32 @@ regressor_offset_ratio).
   calibration for 128 clocks at the final step of one count (D1).
 - `make loop` runs the calibration alone on the model's hand-set typical
   figures (0.138 degree and 0.0023 dB a code).
+
+The cal bench at each corner gave the figures below in the clean-clone CI
+run of commit b39dc4a. The regressor gains are complex ratios to the I
+path at CMP_E's input, times the path gain, and the chop ratio is the real
+part of chop high over chop low.
+
+| Figure | tt | ss | ss_hot | ff |
+|---|---|---|---|---|
+| irr_cal: IRR after calibration (50 dB min, 57 dB stretch) | 62.71 dB | 57.50 dB | 59.43 dB | 59.83 dB |
+| IRR before calibration, mid codes | 25.55 dB | 25.64 dB | 25.77 dB | 25.28 dB |
+| converge_stretch: every code within 2 LSB (1.2 ms stretch) | 1.157 ms | 0.511 ms | 0.849 ms | 0.491 ms |
+| codes (phase, gain) | 1065, 765 | 1052, 798 | 1063, 776 | 1073, 743 |
+| MX1 gain, chop low | 1.21 at 109.1 deg | 1.49 at 117.9 deg | 1.11 at 118.1 deg | 1.34 at 105.1 deg |
+| MX2 gain, chop low | 1.26 at 106.2 deg | 1.51 at 109.4 deg | 1.17 at 108.1 deg | 1.37 at 103.4 deg |
+| chop ratio, MX1 and MX2 | -0.955, -1.056 | -0.899, -1.078 | -0.927, -1.084 | -0.960, -1.031 |
+| regressor amplitude at the comparators (model, pilot) | 11.15 mV | 13.75 mV | 10.22 mV | 12.39 mV |
+| alias ratio, sum product at CMP_E over the path | -59.48 dB | -61.85 dB | -60.23 dB | -56.16 dB |
+
+IRR after calibration on the model is set by the alias ratio (an upper
+estimate, see above) and by the loop's last LSB, not by the model's law.
+The gain code at tt keeps moving by more than 2 LSB until 1.157 ms, so the
+convergence time there lies just inside the stretch; the phase and offset
+codes settle from 0.41 ms. Under the planted antialias fault the same run
+read an alias ratio of -9.7 to -11.7 dB and IRR after calibration of 16.88,
+14.22, 16.47 and 22.03 dB at tt, ss, ss_hot and ff, so irr_cal failed at
+every corner.
 
 The recorded runs gave the figures below, each on the circuits of commit
 5a80040.
@@ -411,21 +434,25 @@ every point fell back to gmin stepping and it saved nothing, so the bench
 keeps one operating point a code.
 
 CI prints its own CPU time before its last line. The clean-clone `.ci/run`
-of commit 7e819cd (empty HOME, eight cores) took 29.8 minutes and
-118.1 core-minutes of CPU, ending "112 passed, 0 failed" with `SIGNOFF
-OPEN` for the stage (spec 24 of 26, every failure pending: irr_cal and
-model_agree, which need the characterised model) and `SIGNOFF PASS` for the
-drawn core, with every planted fault caught (chop_timing, vdelay_load_cap,
-dac_tree_crossed and vdelay_output_finger). Its figures equal those of the
-run of 73f0a39 quoted in this README. Earlier clean-clone runs took 25.0
-minutes and 105.3 core-minutes (716e042, before the flow bench) and 26.8
-minutes and 111.2 core-minutes (73f0a39, before the model's test). All are
-within CI's budget of 200 core-minutes, and the last lies only just inside
-the 30-minute aim. The run of commit b0f2745 had taken 45.8 minutes and
-175.4 core-minutes; the same benches took about twice as long a run there
-(the DAC sweep 12 min at ff against 6.4), and the machine's other load
-during that run was not recorded, so the cause of the difference is not
-established.
+of commit b39dc4a (empty HOME, eight cores, nothing else running) took
+29.0 minutes and 133.6 core-minutes of CPU and ended "133 passed, 0 failed",
+with `SIGNOFF PASS` for the stage (all 26 rows of the specification met,
+the planted faults antialias_removed, chop_timing, vdelay_load_cap and
+dac_tree_crossed caught) and for the drawn core (with
+vdelay_output_finger caught), followed by `make datasheet`. The run of
+commit 0c5f548 before it, with the cal bench's characterisation still in
+held mode, took 33.6 minutes and 149.9 core-minutes with a 26 us hold run
+(`make hold`) and a cal run beside it, and gave the same stage, calmode and
+block figures. Earlier clean-clone runs took 25.0 minutes and
+105.3 core-minutes (716e042, before the flow bench), 26.8 minutes and
+111.2 core-minutes (73f0a39) and 29.8 minutes and 118.1 core-minutes
+(7e819cd). All are within CI's budget of 200 core-minutes. The faults take
+about 10 minutes of the run after the rows, most of it the dac bench's
+2048-code sweep at ff under the planted tree miswire. The run of commit
+b0f2745 had taken 45.8 minutes and 175.4 core-minutes; the same benches
+took about twice as long a run there (the DAC sweep 12 min at ff against
+6.4), and the machine's other load during that run was not recorded, so the
+cause of the difference is not established.
 
 ## 3. Commands
 
