@@ -15,7 +15,7 @@ endif
 
 ENGINE := build/engine/sslms_engine.vvp build/engine/sslms_engine_calmode.vvp
 
-.PHONY: typ stage bench reference window hold offsets engine lms flow views core cal loop datasheet test check crossed clean
+.PHONY: typ stage bench reference window hold offsets trip engine lms flow views core cal loop datasheet test check crossed clean
 
 # ---------------------------------------------------------------- main job
 typ:
@@ -45,6 +45,11 @@ window: $(ENGINE)
 # in the model's calibration at ss_hot (D5), about 6 minutes
 offsets: $(ENGINE)
 	signoff sim scripts/records.toml offset_sweep --corner ss_hot --samples 0 --out build/offsets
+
+# CMP_E's trip code by a binary search on a fast characterisation clock
+# against the same search at 5 MHz, at typical, about 12 minutes
+trip: $(ENGINE)
+	signoff sim scripts/records.toml trip_check --corner tt --samples 0 --out build/trip
 
 # the model's codes held on the transistors in calibration for 128 clocks
 # at typical (D1), about 45 minutes

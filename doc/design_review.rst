@@ -144,7 +144,11 @@ held for the plan, so both are kept below with what now covers them.
        DAC_O code must be characterised at each corner and seed, with a range
        beyond the offset and a step below the 50 dB residual, and passed to
        the model.
-     - The characterisation bench is not built yet
+     - ``make trip`` finds CMP_E's trip code against DAC_O at tt by a
+       binary search on a fast clock and at 5 MHz (row ``trip_delta`` in
+       ``scripts/records.toml``). The two differ by 52 codes at 30 ns from
+       load to decision, so the model keeps hand-set offsets, and the
+       characterisation at each corner and seed is not built
        (``trim_characterisation`` in ``signoff/pending``).
    * - R2
      - calmode runs fewer clocks than one chop window, so the inverted chop

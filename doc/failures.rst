@@ -321,3 +321,13 @@ dac11
   (1.21 at 109.1 degrees with chop low for MX1), and the chop ratio is
   -0.96 for MX1 and -1.06 for MX2, so the committed polarities hold
   (``signoff sim ... cal --corner tt`` on commit 5a80040, IRR after 62.71 dB).
+- CMP_E's trip code against DAC_O was to be found by a burst of decisions
+  on a fast characterisation clock inside the cal bench's run. At tt a
+  binary search with 12 ns from one decision to the next read 990, and
+  with 30 ns 1089, against 1139 with 200 ns as at 5 MHz (``make trip``):
+  the comparator's decision depends on how long it was reset before it,
+  about 3 mV at the input between 12 and 200 ns. The strongarm equalises
+  its integration nodes between decisions but does not reset them, which
+  may hold the last decision's charge; that was not examined. The model
+  keeps hand-set comparator offsets, and trim_characterisation stands in
+  signoff/pending.

@@ -39,6 +39,26 @@ proc model::ratio {a b} {
                  [expr {($a_im * $b_re - $a_re * $b_im) / $size2}]]
 }
 
+# Lowest code of 0 to 2047 at which a comparator decides high, from 12
+# decisions; the command prefix decide takes a code and returns 1 for high.
+# A comparator high at every code gives 0, and one low at every code 2048.
+proc model::bisect {decide} {
+    set low -1
+    set high 2048
+    for {set step 0} {$step < 12} {incr step} {
+        set code [expr {min(2047, ($low + $high + 1) / 2)}]
+        if {[{*}$decide $code]} {
+            set high $code
+        } else {
+            set low $code
+        }
+    }
+    if {$high - $low != 1} {
+        error "the search ended between $low and $high"
+    }
+    return $high
+}
+
 # Parameters of a law anchored at codes, from rho there and the slopes
 # J = {{deg/phase deg/gain} {dB/phase dB/gain}} (solve::jacobian on rho
 # points).

@@ -24,9 +24,9 @@ set seed [expr {$seeded ? $env(SIGNOFF_SEED) : "none"}]
 # 'corner seed phase gain' lines, and runs the same sequence with tight
 # tolerances, so the two image phasors can be compared at the same codes.
 # The cal mode characterises, runs the model's calibration and stops.
-set options [dict merge {-reference "" -irr_window 500 -reltol "" -max_step "" -mode stage} $argv]
+set options [dict merge {-reference "" -irr_window 500 -reltol "" -max_step "" -mode stage -trip_check 0} $argv]
 foreach key [dict keys $options] {
-    if {$key ni {-reference -irr_window -reltol -max_step -mode}} {
+    if {$key ni {-reference -irr_window -reltol -max_step -mode -trip_check}} {
         puts stderr "stage: unknown option $key"
         exit 2
     }
@@ -131,8 +131,27 @@ set irr_from [expr {$switch_at + $irr_settle}]
 set irr_to [expr {$irr_from + $irr_window}]
 set stop $irr_to
 set irr_runs {irr}
+# In the cal modes the tones stop after the lever arms. A trip check then
+# finds CMP_E's trip point against DAC_O by a binary search of 12 steps,
+# each loading a code at one clock edge and reading CMP_E's decision at the
+# next, first 30 ns later on a fast characterisation clock, then 200 ns
+# later as at 5 MHz. The two disagree (the comparator's decision depends on
+# how long it was reset), so the model does not take the trip code.
+set searches {}
 if {$cal} {
-    set stop [lindex $windows 2 1]
+    set from [expr {[lindex $windows 2 1] + 85}]
+    if {[dict get $options -trip_check]} {
+        set searches [list fast [list $from 60 30] slow [list [expr {$from + 12 * 60 + 20}] 400 200]]
+    }
+    set cal_edges [list 27 [lindex $edges 0] [lindex $edges 1]]
+    dict for {name search} $searches {
+        lassign $search first spacing decide
+        for {set step 0} {$step < 12} {incr step} {
+            set load [expr {$first + $spacing * $step}]
+            lappend cal_edges $load [expr {$load + $decide}]
+        }
+    }
+    set stop [expr {$searches eq "" ? [lindex $windows 2 1] : [lindex $cal_edges end] + 5}]
 }
 if {$nominal_tt} {
     # DAC_P one LSB up, then down, from the final codes
@@ -144,9 +163,10 @@ if {$nominal_tt} {
     }
 }
 
+set tones_off [expr {$cal ? [lindex $windows 2 1] : $switch_at}]
 set tones [list \
-    [list image $char_frequency {} $switch_at i] \
-    [list image $char_frequency $q_on $switch_at q]]
+    [list image $char_frequency {} $tones_off i] \
+    [list image $char_frequency $q_on $tones_off q]]
 if {!$cal} {
     lappend tones [list desired 209e6 $switch_at {}] [list image 211e6 $switch_at {}]
 }
@@ -206,9 +226,9 @@ proc advance {session until lines} {
     }
 }
 
-proc preset {session phase gain} {
+proc preset {session phase gain {offset 1024}} {
     global env
-    foreach name {phase gain} code [list $phase $gain] {
+    foreach name {phase gain offset} code [list $phase $gain $offset] {
         for {set bit 0} {$bit < 11} {incr bit} {
             set level [expr {(($code >> $bit) & 1) ? $env(SIGNOFF_VDD) : 0}]
             session::command $session "alter vpreset_$name$bit dc = $level"
@@ -255,7 +275,7 @@ set operating_lines [list \
 # gives one draw. Both solve the operating point the same way, so any
 # difference is the draw.
 set deck [write_deck stage [stimulus::deck $root -tones $tones -reltol $reltol \
-    -edges [expr {$cal ? [concat 27 $edges] : $edges}] -calibrate $cal]]
+    -edges [expr {$cal ? $cal_edges : $edges}] -calibrate $cal]]
 set operating [start_batch operating [read [set handle [open $deck]]][close $handle] \
     [concat [list "set xtrtol=7" $optran "save v(bb_p) v(bb_n)" "tran 0.05n 0.1n 0 0.05n"] $operating_lines]]
 
@@ -278,7 +298,7 @@ set started_ms [clock milliseconds]
 set main [session::open $deck stage.log]
 session::command $main "set xtrtol=7"
 session::command $main $optran
-session::command $main "save v(bb_p) v(bb_n) v(xdut.e_p) v(xdut.e_n)[expr {$cal ? " v(xdut.r1_p) v(xdut.r1_n) v(xdut.r2_p) v(xdut.r2_n)" : ""}]"
+session::command $main "save v(bb_p) v(bb_n) v(xdut.e_p) v(xdut.e_n)[expr {$cal ? " v(xdut.r1_p) v(xdut.r1_n) v(xdut.r2_p) v(xdut.r2_n) v(xdut.sign_error) v(xdut.dac_offset) v(xdut.dac_offset_mid)" : ""}]"
 
 # the comparator inputs, each after its antialias cell
 set error_input "v(xdut.e_p)-v(xdut.e_n)"
@@ -408,6 +428,33 @@ proc sweep_offsets {law} {
     }
 }
 
+# ------------------------------------------------------------------ CMP_E trip point
+# A higher DAC_O code makes CMP_E decide high more often, so the trip code
+# is the lowest code at which it decides high.
+proc trip_decision {session first spacing decide name code} {
+    global env log step_count
+    set step [incr step_count($name)]
+    preset $session 1024 1024 $code
+    set read [expr {$first + $spacing * ($step - 1) + $decide + 3}]
+    set decided [expr {$read - 3}]
+    advance $session $read [list "meas tran ${name}_$step find v(xdut.sign_error) at=[ns $read]" \
+        "let trip_input = v(xdut.e_p) - v(xdut.e_n)" \
+        "let trip_trim = v(xdut.dac_offset) - v(xdut.dac_offset_mid)" \
+        "meas tran ${name}_input_$step find trip_input at=[ns $decided]" \
+        "meas tran ${name}_trim_$step find trip_trim at=[ns $decided]"]
+    return [expr {[measure::value $log ${name}_$step] > $env(SIGNOFF_VDD) / 2}]
+}
+
+proc trip_search {session first spacing decide name} {
+    return [model::bisect [list trip_decision $session $first $spacing $decide $name]]
+}
+
+if {$cal} {
+    dict for {name search} $searches {
+        set trip($name) [trip_search $main {*}$search trip_$name]
+    }
+}
+
 # ------------------------------------------------------------------ model
 # rho = A_Q / A_I at each window, and its slopes in degrees and dB a code.
 # The model's alias term is the sum product at CMP_E's input over the path,
@@ -482,6 +529,11 @@ if {$cal} {
         puts [format "${name}_dc_mv = %.4f" [expr {1e3 * [measure::value $log ${name}_low_dc]}]]
     }
     puts [format "regressor_mv = %.3f" [dict get $calibration regressor_mv]]
+    if {$searches ne ""} {
+        puts [format "trip_code_fast = %d" $trip(fast)]
+        puts [format "trip_code_slow = %d" $trip(slow)]
+        puts [format "trip_delta = %d" [expr {abs($trip(fast) - $trip(slow))}]]
+    }
     puts [format "draw_delta_uv = %.4f" $draw_delta]
     puts [format "stage_us = %.3f" [expr {$stop / 1000.0}]]
     exit 0

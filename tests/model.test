@@ -168,6 +168,27 @@ test law_columns {the slopes keep their places} -body {
     }
 } -result {1000 900 1.5 0.2 -0.13 0.001 0.0002 0.0024}
 
+# ------------------------------------------------------------------ trip search
+proc above {threshold code} {
+    expr {$code >= $threshold}
+}
+
+test bisect_known {a comparator high from code 990 on} -body {
+    model::bisect {above 990}
+} -result 990
+
+test bisect_ends {high everywhere gives 0, low everywhere 2048} -body {
+    list [model::bisect {above -5}] [model::bisect {above 3000}] [model::bisect {above 2047}] [model::bisect {above 1}]
+} -result {0 2048 2047 1}
+
+proc below {threshold code} {
+    expr {$code < $threshold}
+}
+
+test bisect_sense {a comparator of the other sense does not give its threshold} -body {
+    expr {[model::bisect {below 990}] == 990}
+} -result 0
+
 # ------------------------------------------------------------------ calibration log
 set good "irr_before_db = 2.4e1\nirr_after_db = 6.5e1\nphase_code = 1.066e3\ngain_code = 7.56e2
 offset_code = 8.57e2\ndone_level = 1.8\nconverge_ms = 4.88e-1\nregressor_mv = 18.5"

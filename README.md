@@ -200,8 +200,8 @@ CMP_E's input (450 MHz of the 245 MHz characterisation tone, taken to
 416.1 MHz through bbload's pole and the two antialias sections; the path is
 read at 40 MHz, where bbload's pole puts it about 4 dB low, so the ratio
 reads high). The comparator offsets (3.5 mV) and CMP_E's trim step (21 uV a
-code) are still hand-set (signoff/pending: trim_characterisation,
-regressor_offset_ratio).
+code, from the comparator's block runs at tt) are hand-set
+(signoff/pending: trim_characterisation, regressor_offset_ratio).
 
 - The cal bench (`make cal CORNER=ss`) runs the characterisation windows
   (0.555 us of the whole stage) with the engine's sequencer on from a first
@@ -231,6 +231,11 @@ regressor_offset_ratio).
   comparators given an offset of 0.5 to 1.5 times the regressor amplitude at
   their inputs (D5). The amplitude is the model's own (18.4 mV with its
   hand-set regressor gains), so the result is a ratio.
+- `make trip` runs the cal bench's windows at tt, stops the tones, and
+  finds CMP_E's trip code against DAC_O twice by a binary search of 12
+  decisions, each code loaded at one clock edge and decided at the next:
+  first 30 ns later on a fast characterisation clock, then 200 ns later as
+  at 5 MHz (row trip_delta in scripts/records.toml, at most 1 code).
 - `make hold` holds the model's codes at tt on the transistors in
   calibration for 128 clocks at the final step of one count (D1).
 - `make loop` runs the calibration alone on the model's hand-set typical
@@ -269,6 +274,7 @@ The recorded runs gave the figures below, each on the circuits of commit
 |---|---|
 | `make offsets`, ss_hot (commit 5a80040) | regressor amplitude 10.20 mV at the comparators; IRR after calibration 66.21, 58.81, 70.89, 64.21 and 64.21 dB with offsets of 0.5 to 0.9 amplitudes, 15.83 dB at 1.0, and 11.09 to 18.87 dB from 1.1 to 1.5, where the codes ran off (blind_ratio 1.0) |
 | `make hold`, tt (commit 0c5f548, the cal characterisation before the regressors were read) | model codes 1066, 756; over 128 clocks on the transistors at one count a clock the phase code stayed within 1064 to 1067, the gain code within 755 to 757 and the offset code within 1022 to 1024, so every code stayed within 2 LSB (row hold_drift, 2 LSB); 26.4 us of the whole stage, 52.5 minutes |
+| `make trip`, tt (this commit's scripts) | trip code 1089 on the fast clock (30 ns from load to decision) against 1141 at 5 MHz, 52 codes apart (row trip_delta missed); with 12 ns from load to decision the fast search had read 990 against 1139 |
 | `make loop` | IRR 24.39 dB at mid codes, 76.84 dB after, codes 1064, 749, 858, every code within 2 LSB from 0.592 ms |
 
 The hold run shows the transistors' own loop, started at the model's codes
@@ -276,6 +282,15 @@ with its final step, keeping them: the phase code spends most clocks at
 1065 and 1066, one or two codes above the 1063 at which the stage bench's
 second model calibration lands. Its offset code was held at mid rather
 than at the model's, because the model's comparator offsets are hand-set.
+
+The trip run shows that CMP_E's decision depends on how long the comparator
+was reset before it: a decision 12 ns after the last one needed 149 codes
+less trim than one 200 ns after it (990 against 1139, about 3.1 mV at the
+input at 21 uV a code), and at 30 ns still 52 codes (1.1 mV) less. A
+characterisation clock fast enough for CI therefore does not give the
+5 MHz trip point, and the model keeps its hand-set offsets. The cause in
+the comparator (its integration nodes are equalised but not reset between
+decisions) was not examined further and the comparator was not changed.
 
 ### Crossed corners
 
