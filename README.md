@@ -25,11 +25,12 @@ that the image-rejection ratio (IRR) holds at every corner.
 
 The delay cells are simulated as drawn and extracted (C only), and every
 other block as schematic, in ngspice 45 with the sky130A models. Unless a
-row says otherwise the figures come from the clean-clone CI run of commit
-b39dc4a (`.ci/run` with an empty HOME, which runs `signoff run` on both
-configurations): the stage bench at every corner and sample, the cal,
-phase, gain, dac and calmode benches at every corner. The run of 0c5f548
-before it gave the same figures for every bench but cal. Both
+row says otherwise the figures come from the clean-clone CI runs of
+commits b39dc4a and b6638f8 (`.ci/run` with an empty HOME, which runs
+`signoff run` on both configurations), which gave the same figures: the
+stage bench at every corner and sample, the cal, phase, gain, dac and
+calmode benches at every corner. The run of 0c5f548 before them gave the
+same figures for every bench but cal. Both
 configurations ended `SIGNOFF PASS` there, the stage's with all 26 rows of
 the specification met and its four planted faults caught. The model's rows
 (irr_cal, model_agree) are described under the behavioural model below.
@@ -267,14 +268,14 @@ read an alias ratio of -9.7 to -11.7 dB and IRR after calibration of 16.88,
 14.22, 16.47 and 22.03 dB at tt, ss, ss_hot and ff, so irr_cal failed at
 every corner.
 
-The recorded runs gave the figures below, each on the circuits of commit
-5a80040.
+The recorded runs gave the figures below. Each names the commit whose
+scripts it ran; the circuits are the same in all of them.
 
 | Run | Figure |
 |---|---|
 | `make offsets`, ss_hot (commit 5a80040) | regressor amplitude 10.20 mV at the comparators; IRR after calibration 66.21, 58.81, 70.89, 64.21 and 64.21 dB with offsets of 0.5 to 0.9 amplitudes, 15.83 dB at 1.0, and 11.09 to 18.87 dB from 1.1 to 1.5, where the codes ran off (blind_ratio 1.0) |
 | `make hold`, tt (commit 0c5f548, the cal characterisation before the regressors were read) | model codes 1066, 756; over 128 clocks on the transistors at one count a clock the phase code stayed within 1064 to 1067, the gain code within 755 to 757 and the offset code within 1022 to 1024, so every code stayed within 2 LSB (row hold_drift, 2 LSB); 26.4 us of the whole stage, 52.5 minutes |
-| `make trip`, tt (this commit's scripts) | trip code 1089 on the fast clock (30 ns from load to decision) against 1141 at 5 MHz, 52 codes apart (row trip_delta missed); with 12 ns from load to decision the fast search had read 990 against 1139 |
+| `make trip`, tt (commit b6638f8) | trip code 1089 on the fast clock (30 ns from load to decision) against 1141 at 5 MHz, 52 codes apart (row trip_delta missed); with 12 ns from load to decision the fast search had read 990 against 1139 |
 | `make loop` | IRR 24.39 dB at mid codes, 76.84 dB after, codes 1064, 749, 858, every code within 2 LSB from 0.592 ms |
 
 The hold run shows the transistors' own loop, started at the model's codes
@@ -449,25 +450,27 @@ every point fell back to gmin stepping and it saved nothing, so the bench
 keeps one operating point a code.
 
 CI prints its own CPU time before its last line. The clean-clone `.ci/run`
-of commit b39dc4a (empty HOME, eight cores, nothing else running) took
-29.0 minutes and 133.6 core-minutes of CPU and ended "133 passed, 0 failed",
-with `SIGNOFF PASS` for the stage (all 26 rows of the specification met,
-the planted faults antialias_removed, chop_timing, vdelay_load_cap and
-dac_tree_crossed caught) and for the drawn core (with
-vdelay_output_finger caught), followed by `make datasheet`. The run of
-commit 0c5f548 before it, with the cal bench's characterisation still in
-held mode, took 33.6 minutes and 149.9 core-minutes with a 26 us hold run
-(`make hold`) and a cal run beside it, and gave the same stage, calmode and
-block figures. Earlier clean-clone runs took 25.0 minutes and
-105.3 core-minutes (716e042, before the flow bench), 26.8 minutes and
-111.2 core-minutes (73f0a39) and 29.8 minutes and 118.1 core-minutes
-(7e819cd). All are within CI's budget of 200 core-minutes. The faults take
-about 10 minutes of the run after the rows, most of it the dac bench's
-2048-code sweep at ff under the planted tree miswire. The run of commit
-b0f2745 had taken 45.8 minutes and 175.4 core-minutes; the same benches
-took about twice as long a run there (the DAC sweep 12 min at ff against
-6.4), and the machine's other load during that run was not recorded, so the
-cause of the difference is not established.
+of commit b6638f8 (empty HOME, eight cores, nothing else running) took
+30.3 minutes and 146.7 core-minutes of CPU and ended "136 passed, 0 failed".
+Both configurations ended `SIGNOFF PASS`: the stage with all 26 rows of the
+specification met and the planted faults antialias_removed, chop_timing,
+vdelay_load_cap and dac_tree_crossed caught, the drawn core with
+vdelay_output_finger caught. `make datasheet` followed. The run of b39dc4a
+took 29.0 minutes and 133.6 core-minutes for the same benches ("133 passed,
+0 failed", three tests fewer). The run of commit 0c5f548, with the cal
+bench's characterisation still in held mode, took 33.6 minutes and
+149.9 core-minutes with a 26 us hold run (`make hold`) and a cal run beside
+it. Earlier clean-clone runs took 25.0 minutes and 105.3 core-minutes
+(716e042, before the flow bench), 26.8 minutes and 111.2 core-minutes
+(73f0a39) and 29.8 minutes and 118.1 core-minutes (7e819cd). All are within
+CI's budget of 200 core-minutes, and the last three lie at or just over the
+30-minute aim. The faults take about 9 to 10 minutes of a run after the
+rows, most of it the dac bench's 2048-code sweep at ff under the planted
+tree miswire. The run of commit b0f2745 had taken 45.8 minutes and
+175.4 core-minutes; the same benches took about twice as long a run there
+(the DAC sweep 12 min at ff against 6.4), and the machine's other load
+during that run was not recorded, so the cause of the difference is not
+established.
 
 ## 3. Commands
 
