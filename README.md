@@ -276,7 +276,7 @@ scripts it ran; the circuits are the same in all of them.
 | `make offsets`, ss_hot (commit 5a80040) | regressor amplitude 10.20 mV at the comparators; IRR after calibration 66.21, 58.81, 70.89, 64.21 and 64.21 dB with offsets of 0.5 to 0.9 amplitudes, 15.83 dB at 1.0, and 11.09 to 18.87 dB from 1.1 to 1.5, where the codes ran off (blind_ratio 1.0) |
 | `make hold`, tt (commit 0c5f548, the cal characterisation before the regressors were read) | model codes 1066, 756; over 128 clocks on the transistors at one count a clock the phase code stayed within 1064 to 1067, the gain code within 755 to 757 and the offset code within 1022 to 1024, so every code stayed within 2 LSB (row hold_drift, 2 LSB); 26.4 us of the whole stage, 52.5 minutes |
 | `make trip`, tt (commit b6638f8) | trip code 1089 on the fast clock (30 ns from load to decision) against 1141 at 5 MHz, 52 codes apart (row trip_delta missed); with 12 ns from load to decision the fast search had read 990 against 1139 |
-| `make loop` | IRR 24.39 dB at mid codes, 76.84 dB after, codes 1064, 749, 858, every code within 2 LSB from 0.592 ms |
+| `make loop` (commit 0c5f548) | IRR 24.39 dB at mid codes, 76.84 dB after, codes 1064, 749, 858, every code within 2 LSB from 0.592 ms |
 
 The hold run shows the transistors' own loop, started at the model's codes
 with its final step, keeping them: the phase code spends most clocks at
