@@ -64,6 +64,14 @@ proc least {log prefix codes} {
     return [tcl::mathfunc::min {*}$values]
 }
 
+# LO phase at the mixer's port against LO2 at one code
+proc lo_phase {log code} {
+    global phase_window
+    lassign $phase_window from to
+    return [measure::wrap_deg [expr {
+        [measure::phase_deg $log lo_$code $from $to] - [measure::phase_deg $log ref_$code $from $to]}]]
+}
+
 proc phase_figures {log} {
     global phase_codes phase_window range_codes
     lassign $phase_window from to
@@ -71,9 +79,7 @@ proc phase_figures {log} {
         foreach name {lo ref bb} {
             check_tone $log ${name}_$code $from $to
         }
-        set phase($code) [measure::wrap_deg [expr {
-            [measure::phase_deg $log lo_$code $from $to]
-          - [measure::phase_deg $log ref_$code $from $to]}]]
+        set phase($code) [lo_phase $log $code]
         set amplitude($code) [measure::amplitude $log lo_$code $from $to]
         set gain($code) [measure::amplitude $log bb_$code $from $to]
         set conversion($code) [measure::phase_deg $log bb_$code $from $to]

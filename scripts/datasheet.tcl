@@ -8,7 +8,7 @@
 # with gnuplot, from the run folders of build/signoff/kolweave/spec.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts measure.tcl]
+source [file join $root scripts benches.tcl]
 
 set spec [expr {$argc > 0 ? [file normalize [lindex $argv 0]] : [file join $root build signoff kolweave spec]}]
 set work [file join $root build datasheet]
@@ -220,19 +220,13 @@ gnuplot cal_irr [list \
     "plot [join $plots {, }]"]
 
 # LO phase at the I mixer's port against DAC_P code, extracted core
-set codes {0 1016 1024 1032 2047}
 set plots {}
 foreach corner $corners {
     set log [slurp [file join $spec phase $corner run.log]]
     set data [file join $work phase_$corner.txt]
     set handle [open $data w]
-    set middle ""
-    foreach code {1024 0 1016 1032 2047} {
-        set phase($code) [measure::wrap_deg [expr {[measure::phase_deg $log lo_$code 60.976n 100n]
-            - [measure::phase_deg $log ref_$code 60.976n 100n]}]]
-    }
-    foreach code $codes {
-        puts $handle "$code [measure::wrap_deg [expr {$phase($code) - $phase(1024)}]]"
+    foreach code [lsort -integer $phase_codes] {
+        puts $handle "$code [measure::wrap_deg [expr {[lo_phase $log $code] - [lo_phase $log 1024]}]]"
     }
     close $handle
     lappend plots "'$data' using 1:2 with linespoints title '$corner'"

@@ -3,6 +3,8 @@
 # Behavioural model parameters, calibration run and IRR readout
 # ----------------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
 namespace eval model {
     # hand-set typical figures, for make loop and the model's own tests
     variable typical {
@@ -114,8 +116,8 @@ proc model::figures {log} {
     variable figures
     set result {}
     foreach figure $figures {
-        if {![regexp -line "^$figure\\s*=\\s*(\\S+)\\s*$" $log -> value] || ![string is double -strict $value]} {
-            error "the model's calibration printed no $figure"
+        if {[catch {measure::value $log $figure} value]} {
+            error "the model's calibration printed no $figure: $value"
         }
         dict set result $figure $value
     }

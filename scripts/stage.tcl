@@ -298,7 +298,7 @@ set started_ms [clock milliseconds]
 set main [session::open $deck stage.log]
 session::command $main "set xtrtol=7"
 session::command $main $optran
-session::command $main "save v(bb_p) v(bb_n) v(xdut.e_p) v(xdut.e_n)[expr {$cal ? " v(xdut.r1_p) v(xdut.r1_n) v(xdut.r2_p) v(xdut.r2_n) v(xdut.sign_error) v(xdut.dac_offset) v(xdut.dac_offset_mid)" : ""}]"
+session::command $main "save v(bb_p) v(bb_n) v(xdut.e_p) v(xdut.e_n)[expr {$cal ? " v(xdut.r1_p) v(xdut.r1_n) v(xdut.r2_p) v(xdut.r2_n) v(xdut.sign_error)" : ""}]"
 
 # the comparator inputs, each after its antialias cell
 set error_input "v(xdut.e_p)-v(xdut.e_n)"
@@ -436,12 +436,7 @@ proc trip_decision {session first spacing decide name code} {
     set step [incr step_count($name)]
     preset $session 1024 1024 $code
     set read [expr {$first + $spacing * ($step - 1) + $decide + 3}]
-    set decided [expr {$read - 3}]
-    advance $session $read [list "meas tran ${name}_$step find v(xdut.sign_error) at=[ns $read]" \
-        "let trip_input = v(xdut.e_p) - v(xdut.e_n)" \
-        "let trip_trim = v(xdut.dac_offset) - v(xdut.dac_offset_mid)" \
-        "meas tran ${name}_input_$step find trip_input at=[ns $decided]" \
-        "meas tran ${name}_trim_$step find trip_trim at=[ns $decided]"]
+    advance $session $read [list "meas tran ${name}_$step find v(xdut.sign_error) at=[ns $read]"]
     return [expr {[measure::value $log ${name}_$step] > $env(SIGNOFF_VDD) / 2}]
 }
 
@@ -493,17 +488,19 @@ if {$cal} {
 set law [dict merge $common [model::law $mid [lindex $rho_points 0 1] $slopes]]
 
 if {$cal} {
-    set calibration [model::calibrate $root [file join $dir model] $law]
     session::close $main
     set operating_log [finish_batch operating $operating]
     set draw_delta [expr {1e6 * abs([measure::value $operating_log operating_offset]
         - [measure::value $log operating_offset])}]
-    if {$mode eq "hold"} {
-        hold_codes [lmap name {phase gain} {solve::code [dict get $calibration ${name}_code]}]
-        exit 0
-    }
+
+    # the offset sweep runs calibrations of its own
     if {$mode eq "offsets"} {
         sweep_offsets $law
+        exit 0
+    }
+    set calibration [model::calibrate $root [file join $dir model] $law]
+    if {$mode eq "hold"} {
+        hold_codes [lmap name {phase gain} {solve::code [dict get $calibration ${name}_code]}]
         exit 0
     }
     puts "Figures are the model's, with its parameters from this run's characterisation."
