@@ -14,17 +14,22 @@ $(error unknown corner '$(CORNER)'; the known corners are: $(CORNERS))
 endif
 
 ENGINE := build/engine/sslms_engine.vvp build/engine/sslms_engine_calmode.vvp
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT  := build/layout/vdelay.gds
 
-.PHONY: typ stage bench reference window hold offsets trip engine lms flow views core cal loop datasheet test check crossed clean
+# every run of the whole stage simulates the drawn delay core
+STAGE_NEEDS := $(ENGINE) $(LAYOUT)
+
+.PHONY: typ stage bench reference window hold offsets trip reset_time engine lms flow views core cal loop datasheet test check crossed clean
 
 # ---------------------------------------------------------------- main job
 typ:
 	$(MAKE) stage CORNER=tt
 
-stage: $(ENGINE)
+stage: $(STAGE_NEEDS)
 	signoff sim $(CONFIG) stage --corner $(CORNER) --samples 0
 
-bench: $(ENGINE)
+bench: $(STAGE_NEEDS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ---------------------------------------------------------------- recorded runs
@@ -34,26 +39,33 @@ bench: $(ENGINE)
 # and makes signoff report a failed run, so the second line's status is
 # ignored and its runs are read from their logs. `make window` runs the stage
 # with a 1.0 us IRR window.
-reference: $(ENGINE)
+reference: $(STAGE_NEEDS)
 	signoff sim scripts/records.toml reference held tight fine --corner $(CORNER) --samples 0 --out build/reference_$(CORNER)
 	-signoff sim scripts/records.toml reference held tight fine --corner $(CORNER) --out build/reference_$(CORNER)_samples
 
-window: $(ENGINE)
+window: $(STAGE_NEEDS)
 	signoff sim scripts/records.toml window --corner tt --samples 0
 
 # regressor comparator offsets of 0.5 to 1.5 times the regressor amplitude
 # in the model's calibration at ss_hot (D5), about 6 minutes
-offsets: $(ENGINE)
+offsets: $(STAGE_NEEDS)
 	signoff sim scripts/records.toml offset_sweep --corner ss_hot --samples 0 --out build/offsets
 
 # CMP_E's trip code by a binary search on a fast characterisation clock
 # against the same search at 5 MHz, at typical, about 12 minutes
-trip: $(ENGINE)
+trip: $(STAGE_NEEDS)
 	signoff sim scripts/records.toml trip_check --corner tt --samples 0 --out build/trip
+
+# the same search with each code held and only the reset phase before the
+# decision set to 12, 30 and 200 ns at the stage's step, then 30 and 200 ns
+# at a 0.05 ns step, about 90 minutes
+reset_time: $(STAGE_NEEDS)
+	signoff sim scripts/records.toml trip_reset_12 trip_reset_30 trip_reset_200 \
+		trip_reset_30_fine trip_reset_200_fine --corner tt --samples 0 --out build/reset_time
 
 # the model's codes held on the transistors in calibration for 128 clocks
 # at typical (D1), about 45 minutes
-hold: $(ENGINE)
+hold: $(STAGE_NEEDS)
 	signoff sim scripts/records.toml hold_codes --corner tt --samples 0 --out build/hold
 
 # ---------------------------------------------------------------- logic
@@ -74,9 +86,6 @@ flow:
 	signoff sim $(CONFIG) flow
 
 # ---------------------------------------------------------------- drawn delay core
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT  := build/layout/vdelay.gds
-
 $(LAYOUT): layout/vdelay.tcl
 	rm -rf build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vdelay.tcl > /dev/null
@@ -89,7 +98,7 @@ core: $(LAYOUT)
 # The stage's characterisation windows at the corner, then the model's
 # calibration with the engine over 6000 clocks. `make loop` runs the
 # calibration alone on the model's hand-set typical figures.
-cal: $(ENGINE)
+cal: $(STAGE_NEEDS)
 	signoff sim $(CONFIG) cal --corner $(CORNER) --samples 0 --out build/cal_$(CORNER)
 
 loop:
@@ -115,7 +124,7 @@ check:
 	tclsh scripts/check.tcl
 
 # Outside CI: phase, gain, dac and calmode at the crossed corners, into README section 1
-crossed: $(ENGINE) $(LAYOUT)
+crossed: $(STAGE_NEEDS)
 	tclsh scripts/crossed.tcl
 
 clean:

@@ -34,7 +34,7 @@ iref       vdd iref dc 20u
 
 * ---------------------------------------------------------------- LO2, pilot and next stage
 xlo        lo2_i_p lo2_i_n lo2_q_p lo2_q_n lo2_source common={vdd/2}
-xpilot     if_i_p if_i_n if_q_p if_q_n image_tone frequency=211.1e6
+xpilot     if_i_p if_i_n if_q_p if_q_n pilot_tone
 cnext_p    bb_p 0 0.2p
 cnext_n    bb_n 0 0.2p
 

@@ -24,19 +24,20 @@ vlow       low 0 0
 * ---------------------------------------------------------------- pilot envelopes
 * 211.1 MHz against LO2 at 205 MHz is +6.1 MHz. The pilot is on the image
 * side in negative sequence, Q leading I, so S_Q = +j S_I. The model applies
-* the Q path's first-IF error itself, so both envelopes are 10 mV, the
-* first-IF amplitude of the stage bench's tones.
-vi_re      i_re 0 dc 0 sin(0 10m 6.1e6 0 0 90)
-vi_im      i_im 0 dc 0 sin(0 10m 6.1e6 0 0 0)
-vq_re      q_re 0 dc 0 sin(0 10m 6.1e6 0 0 180)
-vq_im      q_im 0 dc 0 sin(0 10m 6.1e6 0 0 90)
+* the Q path's first-IF error itself, so both envelopes are 20 mV, the
+* pilot's peak at each first-IF input.
+vi_re      i_re 0 dc 0 sin(0 20m 6.1e6 0 0 90)
+vi_im      i_im 0 dc 0 sin(0 20m 6.1e6 0 0 0)
+vq_re      q_re 0 dc 0 sin(0 20m 6.1e6 0 0 180)
+vq_im      q_im 0 dc 0 sin(0 20m 6.1e6 0 0 90)
 
 * ---------------------------------------------------------------- stage
 nstage     i_re i_im q_re q_im phase_level gain_level offset_level chop y e r1 r2 irr kolweave_model
 
 * ---------------------------------------------------------------- DAC codes from the engine's code bits
 * The bits are weighted by level, not thresholded, so the bits of a code
-* change ramp together and no stray code appears inside an edge.
+* ramp together and an edge shows no stray code, except where bit 10 changes
+* (see the 1 us grid below).
 bphase_level  phase_level 0 v = (1024*v(code_phase10) + 512*v(code_phase9) + 256*v(code_phase8)
 + + 128*v(code_phase7) + 64*v(code_phase6) + 32*v(code_phase5) + 16*v(code_phase4) + 8*v(code_phase3)
 + + 4*v(code_phase2) + 2*v(code_phase1) + v(code_phase0)) / {vdd}
@@ -104,16 +105,6 @@ let r2_swing = r2_high - r2_low
 let regressor_mv = 0.25e3 * (r1_swing + r2_swing - abs(r1_swing - r2_swing))
 print regressor_mv
 
-* convergence, every code within 2 LSB of its final value from then on
-let phase_band = abs(v(phase_level) - phase_code)
-let gain_band = abs(v(gain_level) - gain_code)
-let offset_band = abs(v(offset_level) - offset_code)
-meas tran phase_settled when phase_band=2.5 cross=last
-meas tran gain_settled when gain_band=2.5 cross=last
-meas tran offset_settled when offset_band=2.5 cross=last
-let converge_ms = max(phase_settled, max(gain_settled, offset_settled)) * 1e3
-print converge_ms
-
 * IRR within 1 dB of its final value, and above 50 dB, from then on
 * Near a null one phase LSB moves the IRR by tens of dB, so the 1 dB band
 * closes only at the last code toggle.
@@ -124,8 +115,23 @@ let irr_settled_ms = irr_settled * 1e3
 let irr_50db_ms = irr_above_50db * 1e3
 print irr_settled_ms irr_50db_ms
 
-* IRR on the 1 us grid of the step above, for the datasheet's plot
-linearize v(irr)
+* ---------------------------------------------------------------- on the 1 us grid
+* The codes are read on the grid of the step above, 50 ns from any clock
+* edge. Bit 10 of each code reaches its level 1 ps after the other bits, so
+* a code crossing 1023 to 1024 glitches by about five codes inside its edge.
+let phase_band = abs(v(phase_level) - phase_code)
+let gain_band = abs(v(gain_level) - gain_code)
+let offset_band = abs(v(offset_level) - offset_code)
+linearize v(irr) phase_band gain_band offset_band
+
+* convergence, every code within 2 LSB of its final value from then on
+meas tran phase_settled when phase_band=2.5 cross=last
+meas tran gain_settled when gain_band=2.5 cross=last
+meas tran offset_settled when offset_band=2.5 cross=last
+let converge_ms = max(phase_settled, max(gain_settled, offset_settled)) * 1e3
+print converge_ms
+
+* IRR for the datasheet's plot
 let irr_trace = v(irr)
 wrdata irr_trace.txt irr_trace
 .endc

@@ -28,16 +28,24 @@ xtrim_n  integ_n trim_n  tail tail sky130_fd_pr__pfet_01v8 w=0.56 l=0.8       ad
 
 * ---------------------------------------------------------------- regeneration
 * vote_high rises when in_p is above in_n
-* L 0.3 um for match, their offset is divided by the input gain
-xcross_pp vote_low  vote_high integ_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcross_pn vote_high vote_low  integ_n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcross_np vote_low  vote_high vss     vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcross_nn vote_high vote_low  vss     vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Low-Vth latch, so that at ss and -40 C a decision on 100 uV takes 4.4 ns
+* against 12.8 ns with regular devices. L 0.3 and 0.35 um for match, their
+* offset is divided by the input gain.
+xcross_pp vote_low  vote_high integ_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcross_pn vote_high vote_low  integ_n vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcross_np vote_low  vote_high vss     vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcross_nn vote_high vote_low  vss     vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* reset and equalizer, minimum size
+* Reset pulls the vote nodes, both integration nodes and the tail to vss, so
+* no decision starts from charge left by the last one. Equalised alone, the
+* integration nodes held about 1 V through the cross PMOS, and the tail
+* drained through the input pair, both for as long as the reset lasted.
+* Minimum size, matched.
 xreset_p  vote_low  clock_b   vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xreset_n  vote_high clock_b   vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xequal    integ_p   clock_b   integ_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclear_p  integ_p   clock_b   vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclear_n  integ_n   clock_b   vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclear_t  tail      clock_b   vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- output latch
 * out = NOR(vote_low, out_b), 0.84 um for the series PMOS

@@ -965,6 +965,69 @@ accumulator and in LSB of the 11-bit code.
 The convergence time of a calibration is the time after which every code
 stays within 2 LSB of its final value.
 
+Codes for the transistor runs
+-----------------------------
+
+A whole-stage transistor run cannot cover a 1.2 ms calibration, so the codes
+that the stage's IRR rows hold come from the behavioural model's calibration
+with the engine, whose parameters are read in the first 0.59 us of the same
+run, at the same corner and seed. The cal and stage benches run the same
+procedure (scripts/codes.tcl) on the same deck, so at a nominal corner both
+find the same codes. The table below lists its steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time (ns)
+     - Stimulus and codes
+     - Read
+   * - 35 to 117
+     - 211.1 MHz image-type pilot on the I input alone, 10 mV, mid codes,
+       half a 6.1 MHz cycle
+     - path gain and antialias response at the pilot, at bb and at CMP_E's
+       input
+   * - 125 to 174
+     - 246 MHz image tone on the I input, mid codes
+     - I path at 41 MHz at bb
+   * - 179 to 314
+     - tone on both inputs, phase and gain lever arms (+64 and -512 codes)
+     - residual at bb, DAC_O's step at the trim gates
+   * - 319 to 384
+     - mid codes, regressor mixers settled
+     - residual at bb, 451 MHz sum product at CMP_E, MX1 and MX2 at their
+       comparators, D2 against D3 at the LO ports, regressor mixer DC
+   * - 384 to 513
+     - 211.1 MHz image-type burst on both inputs, 15 comparator decisions
+       8 ns apart, 5 ns each
+     - each comparator's offset, CMP_E's trim step, the regressors' gains at
+       the pilot
+   * - 518 to 583
+     - tone on both inputs at the codes of a first model calibration, chop
+       in its other state
+     - residual at bb, MX1 and MX2 in the other chop state
+   * - 589 to 1129
+     - normal mode at the final codes (stage bench only)
+     - IRR over the last 500 ns
+
+The model's first calibration takes the law from the mid window and the two
+lever arms. The window at its codes adds a curvature in each code, and the
+model then calibrates again from mid codes over the whole 6000 clocks. The
+codes of that second calibration are the ones that the cal bench reports
+and the stage holds. The stage then reads IRR at those codes in normal mode,
+at a 0.1 ns maximum step at the nominal corners, and prints the model's IRR
+at the same codes and the model's code error, a step on the transistors'
+residual there in LSB.
+
+The comparators' offsets come from decisions against the inputs at their
+pins, each read before the clock's rising edge and taken at the end of the
+decision's span most in its favour, so DAC_O still settling and inputs still
+moving can only widen the result. The regressor comparators see their
+inputs turn through about 263 degrees of the 6.1 MHz beat between the burst
+and the LO, which bracketed their offsets to 2.5 to 3.7 mV in the cal runs
+at tt, ss, ss_hot and ff (the cal bench, nominal samples). The clock's source carries a point every 50 ps
+over each rising edge, because at a 0.2 ns step the simulator does not
+resolve the latch's regeneration.
+
 Update polarities
 -----------------
 

@@ -144,12 +144,11 @@ held for the plan, so both are kept below with what now covers them.
        DAC_O code must be characterised at each corner and seed, with a range
        beyond the offset and a step below the 50 dB residual, and passed to
        the model.
-     - ``make trip`` finds CMP_E's trip code against DAC_O at tt by a
-       binary search on a fast clock and at 5 MHz (row ``trip_delta`` in
-       ``scripts/records.toml``). The two differ by 52 codes at 30 ns from
-       load to decision, so the model keeps hand-set offsets, and the
-       characterisation at each corner and seed is not built
-       (``trim_characterisation`` in ``signoff/pending``).
+     - The stage and cal benches read CMP_E's trip code and trim step from
+       a burst of decisions at each corner and seed and pass them to the
+       model. ``make trip`` checks the burst's trip code at tt against a
+       search as at 5 MHz in the same run (row ``trip_delta`` in
+       ``scripts/records.toml``, at most 1 code).
    * - R2
      - calmode runs fewer clocks than one chop window, so the inverted chop
        state of MX1 and MX2 never runs on transistors, and a swap wired the
@@ -160,10 +159,9 @@ held for the plan, so both are kept below with what now covers them.
        The regressor mixer runs showed the chop inverting the output by
        180.0 degrees with equal amplitude at tt, ss and ff. The signed gain of
        MX1 and MX2 in both chop states must go to the model.
-     - ``calmode`` prints the codes of every clock. The cal bench reads MX1
-       and MX2 in both chop states at every corner and gives them to the
-       model. The stage bench's model keeps hand-set gains
-       (``chop_gain_characterisation``).
+     - ``calmode`` prints the codes of every clock. The procedure that the
+       cal and stage benches share reads MX1 and MX2 in both chop states at
+       every corner and seed and gives them to the model.
 
 3. Review of the first landing
 ==============================
@@ -346,3 +344,207 @@ cases held and were fixed in the plan before this work, and one was wrong.
      - The routes sit in ``wireload``, which stays until the top level is
        drawn.
      - ``circuits/wireload.spice``.
+
+5. Review of the model, the calibration and the crossed corners
+===============================================================
+
+The model, the calibration procedure and the crossed corners were read
+against the transistor runs, and the table below keeps the cases found, R15
+to R25, with what covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - At fs and 85 C the on device of the gain steering pair has its gate at
+       0.12 V and its drain on the lvt NMOS diode at 0.63 V. With \|Vtp\| at
+       0.25 to 0.27 V it sits in triode and steers 58 % of its tail.
+       phase_span reads 18.45 deg and gain_trim 0.86 dB there, and 19.52 deg
+       and 1.06 dB at ff, 1.62 V and 85 C. The delay cell's steering pair is
+       built the same way.
+     - Blocks phase_span and gain_trim at the crossed corners
+     - The diode voltage is to stay at least 50 mV below the gate plus \|Vtp\|
+       at both code ends over the whole supply and temperature range. The
+       DAC window will follow \|Vtp\| through a replica in the bias block.
+     - Not built yet. It stands in ``signoff/pending`` as
+       ``crossed_corners``, and will be covered by ``make crossed`` with fs
+       at 1.62 V and 85 C added and by a steering-margin row.
+   * - R16
+     - The StrongARM equalised its integration nodes (the input-pair drains)
+       in reset only. They held about 1 V through the cross-coupled PMOS and
+       leaked away, and the tail floated too. In ``make trip`` CMP_E's trip
+       code was 1141 at 200 ns from load to decision, against 1089 at 30 ns
+       and 990 at 12 ns.
+     - Blocks trim_characterisation
+     - Matched minimum NMOS switches pull both integration nodes and the
+       tail to vss in each reset phase. The spread that remained is mostly
+       numerical, because the stage's 0.2 ns maximum step does not resolve
+       the latch's regeneration.
+     - ``make reset_time`` holds each DAC_O code 205 ns and changes only the
+       reset phase. At 0.2 ns it reads 1049, 968 and 1057 for 12, 30 and
+       200 ns of reset (1041, about 960 and 1028 before the fix), and at
+       0.05 ns it reads 971 and 968 for 30 and 200 ns. ``make trip`` (row
+       ``trip_delta``, at most 1 code) and the comparator bench (row
+       ``comparator_offset``, 3.03 mV sigma over 30 mismatch samples at tt
+       against 3.5 mV) cover the comparator.
+   * - R17
+     - The model's comparator offsets (3.5 mV with hand-picked signs),
+       CMP_E's trim step (21 uV a code), D3's skew (0), the antialias pole
+       (15 MHz) and the stage bench's regressor gains (2 at plus or minus
+       90 deg, where the cal bench read 1.49 at 118 deg) were hand-set. The
+       path gain was read at 40 MHz, about 4 dB low, and the regressor-mixer
+       offsets 100 to 280 ns after power-up, inside the 1 us decay of the
+       antialias coupling.
+     - Blocks the 50 dB row
+     - Each parameter is characterised in the same run at the corner and
+       seed, and the bench prints a table with its source. A half-cycle fit
+       of the pilot on the I input alone gives the path gain and the
+       antialias response at the pilot frequency. The regressor gains are
+       read with the regressor mixers running, in both chop states. One
+       burst of decisions on an 8 ns clock, against the inputs read at each
+       comparator's pins, gives the comparator offsets and CMP_E's trim
+       step. The coupling blocks the regressor mixers' static offset, so
+       only their chop-dependent output DC enters the model.
+     - The parameter tables of the cal and stage benches.
+       ``trim_characterisation`` and ``chop_gain_characterisation`` leave
+       ``signoff/pending``.
+   * - R18
+     - The stage took its codes from a second model calibration after a
+       secant (Broyden) update on transistor data, while the cal bench ran
+       another model. At ss the cal bench found codes 1052 and 798 where the
+       stage held 1050 and 811.
+     - Margin risk on the calibrated codes
+     - Both benches call one procedure in ``scripts/codes.tcl``. It
+       characterises, runs a first model calibration, opens one window at
+       its codes, fits a law with curvature through that window and
+       calibrates the model from mid codes over 6000 clocks.
+     - The codes printed by both benches at each nominal corner.
+   * - R19
+     - At the calibrated codes the model read 64.36 dB and the transistors
+       56.88 dB at tt, and 62.29 dB against 49.35 dB at ss. model_agree,
+       at 0.84 dB over five code sets near 25 to 31 dB, could not see the
+       gap.
+     - Blocks the 50 dB row
+     - A row set by the project, irr_cal_codes, asks for at least 50 dB at
+       each corner's nominal run, read at a 0.1 ns maximum step. The model's
+       IRR at the same codes and the difference are printed beside it.
+     - ``irr_cal_codes``.
+   * - R20
+     - At ss_hot the regressor amplitude was 10.2 mV for a 10 mV pilot,
+       against 3.5 mV rms of comparator offset, which is 2.6 sigma. On the
+       model the loop is lost from one regressor amplitude of offset.
+     - Blocks calibration under mismatch
+     - The pilot is raised to 20 mV peak at each input. The ratio of the
+       regressor amplitude to the comparator and regressor-mixer offsets is
+       judged at each corner and sample.
+     - ``regressor_offset_ratio`` (at least 3) and ``make offsets`` at the
+       new amplitude, with sigma from the comparator bench's 30 samples.
+   * - R21
+     - ``make typ`` and ``make cal`` stopped on a fresh clone, because the
+       targets that run the stage did not build the drawn delay core.
+     - Blocks make typ on a fresh clone
+     - Each target that runs the stage depends on the core.
+     - ``tests/views.test`` checks that ``make -n typ`` in a clean tree
+       draws the core before the stage runs.
+   * - R22
+     - The stage has no input-noise estimate from .noise.
+     - Missing datasheet figure
+     - A .noise deck without KLU is planned. A static LO holds the quad in
+       one switched state, and the figure is scaled by the switching gain
+       and noise folding and labelled an estimate. The poly resistors must
+       be shown to contribute noise.
+     - Not built yet. It stands in ``signoff/pending`` as ``noise_estimate``.
+   * - R23
+     - The DAC tree fault reruns the 2048-code sweep at four corners, which
+       costs about 9 to 10 minutes of CI.
+     - Likely to fail the CI time limit
+     - A short tree bench over codes 0 to 127, with its own row, is planned.
+     - Not built yet. It stands in ``signoff/pending`` as ``dac_tree_bench``.
+   * - R24
+     - lo_skew's worst pick was tested in one order only, two tests asserted
+       only an inequality, and one test case was read by no test. ``make
+       hold`` kept the offset code at 1022 to 1024 while ``make trip`` put
+       CMP_E's trip at 1141.
+     - Margin risk on lo_skew and the trim
+     - Tests in both orders and with known answers are planned, with the
+       dead case removed and the contradiction explained by the run that
+       settles it. Note that the trip figures of ``make trip`` at the 0.2 ns
+       step were numerical (R16).
+     - Not built yet. It stands in ``signoff/pending`` as ``test_gaps``.
+   * - R25
+     - The stage bench was one script of 707 lines that wrote its own
+       netlist as a string.
+     - Margin risk on the benches
+     - The bench jobs are separate scripts (stage, cal and trip) over the
+       libraries run, codes, measure, stimulus, session, model and offset.
+       The hand-written whole-stage deck included by calmode and the window
+       runs, and a short README, are not built yet.
+     - Partly built. The rest stands in ``signoff/pending`` as
+       ``stage_top``.
+
+6. Review of the plan revised after R15 to R25
+==============================================
+
+The plan revised after R15 to R25 was read again against the same runs, and
+the table below keeps the five cases found, P6 to P10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P6
+     - After the numerical floor, 50 dB leaves about 0.25 deg of phase
+       error, which is 1.3 phase LSB at ss, and 7.7 gain codes. The first
+       model calibration landed 3 phase codes and 17 gain codes from the
+       null at ss.
+     - Blocks the 50 dB row
+     - The procedure's characterisation reads the law at the first model
+       calibration's codes and fits one curvature in each code through that
+       window. The held codes still come out of the model's loop from mid
+       codes, and the IRR window runs at a 0.1 ns step.
+     - ``irr_cal_codes``, and the model's code error in LSB printed by the
+       stage bench.
+   * - P7
+     - CI simulated 31.7 us of the whole stage against 25, and the burst and
+       the characterisation would add more.
+     - Likely to fail the CI time limit
+     - calmode runs at tt only, because power_cal is a typical row. lo_skew
+       is read in the characterisation windows at each corner, the
+       antialias fault's calibration uses the same short characterisation,
+       and one burst reads all three comparators.
+     - The counts the benches print and CI's CPU line. ``ci_time`` stands
+       in ``signoff/pending`` while CI misses 30 minutes or 200
+       core-minutes.
+   * - P8
+     - Five sigma needs 4.7 dB more regressor amplitude at ss_hot. Trims on
+       the other two comparators would need two more DACs (1563 MOSFETs
+       against 1200), and more regressor-mixer gain costs headroom.
+     - Margin risk under mismatch
+     - The pilot is 20 mV peak at each input, and the offset sigma comes
+       from at least 30 comparator samples.
+     - ``regressor_offset_ratio`` and ``comparator_offset``.
+   * - P9
+     - A .noise run at the operating point sees no mixer gain, because the
+       LO ports are AC-coupled to their common mode and .noise does not
+       translate 209 MHz to 4 MHz.
+     - Wrong figure
+     - The deck planned under R22.
+     - Not built yet. It stands in ``signoff/pending`` as ``noise_estimate``, with R22.
+   * - P10
+     - The trip search loaded each DAC_O code one edge before the decision,
+       so DAC_O's settling was not ruled out.
+     - Wrong figure
+     - ``make reset_time`` holds each code 205 ns and changes only the reset
+       phase. What it showed is given under R16.
+     - ``make reset_time``.

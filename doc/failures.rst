@@ -155,6 +155,16 @@ strongarm
   node and an 8 um tail switch cut the ratio to 2.2.
 - Low-Vth inputs flattened the trim gain but raised the offset to about
   23 mV rms, so they were not kept.
+- In reset the integration nodes were only equalised. They held about 1 V
+  through the cross-coupled PMOS and leaked away for as long as the reset
+  lasted, and the tail drained through the input pair. Matched minimum NMOS
+  switches now pull both integration nodes and the tail to vss in every
+  reset. At ss and -40 C a decision then takes about 12 ns for 100 uV
+  against about 9 ns before, which the 5 MHz clock's 100 ns easily covers.
+- An input common mode of 0.30 V instead of 0.45 V halved that decision
+  time at ss but raised the offset to 4.39 mV rms over 30 samples at tt,
+  against 3.03 mV at 0.45 V (``signoff sim`` of the comparator bench), so
+  the common mode stays at 0.45 V.
 
 dac11
 -----
@@ -326,8 +336,60 @@ dac11
   binary search with 12 ns from one decision to the next read 990, and
   with 30 ns 1089, against 1139 with 200 ns as at 5 MHz (``make trip``):
   the comparator's decision depends on how long it was reset before it,
-  about 3 mV at the input between 12 and 200 ns. The strongarm equalises
-  its integration nodes between decisions but does not reset them, which
-  may hold the last decision's charge; that was not examined. The model
-  keeps hand-set comparator offsets, and trim_characterisation stands in
-  signoff/pending.
+  about 3 mV at the input between 12 and 200 ns. The strongarm equalised
+  its integration nodes between decisions but did not reset them, so the
+  model kept hand-set comparator offsets until the next entry.
+- The trip search was repeated with each DAC_O code held 205 ns and only
+  the reset phase before the decision changed (``make reset_time``, tt). At
+  the stage's 0.2 ns maximum step it read codes 1041, about 960 and 1028
+  for 12, 30 and 200 ns of reset with the comparator as it was, and 1049,
+  968 and 1057 with its integration nodes and tail reset, so neither the
+  DAC's settling nor the integration nodes explained the spread. At a
+  0.05 ns step the same search read 971 and 968 for 30 and 200 ns: the
+  0.2 ns step does not resolve the latch's regeneration, and the spread was
+  numerical. The clock's source now carries a point every 50 ps over each
+  rising edge and the nanosecond after it, which the simulator must land
+  on, and the search then read 971 and 973 at the 0.2 ns step. CMP_E's
+  input also held the last decision's kickback, 57 uV 17 ns after it and
+  19 uV 35 ns after it, which the antialias output section takes about
+  100 ns to clear.
+- The regressor mixers take about 350 ns to settle after the engine
+  enables them, because the gate of their LO replica source (80/4 um,
+  about 2.6 pF) is charged by the 20 uA reference. Regressor gains read
+  80 ns after the enable differed between chop states by 0.30 against 0.75
+  in size, and read 220 ns after it by a factor of 2.3. The
+  plan now takes the windows that need only bb first and reads the
+  regressors from 308 ns after the enable. The calibration itself skips the first clocks
+  after the enable and runs 1.2 ms, so it is not affected.
+- make trip's search on the burst's 8 ns clock read CMP_E's trip at code
+  987 against 974 as at 5 MHz (``make trip``, tt, 13 codes against the
+  target of 1). A decision kicks charge into the antialias output section
+  (10 kohm and 1 pF a side), which holds 57 uV of it 17 ns later and about
+  half of it after 8 ns, and the sign of that charge follows the decision,
+  so a search on a fast clock carries the last decision's memory. The
+  reset switches cannot remove a memory that sits outside the comparator.
+  The burst keeps the 8 ns clock within the stage run's budget, and its
+  CMP_E figures carry this error.
+- Regressor gains read at 41 MHz as a ratio to the I path at CMP_E's input
+  differ from the same ratio at the pilot by a factor of about 0.64 at tt,
+  because the regressor mixer's load and the antialias cell's loading of it
+  do not match bbload's response at 41 MHz. The burst now reads each
+  regressor's gain at the pilot in one chop state, and the 41 MHz readings
+  in the other chop state are scaled by the ratio of the burst's reading to
+  the 41 MHz reading in the burst's chop state.
+- A burst on an 8 ns clock with 3 ns pulses read CMP_E wrong at ss: at
+  -40 C the comparator takes 6 ns to split 5 mV and 16 ns to split 20 uV,
+  so the latches held their last decisions and the search ran to code 2136.
+  The burst now runs twelve decisions on a 16 ns clock with 12 ns pulses,
+  leaves out a decision whose latch did not split in time, and takes each
+  decision at the input most in its favour between the clock's rise and the
+  split, which covers DAC_O's settling from the code loaded at the same
+  edge. With the latch made low-Vt (strongarm, above) the split of 100 uV
+  at ss took 4.4 ns, and the burst now runs 15 decisions 8 ns apart with
+  5 ns pulses.
+- With the pilot window placed between the mid window and the first-codes
+  window, the model's second calibration moved the gain code from 773 to
+  855 at tt (cal bench), against the first calibration's law. With the
+  pilot window first, before the regressors are read, the two calibrations
+  agreed. The cause was not isolated; the plan keeps the pilot first.
+

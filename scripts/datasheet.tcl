@@ -115,15 +115,36 @@ lappend main_rows [concat [list "Calibrated codes (phase, gain)" "model with the
             format %d [expr {round([logged cal $corner command.log $name])}]
         }] ", "
     }]]
-lappend main_rows [concat [list "Regressor gain, chop high over chop low (MX1, MX2)" "transistors, cal" "-1 ideally"] \
-    [lmap corner $corners {
-        format "%s, %s" [fixed [logged cal $corner command.log x1_chop_ratio] 3] \
-            [fixed [logged cal $corner command.log x2_chop_ratio] 3]
-    }]]
 lappend main_rows [concat [list "Regressor amplitude at the comparators, pilot" "model with the engine, cal" ""] \
     [lmap corner $corners {fixed [logged cal $corner command.log regressor_mv] 2 mV}]]
-lappend main_rows [concat [list "IRR with the model's codes held" "transistors, extracted delay core, stage" "45 dB at tt, 40 dB min"] \
-    [lmap corner $corners {fixed [row_at irr_corners $corner] 2 dB}]]
+lappend main_rows [concat [list "Regressor amplitude over comparator and mixer offset, weaker regressor" \
+    "transistors, stage" "3 min"] \
+    [lmap corner $corners {fixed [row_at regressor_offset_ratio $corner] 2}]]
+lappend main_rows [concat [list "CMP_E trip code with no input, trim step" "transistors, cal burst" ""] \
+    [lmap corner $corners {
+        format "%s, %s" [fixed [logged cal $corner command.log trip_code_burst] 1] \
+            [fixed [logged cal $corner command.log trim_step_uv] 2 uV]
+    }]]
+lappend main_rows [concat [list "CMP_X1 and CMP_X2 offsets (bracket widths)" "transistors, cal burst" ""] \
+    [lmap corner $corners {
+        format "%s (%s), %s (%s) mV" [fixed [logged cal $corner command.log cmp_x1_offset_mv] 2] \
+            [fixed [logged cal $corner command.log cmp_x1_bracket_mv] 2] \
+            [fixed [logged cal $corner command.log cmp_x2_offset_mv] 2] \
+            [fixed [logged cal $corner command.log cmp_x2_bracket_mv] 2]
+    }]]
+lappend main_rows [concat [list "IRR at the calibration's own codes, the model's beside it" \
+    "transistors, extracted delay core, stage, 0.1 ns step" "50 dB min"] \
+    [lmap corner $corners {
+        format "%s (model %s)" [fixed [row_at irr_cal_codes $corner] 2 dB] \
+            [fixed [logged stage $corner command.log model_irr_at_codes_db] 2 dB]
+    }]]
+lappend main_rows [concat [list "Model's code error at those codes (phase, gain)" "transistors, stage" ""] \
+    [lmap corner $corners {
+        format "%s, %s LSB" [fixed [logged stage $corner command.log code_error_phase_lsb] 2] \
+            [fixed [logged stage $corner command.log code_error_gain_lsb] 2]
+    }]]
+lappend main_rows [concat [list "D2 against D3 at the LO ports, regressors running" "transistors, stage" "2 deg max"] \
+    [lmap corner $corners {fixed [row_at lo_skew $corner] 2 deg}]]
 lappend main_rows [concat [list "IRR with the model's codes, worst of three mismatch samples" "transistors, extracted delay core, stage" "40 dB min"] \
     [lmap corner $corners {fixed [samples_worst irr_mismatch $corner min] 2 dB}]]
 lappend main_rows [concat [list "Phase span about mid code" "extracted delay core, phase" "25 deg min"] \
@@ -143,7 +164,7 @@ lappend main_rows [concat [list "DAC INL at out, nominal, untrimmed" "schematic,
             [fixed [logged dac $corner post.log inl_max_lsb] 3 LSB]
     }]]
 lappend main_rows [concat [list "Supply power in calibration mode" "transistors, extracted delay core, calmode" "14 mW at tt"] \
-    [lmap corner $corners {fixed [logged calmode $corner post.log power_mw] 2 mW}]]
+    [list [fixed [logged calmode tt post.log power_mw] 2 mW] "not run" "not run" "not run"]]
 
 set agree_rows {}
 set stage_log [slurp [file join $spec stage tt command.log]]

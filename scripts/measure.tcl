@@ -19,6 +19,21 @@ proc measure::tone {name expression frequency from to} {
         "meas tran ${name}_sin integ ${name}_sin_wave from=$from to=$to"] \n]
 }
 
+# Integrals of a waveform against 1, t, cos and sin over [from, to], for a
+# window that holds no whole cycle of the tone (measure::fit_phasor).
+proc measure::fit {name expression frequency from to} {
+    set middle [expr {([seconds $from] + [seconds $to]) / 2.0}]
+    return [join [list \
+        "let ${name}_level_wave = $expression" \
+        "let ${name}_slope_wave = ($expression) * (time - $middle)" \
+        "let ${name}_cos_wave = ($expression) * cos(2*pi*$frequency*time)" \
+        "let ${name}_sin_wave = ($expression) * sin(2*pi*$frequency*time)" \
+        "meas tran ${name}_level integ ${name}_level_wave from=$from to=$to" \
+        "meas tran ${name}_slope integ ${name}_slope_wave from=$from to=$to" \
+        "meas tran ${name}_cos integ ${name}_cos_wave from=$from to=$to" \
+        "meas tran ${name}_sin integ ${name}_sin_wave from=$from to=$to"] \n]
+}
+
 # Average power drawn from a supply source, over whole clocks.
 proc measure::power {name source node from to} {
     return [join [list \
@@ -69,6 +84,73 @@ proc measure::phasor {log name from to} {
     set cosine [windowed $log ${name}_cos $from $to]
     set sine [windowed $log ${name}_sin $from $to]
     return [list [expr {2.0 * $cosine / $span}] [expr {-2.0 * $sine / $span}]]
+}
+
+# Phasor of the tone in a least-squares fit of a straight line, cos and sin
+# over a window of any length (at least a third of a cycle), from
+# measure::fit's lines. The line takes up DC and a slow drift, such as an
+# AC coupling still settling.
+proc measure::fit_phasor {log name frequency from to} {
+    set start [seconds $from]
+    set stop [seconds $to]
+    set middle [expr {($start + $stop) / 2.0}]
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    if {$omega * ($stop - $start) < 2.0} {
+        error "a fit of $name needs a third of a cycle at least"
+    }
+    set sums [lmap part {level slope cos sin} {windowed $log ${name}_$part $from $to}]
+
+    # Gram matrix of 1, t - middle, cos and sin over the window, in closed form
+    proc antiderivative {omega middle time} {
+        set angle [expr {$omega * $time}]
+        set shifted [expr {$time - $middle}]
+        return [list $time [expr {$shifted ** 2 / 2.0}] [expr {$shifted ** 3 / 3.0}] \
+            [expr {sin($angle) / $omega}] [expr {-cos($angle) / $omega}] \
+            [expr {$shifted * sin($angle) / $omega + cos($angle) / $omega ** 2}] \
+            [expr {-$shifted * cos($angle) / $omega + sin($angle) / $omega ** 2}] \
+            [expr {$time / 2.0 + sin(2.0 * $angle) / (4.0 * $omega)}] \
+            [expr {$time / 2.0 - sin(2.0 * $angle) / (4.0 * $omega)}] \
+            [expr {sin($angle) ** 2 / (2.0 * $omega)}]]
+    }
+    lassign [lmap high [antiderivative $omega $middle $stop] low [antiderivative $omega $middle $start] {
+        expr {$high - $low}}] one line line2 cosine sine line_cosine line_sine cosine2 sine2 product
+    set gram [list [list $one $line $cosine $sine] [list $line $line2 $line_cosine $line_sine] \
+        [list $cosine $line_cosine $cosine2 $product] [list $sine $line_sine $product $sine2]]
+    lassign [solve $gram $sums] level slope a b
+    return [list $a [expr {-$b}]]
+}
+
+# x of a x = b, by Gaussian elimination with partial pivoting
+proc measure::solve {matrix vector} {
+    set size [llength $vector]
+    set rows [lmap row $matrix value $vector {concat $row $value}]
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $rows $row $column]) > abs([lindex $rows $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {[lindex $rows $pivot $column] == 0.0} {
+            error "singular fit"
+        }
+        set swap [lindex $rows $pivot]
+        lset rows $pivot [lindex $rows $column]
+        lset rows $column $swap
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $rows $row $column] / [lindex $rows $column $column]}]
+            lset rows $row [lmap a [lindex $rows $row] b [lindex $rows $column] {expr {$a - $factor * $b}}]
+        }
+    }
+    set result [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $rows $row $size]
+        for {set column [expr {$row + 1}]} {$column < $size} {incr column} {
+            set sum [expr {$sum - [lindex $rows $row $column] * [lindex $result $column]}]
+        }
+        lset result $row [expr {$sum / [lindex $rows $row $row]}]
+    }
+    return $result
 }
 
 proc measure::amplitude {log name from to} {

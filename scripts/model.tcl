@@ -8,8 +8,15 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 namespace eval model {
     # hand-set typical figures, for make loop and the model's own tests
     variable typical {
-        gain_i 4.0 anchor_phase 1024 anchor_gain 1024 q_phase_deg 5.52 q_gain_db 0.63
-        phase_slope -0.138 phase_gain_slope 0.0 gain_slope 0.0023 gain_phase_slope 0.0
+        gain_i        4.0     aa_re            0.80    aa_im            -0.35
+        anchor_phase  1024    anchor_gain      1024    q_phase_deg      5.52    q_gain_db   0.63
+        phase_slope   -0.138  phase_gain_slope 0.0     phase_curve      0.0
+        gain_slope    0.0023  gain_phase_slope 0.0     gain_curve       0.0
+        x1_low_re     0.0     x1_low_im        2.0     x1_high_re       0.0     x1_high_im  -2.0
+        x2_low_re     0.0     x2_low_im        2.0     x2_high_re       0.0     x2_high_im  -2.0
+        mx1_chop_dc   0.0     mx2_chop_dc      0.0
+        cmp_e_offset  0.0     cmp_x1_offset    0.0     cmp_x2_offset    0.0
+        trim_step     21e-6   alias_ratio      0.0
     }
     variable figures {irr_before_db irr_after_db phase_code gain_code offset_code done_level converge_ms regressor_mv}
 }
@@ -41,13 +48,14 @@ proc model::ratio {a b} {
                  [expr {($a_im * $b_re - $a_re * $b_im) / $size2}]]
 }
 
-# Lowest code of 0 to 2047 at which a comparator decides high, from 12
-# decisions; the command prefix decide takes a code and returns 1 for high.
-# A comparator high at every code gives 0, and one low at every code 2048.
+# Lowest code of 0 to 2047 at which a comparator decides high, from at most
+# 12 decisions; the command prefix decide takes a code and returns 1 for
+# high. A comparator high at every code gives 0, and one low at every code
+# 2048.
 proc model::bisect {decide} {
     set low -1
     set high 2048
-    for {set step 0} {$step < 12} {incr step} {
+    while {$high - $low > 1} {
         set code [expr {min(2047, ($low + $high + 1) / 2)}]
         if {[{*}$decide $code]} {
             set high $code
@@ -55,21 +63,7 @@ proc model::bisect {decide} {
             set low $code
         }
     }
-    if {$high - $low != 1} {
-        error "the search ended between $low and $high"
-    }
     return $high
-}
-
-# Parameters of a law anchored at codes, from rho there and the slopes
-# J = {{deg/phase deg/gain} {dB/phase dB/gain}} (solve::jacobian on rho
-# points).
-proc model::law {codes rho jacobian} {
-    lassign $codes phase gain
-    lassign $rho angle size
-    return [dict create anchor_phase $phase anchor_gain $gain q_phase_deg $angle q_gain_db $size \
-        phase_slope [lindex $jacobian 0 0] phase_gain_slope [lindex $jacobian 0 1] \
-        gain_phase_slope [lindex $jacobian 1 0] gain_slope [lindex $jacobian 1 1]]
 }
 
 # ------------------------------------------------------------------ files

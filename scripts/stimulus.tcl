@@ -6,11 +6,26 @@
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 
 namespace eval stimulus {
-    # first-IF tones at each input pin: amplitude and phase in degrees. The Q
+    # First-IF tones at each input pin: amplitude and phase in degrees. The Q
     # input carries the bench's first-IF error of +0.5 dB and +5 degrees, and
-    # a positive sequence has Q lagging I by 90 degrees.
-    variable desired {if_i_p {5m 90} if_i_n {5m 270} if_q_p {5.296m 5}   if_q_n {5.296m 185}}
-    variable image   {if_i_p {5m 90} if_i_n {5m 270} if_q_p {5.296m 185} if_q_n {5.296m 5}}
+    # a positive sequence has Q lagging I by 90 degrees. The pilot is an image
+    # tone at twice the level.
+    variable kinds {
+        desired {if_i_p {5m 90}  if_i_n {5m 270}  if_q_p {5.296m 5}    if_q_n {5.296m 185}}
+        image   {if_i_p {5m 90}  if_i_n {5m 270}  if_q_p {5.296m 185}  if_q_n {5.296m 5}}
+        pilot   {if_i_p {10m 90} if_i_n {10m 270} if_q_p {10.593m 185} if_q_n {10.593m 5}}
+    }
+}
+
+# Registers a tone kind, {pin {amplitude phase_deg} ...} for the four pins.
+proc stimulus::kind {name table} {
+    variable kinds
+    foreach pin {if_i_p if_i_n if_q_p if_q_n} {
+        if {![dict exists $table $pin] || [llength [dict get $table $pin]] != 2} {
+            error "tone kind $name has no amplitude and phase for $pin"
+        }
+    }
+    dict set kinds $name $table
 }
 
 # ------------------------------------------------------------------ gated tones
@@ -55,8 +70,7 @@ proc stimulus::gated_tone {name from to frequency amplitude phase on_ns off_ns} 
 # ?side?}, where kind is desired or image and side, i or q, keeps the tone on
 # one input. Each pin's sources sit in series behind 50 ohm.
 proc stimulus::tones {tones} {
-    variable desired
-    variable image
+    variable kinds
     set lines {}
     foreach pin {if_i_p if_i_n if_q_p if_q_n} {
         set mine [lmap tone $tones {
@@ -71,7 +85,10 @@ proc stimulus::tones {tones} {
         set last [expr {[llength $mine] - 1}]
         foreach tone $mine index [lsearch -all $mine *] {
             lassign $tone kind frequency on_ns off_ns
-            lassign [dict get [set $kind] $pin] amplitude phase
+            if {![dict exists $kinds $kind]} {
+                error "no tone kind $kind"
+            }
+            lassign [dict get $kinds $kind $pin] amplitude phase
             set next [expr {$index == $last ? "${pin}_source" : "${pin}_$index"}]
             lappend lines {*}[gated_tone ${pin}_$index $node $next $frequency \
                 $amplitude $phase $on_ns $off_ns]
@@ -83,7 +100,12 @@ proc stimulus::tones {tones} {
 }
 
 # ------------------------------------------------------------------ deck
-proc stimulus::release_lines {release {calibrate 0}} {
+proc stimulus::release_lines {release {calibrate 0} {until ""}} {
+    if {$until ne ""} {
+        set from [format %.1fn $until]
+        set to [format %.1fn [expr {$until + 0.2}]]
+        return [list "vcalibrate calibrate 0 pwl(0 {vdd} $from {vdd} $to 0)" "vpreset   preset 0 dc {vdd}"]
+    }
     if {$release eq ""} {
         return [list "vcalibrate calibrate 0 dc [expr {$calibrate ? "{vdd}" : 0}]" "vpreset   preset 0 dc {vdd}"]
     }
@@ -144,7 +166,9 @@ proc stimulus::preset_steps {steps} {
 
 # A whole-stage deck for a command bench. Options:
 #   -tones   {{kind frequency on_ns off_ns} ...}, see stimulus::tones
-#   -edges   clock edges in ns after the reset pulse; each loads the presets
+#   -edges   clock edges in ns after the reset pulse; each loads the presets.
+#            An edge is a time, for a 5 ns pulse, or {time width}, whose
+#            pulse stays high for width ns between its 1 ns edges
 #   -codes   {phase gain offset} of the preset sources at time zero
 #   -steps   {{time_ns phase gain offset} ...}, preset sources that step
 #            through code sets instead (stimulus::preset_steps)
@@ -154,14 +178,21 @@ proc stimulus::preset_steps {steps} {
 #            the preset codes
 #   -release time in ns at which preset falls, with calibrate high from the
 #            start, so the engine calibrates from the codes held before it
+#   -calibrate_until time in ns at which calibrate falls, with preset high,
+#            so the sequencer runs until the next edge and then powers the
+#            calibration blocks down
+#   -clock_grid step in ns of extra points on the clock's waveform from
+#            each rising edge to 1 ns after it. Each point is a breakpoint,
+#            so the simulator takes steps no longer than this while the
+#            comparators regenerate.
 # The preset line is high, so every edge loads the preset sources and the
 # engine holds them. The engine's view gives mid codes from time zero.
 proc stimulus::deck {root args} {
     global env
     set options [dict merge {-tones {} -edges {} -codes {1024 1024 1024} -steps {} -reltol 1e-3
-        -calibrate 0 -release ""} $args]
+        -calibrate 0 -release "" -calibrate_until "" -clock_grid ""} $args]
     dict for {key value} $options {
-        if {$key ni {-tones -edges -codes -steps -reltol -calibrate -release}} {
+        if {$key ni {-tones -edges -codes -steps -reltol -calibrate -release -calibrate_until -clock_grid}} {
             error "stimulus::deck has no option $key"
         }
     }
@@ -170,13 +201,26 @@ proc stimulus::deck {root args} {
     # asynchronous reset, which has no edge in the co-simulation otherwise.
     set clock "0 0 9.5n 0 10.5n {vdd} 19.5n {vdd} 20.5n 0"
     set last 20.5
-    foreach edge [dict get $options -edges] {
-        if {$edge < $last + 5} {
-            error "clock edge at $edge ns is too close to the one before"
+    set grid [dict get $options -clock_grid]
+    foreach item [dict get $options -edges] {
+        lassign [concat $item 5] edge width
+        if {$width < 2 || $edge < $last + 2} {
+            error "clock edge at $edge ns is too close to the one before, or narrower than 2 ns"
         }
-        append clock [format " %.1fn 0 %.1fn {vdd} %.1fn {vdd} %.1fn 0" \
-            [expr {$edge - 0.5}] [expr {$edge + 0.5}] [expr {$edge + 4.5}] [expr {$edge + 5.5}]]
-        set last [expr {$edge + 5.5}]
+        append clock [format " %.3fn 0" [expr {$edge - 0.5}]]
+        if {$grid ne ""} {
+            # points on the edge and after it, on the same waveform
+            for {set time [expr {$edge - 0.5 + $grid}]} {$time < $edge + 1.5 - $grid / 2} \
+                    {set time [expr {$time + $grid}]} {
+                set level [expr {$time < $edge + 0.5 ? ($time - $edge + 0.5) : 1.0}]
+                append clock [format " %.3fn {%.4f*vdd}" $time $level]
+            }
+            append clock [format " %.3fn {vdd}" [expr {$edge + 1.5}]]
+        } else {
+            append clock [format " %.3fn {vdd}" [expr {$edge + 0.5}]]
+        }
+        append clock [format " %.3fn {vdd} %.3fn 0" [expr {$edge + $width - 0.5}] [expr {$edge + $width + 0.5}]]
+        set last [expr {$edge + $width + 0.5}]
     }
 
     return [join [list \
@@ -203,7 +247,8 @@ proc stimulus::deck {root args} {
         "vclock    clock_source 0 pwl($clock)" \
         "rclock    clock_source clk 50" \
         "vreset    reset_n 0 pwl(0 0 25n 0 25.2n {vdd})" \
-        {*}[release_lines [dict get $options -release] [dict get $options -calibrate]] \
+        {*}[release_lines [dict get $options -release] [dict get $options -calibrate] \
+            [dict get $options -calibrate_until]] \
         {*}[expr {[dict get $options -steps] eq "" ? [presets {*}[dict get $options -codes]]
             : [preset_steps [dict get $options -steps]]}] \
         ".end"] \n]

@@ -119,6 +119,44 @@ test power_failed_measure {a missing supply source must fail} -body {
     measure::power_mw $log supply_power
 } -returnCodes error -match glob -result {measure supply_power*}
 
+# ------------------------------------------------------------------ fit over part of a cycle
+proc fit_log {sources from to frequency} {
+    run_deck fit [lmap source $sources {set source}] [measure::fit part v(out) $frequency $from $to] 0.2u
+}
+
+test fit_half_cycle {DC, tone and a fast tone, half a 6.1 MHz cycle} -body {
+    set log [fit_log {"dc 3m" "sin(0 20m 6.1e6 0 0 35)" "sin(0 0.3m 205e6)"} 15n 96.967n 6.1e6]
+    lassign [measure::fit_phasor $log part 6.1e6 15n 96.967n] real imaginary
+    # 20 mV sin at 35 degrees is 20 mV cos at -55 degrees
+    # the 205 MHz tone leaks about 0.5 % into a fit over half a cycle
+    list [expr {abs(1e3 * hypot($real, $imaginary) - 20.0) < 0.2}] \
+        [expr {abs(atan2($imaginary, $real) * 180 / acos(-1) + 55.0) < 0.3}]
+} -result {1 1}
+
+test fit_other_phase {the same tone at another phase reads it} -body {
+    set log [fit_log {"dc -5m" "sin(0 7m 6.1e6 0 0 -120)"} 15n 96.967n 6.1e6]
+    lassign [measure::fit_phasor $log part 6.1e6 15n 96.967n] real imaginary
+    list [format %.2f [expr {1e3 * hypot($real, $imaginary)}]] \
+        [format %.1f [expr {atan2($imaginary, $real) * 180 / acos(-1)}]]
+} -result {7.00 150.0}
+
+test fit_drift {a DC that drifts by 2 mV over the window leaves the tone} -body {
+    set log [fit_log {"pwl(0 4m 0.2u 0)" "sin(0 7m 6.1e6 0 0 -120)"} 15n 96.967n 6.1e6]
+    lassign [measure::fit_phasor $log part 6.1e6 15n 96.967n] real imaginary
+    list [format %.2f [expr {1e3 * hypot($real, $imaginary)}]] \
+        [format %.1f [expr {atan2($imaginary, $real) * 180 / acos(-1)}]]
+} -result {7.00 150.0}
+
+test fit_too_short {a window under a third of a cycle fails} -body {
+    set log [fit_log {"sin(0 7m 6.1e6)"} 15n 60n 6.1e6]
+    measure::fit_phasor $log part 6.1e6 15n 60n
+} -returnCodes error -match glob -result {*third of a cycle*}
+
+test fit_missing {a missing integral fails} -body {
+    set log [fit_log {"sin(0 7m 6.1e6)"} 15n 96.967n 6.1e6]
+    measure::fit_phasor [string map {part_level other_level} $log] part 6.1e6 15n 96.967n
+} -returnCodes error -match glob -result {*part_level*}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -61,6 +61,19 @@ test unknown_corner_stops_make {} -body {
     regexp {unknown corner 'nokit'; the known corners are: tt ss ss_hot ff} $output
 } -result 1
 
+test clean_tree_typ_builds_core {make typ on a fresh clone draws the delay core first} -body {
+    set tree [file join [::tcltest::temporaryDirectory] clean_tree]
+    file delete -force $tree
+    foreach path [split [string trim [exec git -C $root ls-files]] \n] {
+        file mkdir [file dirname [file join $tree $path]]
+        file copy [file join $root $path] [file join $tree $path]
+    }
+    set plan [exec make -C $tree -n typ 2>@1]
+    file delete -force $tree
+    list [regexp -line {^magic .*layout/vdelay\.tcl} $plan] [regexp -line {^signoff sim .* stage } $plan] \
+        [expr {[string first magic $plan] < [string first "signoff sim" $plan]}]
+} -result {1 1 1}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
