@@ -46,8 +46,8 @@ reference: $(STAGE_NEEDS)
 window: $(STAGE_NEEDS)
 	signoff sim scripts/records.toml window --corner tt --samples 0
 
-# regressor comparator offsets of 0.5 to 1.5 times the regressor amplitude
-# in the model's calibration at ss_hot (D5), about 6 minutes
+# regressor comparator offsets of 0.5 to 3 times the regressor amplitude
+# in the model's calibration at ss_hot (D5), about 20 minutes
 offsets: $(STAGE_NEEDS)
 	signoff sim scripts/records.toml offset_sweep --corner ss_hot --samples 0 --out build/offsets
 

@@ -70,11 +70,13 @@ its severity, the fix taken and the test or run that covers it. A cover marked
      - Margin risk under mismatch
      - Regressor amplitude at least three times the offsets. The antialias
        coupling removes the regmix DC offset.
-     - ``make offsets`` runs the model's calibration at ss_hot with
-       regressor comparator offsets of 0.5 to 1.5 regressor amplitudes (row
-       ``blind_ratio`` in ``scripts/records.toml``). The ratio for each seed
-       is not built yet (``regressor_offset_ratio`` in ``signoff/pending``),
-       because the comparator offsets are not characterised.
+     - The stage bench reads each regressor comparator's offset from the
+       characterisation burst and the regressor amplitude at the pilot, and
+       prints their ratio for each corner and seed (row
+       ``regressor_offset_ratio``, at least 3, at the far end of the
+       offset's bracket). ``make offsets`` runs the model's calibration at
+       ss_hot with regressor comparator offsets of 0.5 to 3 regressor
+       amplitudes (row ``blind_ratio`` in ``scripts/records.toml``).
    * - D6
      - Unequal fast and slow path amplitudes shrink the short side of the
        phase span toward 25 degrees at ff.

@@ -39,7 +39,7 @@ set parameters [dict get $result parameters]
 
 # ------------------------------------------------------------------ regressor offsets
 # The model's calibration with both regressor comparators given an offset of
-# 0.5 to 1.5 times the regressor amplitude at their inputs, the regressor
+# 0.5 to 3 times the regressor amplitude at their inputs, the regressor
 # mixers' chop-dependent offsets at zero. The chop flips the regressor, not
 # the offset, so an offset above the amplitude leaves a sign with no
 # gradient in it.
@@ -52,7 +52,7 @@ proc sweep_offsets {parameters} {
     puts [format "regressor_mv = %.3f" [dict get $baseline regressor_mv]]
     puts [format "IRR after with no offset: %.2f dB" [dict get $baseline irr_after_db]]
     set blind ""
-    foreach ratio {0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5} {
+    foreach ratio {0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 2.0 2.5 3.0} {
         set offset [expr {$ratio * $amplitude}]
         set figures [model::calibrate $root $model_dir \
             [dict merge $quiet [list cmp_x1_offset $offset cmp_x2_offset $offset]] offset_$ratio]
@@ -63,7 +63,7 @@ proc sweep_offsets {parameters} {
             set blind $ratio
         }
     }
-    puts [expr {$blind eq "" ? "blind_ratio = none below 50 dB up to 1.5" : [format "blind_ratio = %.1f" $blind]}]
+    puts [expr {$blind eq "" ? "blind_ratio = none below 50 dB up to 3.0" : [format "blind_ratio = %.1f" $blind]}]
 }
 
 # ------------------------------------------------------------------ held codes in calibration

@@ -117,7 +117,7 @@ lappend main_rows [concat [list "Calibrated codes (phase, gain)" "model with the
     }]]
 lappend main_rows [concat [list "Regressor amplitude at the comparators, pilot" "model with the engine, cal" ""] \
     [lmap corner $corners {fixed [logged cal $corner command.log regressor_mv] 2 mV}]]
-lappend main_rows [concat [list "Regressor amplitude over comparator and mixer offset, weaker regressor" \
+lappend main_rows [concat [list "Regressor amplitude over comparator and mixer offset, weaker regressor, offset at its bracket's far end" \
     "transistors, stage" "3 min"] \
     [lmap corner $corners {fixed [row_at regressor_offset_ratio $corner] 2}]]
 lappend main_rows [concat [list "CMP_E trip code with no input, trim step" "transistors, cal burst" ""] \
