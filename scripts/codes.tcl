@@ -836,8 +836,16 @@ proc codes::report {result} {
     }
     foreach name {x1 x2} {
         set bracket [dict get $result burst $name]
-        puts [format "cmp_%s_offset_mv = %.4f" $name [expr {1e3 * [dict get $bracket centre]}]]
-        puts [format "cmp_%s_bracket_mv = %.4f" $name [expr {1e3 * [dict get $bracket width]}]]
+        if {[dict get $bracket centre] eq ""} {
+            # an open bracket: the offset lies beyond every input swept, and
+            # the model takes the bound (codes::run)
+            puts "CMP_[string toupper $name]'s bracket is open: its offset lies beyond the inputs that the burst swept."
+            puts [format "cmp_%s_offset_mv = %.4f" $name [expr {1e3 * [dict get $parameters cmp_${name}_offset]}]]
+            puts [format "cmp_%s_bracket_open = 1" $name]
+        } else {
+            puts [format "cmp_%s_offset_mv = %.4f" $name [expr {1e3 * [dict get $bracket centre]}]]
+            puts [format "cmp_%s_bracket_mv = %.4f" $name [expr {1e3 * [dict get $bracket width]}]]
+        }
         puts [format "cmp_%s_violations = %d" $name [dict get $bracket violations]]
     }
 
