@@ -393,8 +393,10 @@ to R25, with what covers each.
        200 ns of reset (1041, about 960 and 1028 before the fix), and at
        0.05 ns it reads 971 and 968 for 30 and 200 ns. ``make trip`` (row
        ``trip_delta``, at most 1 code) and the comparator bench (row
-       ``comparator_offset``, 3.03 mV sigma over 30 mismatch samples at tt
-       against 3.5 mV) cover the comparator.
+       ``comparator_offset``, 3.33 mV sigma over 30 mismatch samples at tt
+       against 3.5 mV in the CI run of c23885a, with the low-Vt latch)
+       cover the comparator. ``make trip`` missed, 13 codes (``trip_delta``
+       in ``signoff/pending``).
    * - R17
      - The model's comparator offsets (3.5 mV with hand-picked signs),
        CMP_E's trim step (21 uV a code), D3's skew (0), the antialias pole

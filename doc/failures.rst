@@ -164,7 +164,8 @@ strongarm
 - An input common mode of 0.30 V instead of 0.45 V halved that decision
   time at ss but raised the offset to 4.39 mV rms over 30 samples at tt,
   against 3.03 mV at 0.45 V (``signoff sim`` of the comparator bench), so
-  the common mode stays at 0.45 V.
+  the common mode stays at 0.45 V. With the latch then made low-Vt for
+  speed at ss, the same bench read 3.33 mV (CI run of c23885a).
 
 dac11
 -----
@@ -393,3 +394,32 @@ dac11
   pilot window first, before the regressors are read, the two calibrations
   agreed. The cause was not isolated; the plan keeps the pilot first.
 
+- In the clean-clone CI run of c23885a eight of the twelve mismatch samples
+  stopped in the stage's report: a regressor comparator's bracket was open,
+  because its input never crossed its threshold in the burst, and the report
+  took the bracket's centre, which an open bracket does not have. At tt
+  sample 1 CMP_X1's input sat between -24 and -9 mV over the whole burst
+  and CMP_X2's between -18 and -3 mV, so the regressors carried a DC of
+  about -16 and -10 mV there against their swing of about 7 mV. Whether
+  that DC is the regressor mixers' offset still passing the antialias
+  coupling (1 us) 360 ns after the enable was not checked. The report now
+  prints the value that the model takes for an open bracket, the largest
+  input swept with the sign beyond the bracket, and the ratio is judged
+  there. With inputs that all sit on one side of zero that value is not a
+  bound of the offset, so at those samples the regressor comparators'
+  offsets in the model and row regressor_offset_ratio are not
+  characterised. Not fixed yet: the burst needs its regressor inputs
+  centred, or their DC read and removed, first.
+- In the same run the third mismatch sample put
+  CMP_X1's offset at -9.0 to -9.3 mV at tt, ss_hot and ff (-6.4 mV at ss),
+  read by the characterisation burst, against regressor amplitudes of about
+  21 mV at the comparators with the 20 mV pilot, so row
+  regressor_offset_ratio (3 min, at the bracket's far end) read 2.0 at
+  ss_hot. The comparator bench reads a sigma of 3.3 mV, so such a sample
+  lies near 3 sigma. Not fixed yet: a larger input pair in the regressor
+  comparators, a trim of their offsets, or a larger regressor amplitude
+  would each raise the ratio.
+- The same samples read D2 against D3 at the LO ports at 2.09 deg (tt),
+  2.17 deg (ss) and 2.23 deg (ss_hot), against the 2 deg that row lo_skew
+  holds at the nominal runs, now that the stage prints lo_skew at every
+  sample. Not fixed yet.

@@ -25,109 +25,103 @@ that the image-rejection ratio (IRR) holds at every corner.
 
 The delay cells are simulated as drawn and extracted (C only), and every
 other block as schematic, in ngspice 45 with the sky130A models. Unless a
-row says otherwise the figures come from the clean-clone CI runs of
-commits b39dc4a and b6638f8 (`.ci/run` with an empty HOME, which runs
-`signoff run` on both configurations), which gave the same figures: the
-stage bench at every corner and sample, the cal, phase, gain, dac and
-calmode benches at every corner. The run of 0c5f548 before them gave the
-same figures for every bench but cal. Both
-configurations ended `SIGNOFF PASS` there, the stage's with all 26 rows of
-the specification met and its four planted faults caught. The model's rows
-(irr_cal, model_agree) are described under the behavioural model below.
+row says otherwise the figures come from the clean-clone CI run of commit
+c23885a (`.ci/run` with an empty HOME, which runs `signoff run` on both
+configurations): the stage bench at every corner and sample, the cal,
+phase, gain, dac, calmode and comparator benches at every corner they run
+at. In that run eight of the twelve mismatch samples stopped after their
+simulation, in the report of a regressor comparator's bracket that the
+burst had left open, so the stage configuration ended with rows
+irr_mismatch, same_draw, regressor_offset_ratio and stage_time unread there
+(`SIGNOFF FAIL`). Commit c80e617 reports such a bracket as the value that
+the model takes (doc/failures.rst says why that value is not a bound of the
+offset when the regressor's inputs sit on one side of zero); the eight
+samples were then run again on that commit, on
+the same netlists and draws, outside CI, and their figures below come from
+those runs. Every other row of the stage configuration was met in the CI
+run, and its figures are in the datasheet.
 
 The codes of the stage rows are those of the model's calibration at the
-same corner and seed. The stage bench characterises the stage in three
-windows of its own run, calibrates the model with the engine, holds the
-model's codes on the transistors for one window, moves the model's law to
-what that window read and calibrates the model again, and the IRR windows
-hold the codes of that second calibration.
+same corner and seed. The stage and cal benches run the same procedure
+(scripts/codes.tcl, described under the behavioural model below): the
+characterisation windows, a burst of comparator decisions, a first model
+calibration, a window at its codes, and a second model calibration from
+mid codes whose codes the IRR window holds on the transistors.
 
-The table below gives the stage and calmode figures at each corner's nominal
-run. In both tables the bound of a named row is the specification's limit,
-and every other bound is a design target of the plan.
+The table below gives the stage's figures at each corner's nominal run. In
+both tables the bound of a named row is the specification's limit, and every
+other bound is a design target of the plan.
 
 | Row or figure | Bound | tt | ss | ss_hot | ff |
 |---|---|---|---|---|---|
-| irr_typ and irr_corners: IRR with the model's codes | 45 dB (tt), 40 dB min | 56.88 dB | 49.35 dB | 57.04 dB | 55.29 dB |
-| codes (phase, gain), the model's second calibration | | 1063, 762 | 1050, 811 | 1059, 808 | 1071, 743 |
-| codes of the model's first calibration | | 1066, 758 | 1053, 794 | 1062, 792 | 1074, 742 |
-| IRR after the model's second calibration, on the model | printed | 64.36 dB | 62.29 dB | 62.81 dB | 60.43 dB |
-| IRR before calibration, mid codes | printed | 25.56 dB | | | |
-| IRR with DAC_P one LSB up and down (D8) | printed | 58.37 and 51.55 dB | | | |
-| model_agree: model against transistors, five code sets | 3 dB max | 0.84 dB | | | |
-| alias: 416 MHz at CMP_E against 4 MHz at bb (D1) | -60 dB max | -77.92 dB | -84.91 dB | -82.28 dB | -66.93 dB |
-| lo_skew: D2 against D3 at the LO ports, regressors running, worse chop state (R6) | 2 deg max | 0.73 deg | 0.59 deg | 0.81 deg | 0.55 deg |
-| phase sensitivity of the stage, relative, a code | printed | 0.127 deg | 0.186 deg | 0.139 deg | 0.107 deg |
-| gain sensitivity of the stage, a code | printed | 0.00243 dB | 0.00323 dB | 0.00265 dB | 0.00234 dB |
-| stage_time: whole-stage time of the run | 1.2 us max | 1.135 us | 1.135 us | 1.135 us | 1.135 us |
+| irr_typ, irr_corners and irr_cal_codes: IRR at the calibration's codes, 0.1 ns step | 45 dB (tt), 40 dB min; 50 dB min | 50.37 dB | 55.88 dB | 53.89 dB | 51.17 dB |
+| IRR at the same codes on the model | printed | 60.46 dB | 62.42 dB | 61.63 dB | 62.65 dB |
+| codes (phase, gain, offset), the model's second calibration | | 1061, 784, 960 | 1050, 818, 1120 | 1058, 787, 967 | 1069, 753, 1000 |
+| codes of the model's first calibration (phase, gain) | | 1065, 765 | 1053, 796 | 1062, 787 | 1072, 753 |
+| model's code error at those codes (phase, gain) | printed | 2.63, -15.91 LSB | 0.95, -7.16 LSB | 0.38, 14.89 LSB | 2.64, -16.40 LSB |
+| IRR before calibration, mid codes | printed | 25.91 dB | | | |
+| IRR with DAC_P one LSB up and down (D8) | printed | 49.13 and 44.80 dB | | | |
+| model_agree: model against transistors, five code sets | 3 dB max | 0.98 dB | | | |
+| alias: 416 MHz at CMP_E against 4 MHz at bb (D1) | -60 dB max | -68.28 dB | -69.02 dB | -68.39 dB | -65.29 dB |
+| lo_skew: D2 against D3 at the LO ports, regressors running, worse chop state (R6) | 2 deg max | 0.72 deg | 0.56 deg | 0.79 deg | 0.54 deg |
+| regressor_offset_ratio: weaker regressor over its offset, far end of the bracket (D5) | 3 min | 7.52 | 7.27 | 6.64 | 12.42 |
+| phase sensitivity, the model's law at the codes, a code | printed | 0.155 deg | 0.213 deg | 0.168 deg | 0.130 deg |
+| gain sensitivity, the model's law at the codes, a code | printed | 0.00266 dB | 0.00336 dB | 0.00242 dB | 0.00231 dB |
+| stage_time: whole-stage time of the run | 1.2 us max | 1.129 us | 1.129 us | 1.129 us | 1.129 us |
 
-IRR figures near 50 dB and above carry a few dB of numerical error
-(section 2, the reference runs), and one phase code moves the phase by 0.13
-to 0.19 degree, so a reading between 49 and 58 dB at the nominal runs says
-as much about the last LSB as about the stage. The commit before (73f0a39,
-codes from a linear solve and one Newton step) read 70.98, 58.04, 57.17 and
-57.00 dB at codes within one phase code and 17 gain codes of these. The
-rows' margins do not rest on either.
+The model's code error is a step on the transistors' residual at the held
+codes, in LSB of the model's law: where the model's zero-image point lies
+from the transistors'. Its gain part reaches 16 codes at tt and ff, about
+0.04 dB, which is what holds irr_cal_codes to 50.4 dB at tt against the
+model's 60.5 dB. The model reads its law from lever arms of 64 phase and
+512 gain codes and one window at the first codes; a third window at the
+final codes would move the law once more, and was not tried (it would take
+the stage run to about 1.19 us against the 1.2 us of stage_time). IRR figures near 50 dB and
+above also carry a few dB of numerical error (section 2, the reference
+runs), and one phase code moves the phase by 0.13 to 0.21 degree, so the
+nominal figures say as much about the last LSB as about the stage.
 
-Each corner also runs three fixed-seed mismatch samples. The table below
-gives the IRR of each (row irr_mismatch, 40 dB min).
+Each corner also runs three fixed-seed mismatch samples at a 0.2 ns step.
+The table below gives the IRR of each (row irr_mismatch, 40 dB min) and the
+regressor ratio (row regressor_offset_ratio, 3 min).
 
-| Corner | Samples 1, 2, 3 |
-|---|---|
-| tt | 46.40, 48.86, 55.17 dB |
-| ss | 48.58, 49.03, 46.44 dB |
-| ss_hot | 46.93, 46.88, 61.05 dB |
-| ff | 46.61, 52.77, 49.93 dB |
+| Corner | IRR, samples 1, 2, 3 | regressor ratio, samples 1, 2, 3 | lo_skew, samples 1, 2, 3 |
+|---|---|---|---|
+| tt | 46.51, 53.29, 59.36 dB | 0.93, 5.66, 1.89 | 0.19, 0.24, 2.09 deg |
+| ss | 43.80, 52.44, 48.71 dB | 0.89, 1.55, 3.31 | 0.15, 0.57, 2.17 deg |
+| ss_hot | 45.61, 52.86, 47.86 dB | 0.76, 1.46, 2.00 | 0.21, 0.34, 2.23 deg |
+| ff | 57.51, 50.27, 48.65 dB | 1.12, 5.00, 2.22 | 0.37, 0.24, 1.86 deg |
 
-same_draw (a second process of the same text gives the same bb offset at its
-operating point) reads 0 uV in all twelve samples, and every sample keeps
-alias at -66.95 dB or lower. lo_skew is read by the calibration-mode bench
-at each corner's nominal run, with the regressor mixers running, over 41 LO
-cycles on each side of the chop toggle; the two sides agree within 0.01
-degree. The stage reads no lo_skew: in its held IRR window the regressor
-mixers are powered down, so D3's phase there does not describe the
-calibration (the first reading, 4.04 degrees at ss_hot in the CI run of
-b0f2745, was taken there). Under mismatch the residual where the model's
-first calibration lands is 67 to 346 uV, against 124 to 225 uV at the
-nominal runs.
+Samples 1 at every corner, 2 at ss and ss_hot, and 3 at tt and ff (the
+runs again on c80e617) left at least one regressor comparator's bracket
+open, and the ratios there are taken at the value that the model takes,
+which is not a bound of the offset (doc/failures.rst); sample 3 at ss and
+ss_hot closed both brackets and read CMP_X1's offset at -6.40 and -9.17 mV.
+regressor_offset_ratio is unmet at nine of the twelve samples and stands in
+signoff/pending. irr_mismatch holds at every sample, and so do same_draw
+(0 uV) and alias (-65.45 dB or lower). lo_skew is a row of the nominal
+runs; under mismatch the third sample reads up to 2.23 deg (ss_hot).
 
-The stage's sensitivities are the slopes of the model's law in physical
-units: the phase and size of rho against code, from the lever arms and the
-secant update at the first codes. The chord figures come from the residual
-phasors at the lever arms, with one path's amplitude from a window in which
-only the I input carries the tone. The phase slopes agree with the phase
-bench's mixer_step_deg within 11 %. The secant's gain slopes read 7 to 14 %
-above the gain bench's (most at ss and ss_hot): the secant is the local slope
-near the calibrated codes, 210 to 280 codes below mid, while the gain bench
-gives an average over 1024 codes, and the two were not compared at the same
-codes. The phase
+The phase sensitivity of the model's law at the calibrated codes reads 13 to
+18 % above the phase bench's mixer_step_deg (0.134, 0.188, 0.142 and
+0.115 degree a code at tt, ss, ss_hot and ff), and the gain sensitivity 3 to
+18 % above the gain bench's average over 1024 codes (0.00227, 0.00285,
+0.00232 and 0.00225 dB): the law's slope at the codes carries the curvature
+that the window at the first codes adds, while the benches give chords about
+mid code, and the two were not compared at the same codes. The phase
 bench's step_deg reads the LO fundamental at the mixer's port, which moves
 about half as far a code (0.076 deg at tt) as the mixer's own phase, because
 the quad commutes near the LO's zero crossings and those move about three
 times as far as the fundamental when the mix of fast and slow paths changes.
-The phase bench therefore also prints mixer_step_deg, the phase of the
-mixer's output at bb, which is the figure the stage's sensitivity is
-compared with.
 
-| Sensitivity | Source | tt | ss | ss_hot | ff |
-|---|---|---|---|---|---|
-| phase, deg a code | stage, the model's law after the secant update | 0.127 | 0.186 | 0.139 | 0.107 |
-| phase, deg a code | stage, chord of the lever arms | 0.138 | 0.208 | 0.152 | 0.117 |
-| phase, deg a code | phase bench, mixer_step_deg | 0.134 | 0.188 | 0.142 | 0.115 |
-| phase, deg a code | phase bench, step_deg (LO fundamental) | 0.076 | 0.095 | 0.087 | 0.065 |
-| gain, dB a code | stage, the model's law after the secant update | 0.00243 | 0.00323 | 0.00265 | 0.00234 |
-| gain, dB a code | stage, chord of the 512-code lever arm | 0.00226 | 0.00282 | 0.00232 | 0.00222 |
-| gain, dB a code | gain bench, trim_down_db over 1024 codes | 0.00227 | 0.00285 | 0.00232 | 0.00225 |
-
-In calmode the engine calibrates on the pilot from mid codes. Over six
-clocks, with the chop toggling at the fourth, the codes moved at tt as
-follows: phase 1024, 1024, 1024, 1016, 1008, 1016; gain 1024, 1024, 1024,
-1016, 1008, 1000; offset 1024, 1024, 1024, 1016, 1008, 1016. The first two
-clocks load the preset and fill the sign registers. Six clocks are too few
-to show the update polarities; the model's calibration with the regressors
-read from the transistors (cal) and the hold run below show them. Supply
-power in calibration mode reads 10.03 mW at tt (8.81 mW at ss, 8.95 mW at
-ss_hot and 11.14 mW at ff).
+In calmode the engine calibrates on the pilot from mid codes, at tt only
+since lo_skew is read by the stage. Over six clocks, with the chop toggling
+at the fourth, the codes moved as follows: phase 1024, 1024, 1024, 1016,
+1024, 1032; gain 1024, 1024, 1024, 1016, 1024, 1016; offset 1024, 1024,
+1024, 1016, 1024, 1032. The first two clocks load the preset and fill the
+sign registers. Six clocks are too few to show the update polarities; the
+model's calibration with the regressors read from the transistors (cal)
+shows them. Supply power in calibration mode reads 10.03 mW at tt.
 
 The block figures below come from the phase, gain, dac and calmode benches
 of the same CI run, unless the last column names another run.
@@ -152,8 +146,8 @@ of the same CI run, unless the last column names another run.
 | lms_bench and lms_reset | 0 | 0 failures, 0 unknown outputs | | | | lms |
 | flow_setup, flow_hold: worst slack over slow and fast, 5 % derate | 0 ns min | setup 96.59 ns, hold 0.099 ns | | | | flow, `make flow` |
 | flow_route: violations after detailed route | 0 max | 0 | | | | flow, `make flow` |
-| strongarm trim range for 0.2 V of control | | 21 mV | 47 mV | | 20 mV | block run |
-| strongarm offset, five seeds | | 3.5 mV rms | | | | block run |
+| strongarm trim range for 0.2 V of control | | 21 mV | 47 mV | | 20 mV | block run, before the reset switches |
+| comparator_offset: StrongARM input offset, sigma of 30 mismatch samples | 3.5 mV max | 3.33 mV | | | | comparator |
 
 At b9275f5 the regressor mixer's LO replica ran 13 % low at ss and ss_hot,
 after its quad went to a quarter of the ifmix quad for R6. Commit f3ab1ca
@@ -182,116 +176,134 @@ picture is `doc/vdelay_layout.png`.
 model/kolweave.va is the stage at the second IF in Verilog-A (OpenVAF). Its
 inputs are the complex envelopes of the two first-IF paths and the three
 codes. It forms rho, the Q path's complex gain over the I path's with the
-first-IF error included, whose angle and size in dB are linear in the phase
-and gain codes about the codes where they were read, and gives y, the three
-comparator inputs after the antialias pole (with the pilot's aliased sum
-product on the error) and the IRR of the two-path sum, |1 + rho| over
-|1 - rho|. benches/model_loop.sp runs it on the pilot with three clocked
-XSPICE comparators and the engine in d_cosim for the whole calibration
-(6000 clocks, 1.25 ms). The engine's view there (rtl/sslms_codes.spice,
-generated beside rtl/sslms_logic.spice) bridges only the code readback,
-chop, enable and cal_done: the 90 DAC select bridges took three quarters of
-the run, which now takes about 20 s on one thread.
+first-IF error included, whose angle and size in dB are quadratic in the
+phase and gain codes about mid code, and gives y, the three comparator
+inputs and the IRR of the two-path sum, |1 + rho| over |1 - rho|. CMP_E's
+input is the I path's gain at the pilot times the antialias response there,
+with the pilot's aliased sum product, CMP_E's offset and DAC_O's trim step.
+MX1 and MX2 have a complex gain in each chop state and a part of their
+offset that moves with the chop. benches/model_loop.sp runs the model on a
+20 mV pilot with three clocked XSPICE comparators and the engine in d_cosim
+for the whole calibration (6000 clocks, 1.25 ms). The engine's view there
+(rtl/sslms_codes.spice, generated beside rtl/sslms_logic.spice) bridges only
+the code readback, chop, enable and cal_done, and a calibration takes about
+25 s on one thread.
 
-The model's parameters come from the stage's own characterisation windows in
-the top-level netlist, at the corner and seed of the bench that uses them:
-rho from the I path alone and the residual at mid codes, its four slopes
-from the two lever arms, the path gain, and the aliased sum product at
-CMP_E's input (450 MHz of the 245 MHz characterisation tone, taken to
-416.1 MHz through bbload's pole and the two antialias sections; the path is
-read at 40 MHz, where bbload's pole puts it about 4 dB low, so the ratio
-reads high). The comparator offsets (3.5 mV) and CMP_E's trim step (21 uV a
-code, from the comparator's block runs at tt) are hand-set
-(signoff/pending: trim_characterisation, regressor_offset_ratio).
+Every model parameter comes from the transistors in the same run, at the
+corner and seed of the bench that uses it, and each run prints each
+parameter with its source. scripts/codes.tcl holds the procedure that the
+cal and stage benches both run on the same deck, so at a nominal corner both
+find the same codes. Its steps, with their times, are in the datasheet under
+"Codes for the transistor runs":
 
-- The cal bench (`make cal CORNER=ss`) runs the characterisation windows
-  (0.555 us of the whole stage) with the engine's sequencer on from a first
-  clock at 27 ns, so the regressor mixers and comparators run, and the chop
-  toggling between the mid-code window and the gain lever. It reads MX1 and
-  MX2 at their comparator inputs at 40 MHz in both chop states, as complex
-  gains over the I path at CMP_E's input (both after identical antialias
-  cells), with their DC there as the regmix offsets, and passes them to the
-  model. It then runs the model's calibration and prints irr_before_db,
-  irr_after_db, converge_ms, the codes and the regressor gains (rows
-  irr_cal, irr_cal_stretch and converge_stretch). The stage bench's model
-  keeps hand-set regressor gains, because its held windows have the
-  regressor mixers powered down (chop_gain_characterisation in
-  signoff/pending); they set the direction of the model's steps, not its
-  zero-image point.
-- The stage bench calibrates the model from the law at mid codes, holds the
-  model's codes on the transistors for one window, moves the law there
-  (Broyden's update of its slopes along the move) and calibrates the model
-  again. The IRR rows hold the codes of that second calibration, at the same
-  corner and seed. At tt a process beside the main run holds the calibrated
-  codes with DAC_P moved 32 LSB each way and DAC_G 300 LSB each way, one
-  500 ns IRR window a set, and the model reads its own IRR at the same codes
-  (row model_agree, together with the mid-code run).
+- a pilot window with the 211.1 MHz pilot on the I input alone, which gives
+  the I path's gain and the antialias response at the pilot;
+- the 246 MHz characterisation tone on the I input, then on both inputs at
+  mid codes and at two lever arms (+64 phase codes, -512 gain codes), which
+  give rho and its slopes, and DAC_O's step at the trim gates;
+- a burst of 15 comparator decisions 8 ns apart on an image-type tone at the
+  pilot's frequency, with DAC_O moved between decisions, which brackets
+  each comparator's offset, CMP_E's trim step and the regressors' gains at
+  the pilot in one chop state;
+- a window at the codes of a first model calibration, in the other chop
+  state, which adds a curvature to the law in each code and the regressors'
+  gains in that state.
+
+The model then calibrates again from mid codes over the whole 6000 clocks,
+and the codes of that second calibration are the ones that the cal bench
+reports and the stage holds.
+
+- The cal bench (`make cal CORNER=ss`) runs the procedure and prints
+  irr_before_db, irr_after_db, converge_ms and the codes (rows irr_cal,
+  irr_cal_stretch and converge_stretch), the comparators' offsets with their
+  brackets, CMP_E's trim step and the regressor amplitudes.
+- The stage bench runs the same procedure and then holds the codes of the
+  second calibration on the transistors in normal mode for the IRR window
+  (rows irr_typ, irr_corners and irr_mismatch). At the nominal corners it
+  also prints the IRR there as irr_cal_codes (50 dB min), the model's own
+  IRR at the same codes and the model's code error there, and at every corner
+  and sample the regressor amplitude over the comparator's and the mixer's
+  offset (row regressor_offset_ratio, at least 3) and D2 against D3 at the
+  LO ports with the regressors running (row lo_skew). At tt a process beside
+  the main run holds the codes with DAC_P moved 32 LSB each way and DAC_G
+  300 LSB each way (row model_agree, with the mid-code run).
 - A planted fault (tests/faults/antialias_removed.patch) feeds CMP_E through
   its coupling capacitors alone, and CI runs cal under it at every corner.
 - `make offsets` runs the model's calibration at ss_hot with both regressor
-  comparators given an offset of 0.5 to 1.5 times the regressor amplitude at
-  their inputs (D5). The amplitude is the model's own (18.4 mV with its
-  hand-set regressor gains), so the result is a ratio.
-- `make trip` runs the cal bench's windows at tt, stops the tones, and
-  finds CMP_E's trip code against DAC_O twice by a binary search of 12
-  decisions, each code loaded at one clock edge and decided at the next:
-  first 30 ns later on a fast characterisation clock, then 200 ns later as
-  at 5 MHz (row trip_delta in scripts/records.toml, at most 1 code).
+  comparators given an offset of 0.5 to 3 times the regressor amplitude at
+  their inputs (D5), with the model's other parameters from the same run.
+- `make trip` runs the procedure's deck at tt up to the burst, stops the
+  tones and finds CMP_E's trip code against DAC_O by a binary search,
+  first with 8 ns from load to decision and 5 ns pulses as in the burst,
+  then with 200 ns and 100 ns pulses as at 5 MHz (row trip_delta in
+  scripts/records.toml, at most 1 code).
+- `make reset_time` repeats the fast search with 12, 30 and 200 ns of reset
+  at a 0.2 ns step, and with 30 and 200 ns at 0.05 ns.
 - `make hold` holds the model's codes at tt on the transistors in
   calibration for 128 clocks at the final step of one count (D1).
 - `make loop` runs the calibration alone on the model's hand-set typical
   figures (0.138 degree and 0.0023 dB a code).
 
-The cal bench at each corner gave the figures below in the clean-clone CI
-run of commit b39dc4a. The regressor gains are complex ratios to the I
-path at CMP_E's input, times the path gain, and the chop ratio is the real
-part of chop high over chop low.
+The cal bench at each corner gave the figures below in the same CI run. The
+comparator offsets are the centres of the brackets that the burst's
+decisions leave, and the regressor amplitude is the model's, at the
+comparators with the 20 mV pilot, weaker regressor, chop low.
 
 | Figure | tt | ss | ss_hot | ff |
 |---|---|---|---|---|
-| irr_cal: IRR after calibration (50 dB min, 57 dB stretch) | 62.71 dB | 57.50 dB | 59.43 dB | 59.83 dB |
-| IRR before calibration, mid codes | 25.55 dB | 25.64 dB | 25.77 dB | 25.28 dB |
-| converge_stretch: every code within 2 LSB (1.2 ms stretch) | 1.157 ms | 0.511 ms | 0.849 ms | 0.491 ms |
-| codes (phase, gain) | 1065, 765 | 1052, 798 | 1063, 776 | 1073, 743 |
-| MX1 gain, chop low | 1.21 at 109.1 deg | 1.49 at 117.9 deg | 1.11 at 118.1 deg | 1.34 at 105.1 deg |
-| MX2 gain, chop low | 1.26 at 106.2 deg | 1.51 at 109.4 deg | 1.17 at 108.1 deg | 1.37 at 103.4 deg |
-| chop ratio, MX1 and MX2 | -0.955, -1.056 | -0.899, -1.078 | -0.927, -1.084 | -0.960, -1.031 |
-| regressor amplitude at the comparators (model, pilot) | 11.15 mV | 13.75 mV | 10.22 mV | 12.39 mV |
-| alias ratio, sum product at CMP_E over the path | -59.48 dB | -61.85 dB | -60.23 dB | -56.16 dB |
+| irr_cal: IRR after calibration (50 dB min, 57 dB stretch) | 60.46 dB | 62.42 dB | 61.63 dB | 62.65 dB |
+| IRR before calibration, mid codes | 25.48 dB | 25.43 dB | 25.37 dB | 25.44 dB |
+| converge_stretch: every code within 2 LSB (1.2 ms stretch) | 0.536 ms | 0.458 ms | 0.495 ms | 0.486 ms |
+| codes (phase, gain, offset) | 1061, 784, 960 | 1050, 818, 1120 | 1058, 787, 967 | 1069, 753, 1000 |
+| CMP_E offset and trim step | 2.15 mV, 33.4 uV | -2.65 mV, 27.6 uV | 2.04 mV, 36.1 uV | 0.46 mV, 18.3 uV |
+| CMP_X1 and CMP_X2 offsets (bracket widths) | 0.56 (3.69), -0.07 (2.82) mV | 1.12 (3.08), 0.60 (3.38) mV | 0.66 (3.10), -0.17 (2.55) mV | 0.22 (2.85), 0.09 (3.04) mV |
+| regressor amplitude at the comparators (model, pilot) | 26.59 mV | 28.77 mV | 22.70 mV | 30.13 mV |
 
-IRR after calibration on the model is set by the alias ratio (an upper
-estimate, see above) and by the loop's last LSB, not by the model's law.
-The gain code at tt keeps moving by more than 2 LSB until 1.157 ms, so the
-convergence time there lies just inside the stretch; the phase and offset
-codes settle from 0.41 ms. Under the planted antialias fault the same run
-read an alias ratio of -9.7 to -11.7 dB and IRR after calibration of 16.88,
-14.22, 16.47 and 22.03 dB at tt, ss, ss_hot and ff, so irr_cal failed at
-every corner.
+The gain code settles last at every corner, and every code is within 2 LSB
+from 0.46 to 0.54 ms. The trim step is poorly determined by 15 decisions:
+the burst's bracket leaves it a spread as wide as the step itself (14 to
+35 uV on steps of 18 to 36 uV, trim_step_spread_uv in each run's log), and CMP_E's trip code from the burst (960 at tt) lies 14
+codes below the slow search of `make trip` (974). The offset code lands
+where the model's CMP_E offset puts it, so the offset code that the stage
+holds is the model's and not the transistors'; the IRR rows do not depend on
+it. Under the planted antialias fault the same run read IRR after
+calibration of 21.26 dB at tt and 22.50 dB at ss, so irr_cal failed there;
+its runs at ss_hot and ff had not ended when this was written.
 
 The recorded runs gave the figures below. Each names the commit whose
-scripts it ran; the circuits are the same in all of them.
+scripts and circuits it ran, or the working tree that became it.
 
 | Run | Figure |
 |---|---|
-| `make offsets`, ss_hot (commit 5a80040) | regressor amplitude 10.20 mV at the comparators; IRR after calibration 66.21, 58.81, 70.89, 64.21 and 64.21 dB with offsets of 0.5 to 0.9 amplitudes, 15.83 dB at 1.0, and 11.09 to 18.87 dB from 1.1 to 1.5, where the codes ran off (blind_ratio 1.0) |
-| `make hold`, tt (commit 0c5f548, the cal characterisation before the regressors were read) | model codes 1066, 756; over 128 clocks on the transistors at one count a clock the phase code stayed within 1064 to 1067, the gain code within 755 to 757 and the offset code within 1022 to 1024, so every code stayed within 2 LSB (row hold_drift, 2 LSB); 26.4 us of the whole stage, 52.5 minutes |
-| `make trip`, tt (commit b6638f8) | trip code 1089 on the fast clock (30 ns from load to decision) against 1141 at 5 MHz, 52 codes apart (row trip_delta missed); with 12 ns from load to decision the fast search had read 990 against 1139 |
+| `make offsets`, ss_hot (working tree of 7288345, sweep to 1.5 amplitudes) | regressor amplitude 22.70 mV; IRR after calibration 61.63 dB with no offset, and 60.07 to 69.32 dB with offsets of 0.5 to 1.5 amplitudes, codes 1058 to 1059 and 784 to 787; no offset up to 1.5 took IRR below 50 dB, so row blind_ratio had no value |
+| `make trip`, tt (working tree of 7288345) | trip code 987 with 8 ns from load to decision and 5 ns pulses, against 974 with 200 ns and 100 ns pulses, 13 codes apart (row trip_delta missed, in signoff/pending) |
+| `make reset_time`, tt (working tree of 7288345, reset switches, latch before it was made low-Vt) | at a 0.2 ns step 1049, 968 and 1057 for 12, 30 and 200 ns of reset; at 0.05 ns 971 and 968 for 30 and 200 ns (the comparator before the reset switches read 1041, about 960 and 1028 at 0.2 ns) |
+| comparator bench, tt, 30 mismatch samples (CI run of c23885a) | input offset sigma 3.33 mV (row comparator_offset, 3.5 mV max) |
+| `make hold`, tt (commit 0c5f548, before the shared procedure) | model codes 1066, 756; over 128 clocks on the transistors at one count a clock the phase code stayed within 1064 to 1067, the gain code within 755 to 757 and the offset code within 1022 to 1024 (row hold_drift, 2 LSB); 26.4 us of the whole stage, 52.5 minutes. Not run again since the procedure and the comparator changed |
 | `make loop` (commit 0c5f548) | IRR 24.39 dB at mid codes, 76.84 dB after, codes 1064, 749, 858, every code within 2 LSB from 0.592 ms |
 
-The hold run shows the transistors' own loop, started at the model's codes
-with its final step, keeping them: the phase code spends most clocks at
-1065 and 1066, one or two codes above the 1063 at which the stage bench's
-second model calibration lands. Its offset code was held at mid rather
-than at the model's, because the model's comparator offsets are hand-set.
+The offsets run says less about D5 than it reads. The regressors' gains
+differ between the chop states (MX1 36.4 mV chop low against 21.0 mV chop
+high, MX2 22.7 against 28.0 mV, that run's parameters with the 20 mV
+pilot), so at 1.5 amplitudes CMP_X1 still sees crossings in chop low, while
+CMP_X2's input stayed between 11 and 57 mV, never crossing zero. A probe of
+the same model with CMP_X2's offset at 1 V still reached 66.95 dB with gain
+code 785, while both offsets at 1 V ran the codes to 926 and 926
+(12.55 dB). The model's gain code therefore converges with its own
+regressor comparator stuck; how the gradient reaches it then (through the
+phase loop, or through the error's correlation with the chop) was not
+isolated. The sweep now runs to 3 amplitudes, and was not run again after
+that change. Row regressor_offset_ratio judges the transistors' offsets
+against the regressor amplitude directly.
 
-The trip run shows that CMP_E's decision depends on how long the comparator
-was reset before it: a decision 12 ns after the last one needed 149 codes
-less trim than one 200 ns after it (990 against 1139, about 3.1 mV at the
-input at 21 uV a code), and at 30 ns still 52 codes (1.1 mV) less. A
-characterisation clock fast enough for CI therefore does not give the
-5 MHz trip point, and the model keeps its hand-set offsets. The cause in
-the comparator (its integration nodes are equalised but not reset between
-decisions) was not examined further and the comparator was not changed.
+The trip runs show that the reset switches removed most of the decision's
+dependence on the one before it (52 codes at 30 ns before them), and that
+at a 0.2 ns step the latch's regeneration is not resolved: the spread of
+the 0.2 ns runs (968 to 1057) closes to 3 codes at 0.05 ns, and the
+procedure's clock now carries a point every 50 ps over each rising edge.
+The 13 codes that stay in `make trip` come from the last decision's
+kickback held by the antialias output section (doc/failures.rst), outside
+the comparator, and the burst's CMP_E figures carry that error.
 
 ### Crossed corners
 
@@ -299,7 +311,7 @@ The phase, gain, dac and calmode benches also run once at eight crossed
 corners inside the specification's supply and temperature ranges, outside CI
 (`make crossed`), with the delay core drawn and extracted and every other
 block as its schematic. calmode, the whole stage calibrating, is the shortest
-bench of the blocks that have none of their own (strongarm, regmix,
+bench of the blocks that have none of their own (regmix,
 antialias, bias, ifin, bbload). The section below is written by
 scripts/crossed.tcl; the run that made it is named after it.
 
@@ -363,32 +375,35 @@ the whole stage without failure at all eight.
 
 ## 2. Simulation time
 
-The stage holds 1057 MOSFETs against a budget of 1200, of which the three
+The stage holds 1063 MOSFETs against a budget of 1200, of which the three
 DACs take 759. One ngspice process runs each stage sample: ngspice's command
 pipe stops the transient at the end of each window, the bench reads the
 window's measures, runs the model's calibration where it needs codes,
-alters the preset sources and resumes, so the characterisation, the check
+alters the preset sources and resumes, so the characterisation, the window
 at the model's first codes and the IRR window share one operating point and
 one draw. Each run sets `xtrtol=7` and reltol 1e-3, with a maximum step of
-0.2 ns. The two model calibrations of a stage run take about 20 s each on
-one thread and no whole-stage time.
+0.1 ns at the nominal corners and 0.2 ns under mismatch, and the clock's
+source carries a point every 50 ps over each rising edge. The two model
+calibrations of a run take about 25 s each on one thread and no whole-stage
+time.
 
-A stage run simulates 1.135 us of the whole stage: 50 ns with the tone on
-the I input alone, three characterisation windows of 100 ns, one window at
-the model's first codes, and a 500 ns IRR window after 50 ns. At tt without
-a seed more runs add 4.06 us: DAC_P one LSB up and down in the same
-process, the mid-code run beside it, and the four model_agree code sets in
-a process of their own. The table below counts the whole-stage microseconds
-of CI against the plan's budget of 25, which CI now exceeds.
+A stage run simulates 1.129 us of the whole stage: the 589 ns of the
+procedure (its steps are in the datasheet under "Codes for the transistor
+runs") and a 500 ns IRR window 40 ns after the final codes. At tt without a
+seed more runs add 4.18 us: DAC_P one LSB up and down in the same process,
+the mid-code run beside it, and the four model_agree code sets in a process
+of their own. A cal run simulates the procedure's first 0.583 us. The table
+below counts the whole-stage microseconds of CI against the plan's budget of
+25, which CI exceeds.
 
 | Bench | Runs | Whole-stage us |
 |---|---|---|
-| stage | 4 corners and 12 samples | 18.2 |
-| stage, extra runs at tt | 1 | 4.1 |
-| calmode (lo_skew at every corner) | 4 | 5.0 |
-| cal | 4 | 2.2 |
-| cal under the planted antialias fault | 4 | 2.2 |
-| total | | 31.7 |
+| stage | 4 corners and 12 samples | 18.1 |
+| stage, extra runs at tt | 1 | 4.2 |
+| calmode (power_cal, tt) | 1 | 1.3 |
+| cal | 4 | 2.3 |
+| cal under the planted antialias fault | 4 | 2.3 |
+| total | | 28.2 |
 
 The stage bench at tt without samples was timed beside the first cut's
 (commit 5f67927), both started together on one machine with other runs
@@ -450,6 +465,17 @@ every point fell back to gmin stepping and it saved nothing, so the bench
 keeps one operating point a code.
 
 CI prints its own CPU time before its last line. The clean-clone `.ci/run`
+of commit c23885a (empty HOME, eight cores, with the eight crashed samples'
+reruns beside it for its last 13 minutes) took more than 49 minutes (it had not ended when this was
+written); its stage configuration ended `SIGNOFF FAIL` on the eight crashed
+samples (section 1), and `make datasheet` could not run, so the datasheet's
+generated tables still give the run of b6638f8. The sign-off of the stage
+configuration alone took 35.3 minutes before its planted faults: the
+procedure's nominal runs take a 0.1 ns step, and the cal bench, also under
+the planted antialias fault, runs the whole procedure. CI therefore misses
+its aim of 30 minutes, and ci_time stands in `signoff/pending`.
+
+Before it, the clean-clone `.ci/run`
 of commit b6638f8 (empty HOME, eight cores, nothing else running) took
 30.3 minutes and 146.7 core-minutes of CPU and ended "136 passed, 0 failed".
 Both configurations ended `SIGNOFF PASS`: the stage with all 26 rows of the
@@ -485,9 +511,11 @@ source.
 | `make core` | draws the delay core in Magic (`layout/vdelay.tcl`), then `signoff run signoff/vdelay.toml`: DRC, LVS, C-only extraction and the phase span of the extracted core |
 | `make reference CORNER=tt` | stage runs at the codes of `tests/cases/reference_codes.txt` with reltol 1e-5 (0.1 ns), the stage's own tolerances, and reltol 1e-4 at 0.2 ns and at 0.1 ns, at the corner and then at its samples |
 | `make window` | the stage at tt with a 1.0 us IRR window |
-| `make cal CORNER=ss` | the stage's characterisation windows at the corner, then the behavioural model calibrating with the engine over 6000 clocks: IRR before and after, the convergence time and the codes |
+| `make cal CORNER=ss` | the procedure of scripts/codes.tcl at the corner (characterisation, burst, the window at the first codes), then the behavioural model calibrating with the engine over 6000 clocks: IRR before and after, the convergence time, the codes and each model parameter with its source |
 | `make datasheet` | the characteristics tables of `doc/datasheet.rst` and its plots, from the last `signoff run` (`make check`), with gnuplot |
-| `make offsets` | the model's calibration at ss_hot with regressor comparator offsets of 0.5 to 1.5 regressor amplitudes (D5), about 6 minutes |
+| `make offsets` | the model's calibration at ss_hot with regressor comparator offsets of 0.5 to 3 regressor amplitudes (D5), about 20 minutes |
+| `make trip` | CMP_E's trip code by a binary search with 8 ns from load to decision against the same search at 5 MHz, at tt (row trip_delta), about 12 minutes |
+| `make reset_time` | the fast trip search with 12, 30 and 200 ns of reset at a 0.2 ns step and with 30 and 200 ns at 0.05 ns, at tt |
 | `make hold` | the model's codes at tt held on the transistors in calibration for 128 clocks (D1), about 45 minutes |
 | `make loop` | the behavioural model alone calibrating on its hand-set typical figures |
 | `make flow` | the engine through the kit's stock OpenROAD flow (sky130hd, slow and fast corners), printing the flow rows' figures |
@@ -515,7 +543,7 @@ which `.ci/run` installs or checks for.
 | `model/` | the behavioural model of the stage in Verilog-A |
 | `flow/` | the engine's OpenROAD flow: its configuration, SDC and the Tcl script that runs the kit's stock flow and prints its figures |
 | `benches/` | ngspice decks, the Icarus testbench and the bench sources |
-| `scripts/` | Tcl: the stage, cal, hold and offset benches and their pipe session, the model's parameters and runs, the solve, measurements, posts, the engine's co-simulation wrapper, the datasheet; the layout picture (Python, KLayout) |
+| `scripts/` | Tcl: the stage, cal and trip benches, the shared procedure (codes.tcl), the pipe session (run.tcl), the offset brackets (offset.tcl), the model's parameters and runs, measurements, posts, the engine's co-simulation wrapper, the datasheet; the layout picture (Python, KLayout) |
 | `signoff/` | the sign-off configurations, the locked limits and `pending` |
 | `tests/` | project tests (`tclsh tests/all.tcl`), planted faults, cases |
 | `doc/` | datasheet, design review and design failures |
