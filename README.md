@@ -267,8 +267,8 @@ codes below the slow search of `make trip` (974). The offset code lands
 where the model's CMP_E offset puts it, so the offset code that the stage
 holds is the model's and not the transistors'; the IRR rows do not depend on
 it. Under the planted antialias fault the same run read IRR after
-calibration of 21.26 dB at tt and 22.50 dB at ss, so irr_cal failed there;
-its runs at ss_hot and ff had not ended when this was written.
+calibration of 21.26, 22.50, 23.28 and 19.09 dB at tt, ss, ss_hot and ff,
+so irr_cal failed at every corner and the fault was caught.
 
 The recorded runs gave the figures below. Each names the commit whose
 scripts and circuits it ran, or the working tree that became it.
@@ -466,14 +466,17 @@ keeps one operating point a code.
 
 CI prints its own CPU time before its last line. The clean-clone `.ci/run`
 of commit c23885a (empty HOME, eight cores, with the eight crashed samples'
-reruns beside it for its last 13 minutes) took more than 49 minutes (it had not ended when this was
-written); its stage configuration ended `SIGNOFF FAIL` on the eight crashed
+reruns beside it for 13 minutes of it) took 58.3 minutes and 297.8 core-minutes of CPU and ended
+"189 passed, 2 failed" (the stage configuration's sign-off and the
+datasheet). All four planted faults of the stage configuration were caught
+and the drawn core's configuration ended `SIGNOFF PASS`; its stage configuration ended `SIGNOFF FAIL` on the eight crashed
 samples (section 1), and `make datasheet` could not run, so the datasheet's
 generated tables still give the run of b6638f8. The sign-off of the stage
 configuration alone took 35.3 minutes before its planted faults: the
 procedure's nominal runs take a 0.1 ns step, and the cal bench, also under
 the planted antialias fault, runs the whole procedure. CI therefore misses
-its aim of 30 minutes, and ci_time stands in `signoff/pending`.
+its aim of 30 minutes and its budget of 200 core-minutes, and ci_time stands
+in `signoff/pending`.
 
 Before it, the clean-clone `.ci/run`
 of commit b6638f8 (empty HOME, eight cores, nothing else running) took
