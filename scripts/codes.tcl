@@ -864,9 +864,7 @@ proc codes::report {result} {
 
     # the regressors' correction from 41 MHz to the pilot
     dict for {name value} [dict get $result correction] {
-        lassign $value real imaginary
-        puts [format "%s_correction = %.4f at %.2f deg" $name [expr {hypot($real, $imaginary)}] \
-            [expr {atan2($imaginary, $real) * 180 / acos(-1)}]]
+        puts [format "%s_correction = %.4f at %.2f deg" $name [magnitude $value] [angle $value]]
     }
 
     lassign [dict get $result lo_skew] mid first

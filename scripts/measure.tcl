@@ -86,6 +86,20 @@ proc measure::phasor {log name from to} {
     return [list [expr {2.0 * $cosine / $span}] [expr {-2.0 * $sine / $span}]]
 }
 
+# Antiderivatives at time of the products of 1, t - middle, cos and sin that
+# make measure::fit_phasor's Gram matrix.
+proc measure::fit_antiderivative {omega middle time} {
+    set angle [expr {$omega * $time}]
+    set shifted [expr {$time - $middle}]
+    return [list $time [expr {$shifted ** 2 / 2.0}] [expr {$shifted ** 3 / 3.0}] \
+        [expr {sin($angle) / $omega}] [expr {-cos($angle) / $omega}] \
+        [expr {$shifted * sin($angle) / $omega + cos($angle) / $omega ** 2}] \
+        [expr {-$shifted * cos($angle) / $omega + sin($angle) / $omega ** 2}] \
+        [expr {$time / 2.0 + sin(2.0 * $angle) / (4.0 * $omega)}] \
+        [expr {$time / 2.0 - sin(2.0 * $angle) / (4.0 * $omega)}] \
+        [expr {sin($angle) ** 2 / (2.0 * $omega)}]]
+}
+
 # Phasor of the tone in a least-squares fit of a straight line, cos and sin
 # over a window of any length (at least a third of a cycle), from
 # measure::fit's lines. The line takes up DC and a slow drift, such as an
@@ -101,18 +115,7 @@ proc measure::fit_phasor {log name frequency from to} {
     set sums [lmap part {level slope cos sin} {windowed $log ${name}_$part $from $to}]
 
     # Gram matrix of 1, t - middle, cos and sin over the window, in closed form
-    proc antiderivative {omega middle time} {
-        set angle [expr {$omega * $time}]
-        set shifted [expr {$time - $middle}]
-        return [list $time [expr {$shifted ** 2 / 2.0}] [expr {$shifted ** 3 / 3.0}] \
-            [expr {sin($angle) / $omega}] [expr {-cos($angle) / $omega}] \
-            [expr {$shifted * sin($angle) / $omega + cos($angle) / $omega ** 2}] \
-            [expr {-$shifted * cos($angle) / $omega + sin($angle) / $omega ** 2}] \
-            [expr {$time / 2.0 + sin(2.0 * $angle) / (4.0 * $omega)}] \
-            [expr {$time / 2.0 - sin(2.0 * $angle) / (4.0 * $omega)}] \
-            [expr {sin($angle) ** 2 / (2.0 * $omega)}]]
-    }
-    lassign [lmap high [antiderivative $omega $middle $stop] low [antiderivative $omega $middle $start] {
+    lassign [lmap high [fit_antiderivative $omega $middle $stop] low [fit_antiderivative $omega $middle $start] {
         expr {$high - $low}}] one line line2 cosine sine line_cosine line_sine cosine2 sine2 product
     set gram [list [list $one $line $cosine $sine] [list $line $line2 $line_cosine $line_sine] \
         [list $cosine $line_cosine $cosine2 $product] [list $sine $line_sine $product $sine2]]
