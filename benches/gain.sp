@@ -63,7 +63,7 @@ xifin_i     vdd 0 0 0 rf_i_p rf_i_n vcm_rf_i ifin
 xmix_q      vdd 0 rf_q_p rf_q_n lo_q_p lo_q_n dac_out dac_mid bb_p bb_n ib_mix_q ifmix
 xmix_i      vdd 0 rf_i_p rf_i_n 0 0 dac_mid dac_mid bb_p bb_n ib_mix_i ifmix
 xload       vdd 0 bb_p bb_n bbload
-xaa         vdd 0 bb_p bb_n e_p e_n vcm_aa_e antialias
+xaa         vdd 0 bb_p bb_n e_p e_n vcm_aa_e 0 antialias
 
 * ---------------------------------------------------------------- regressor mixer, enabled
 * loads ib_reg_2 and the Q input as in the stage

@@ -14,7 +14,7 @@ module lms_tb;
     logic        preset = 1'b0;
     logic [10:0] preset_phase = 11'd1024, preset_gain = 11'd1024, preset_offset = 11'd1024;
     logic        sign_error = 1'b0, sign_x1 = 1'b0, sign_x2 = 1'b0;
-    wire         chop, chop_b, enable, cal_done;
+    wire         chop, chop_b, enable, settle, cal_done;
     wire  [10:0] code_phase, code_gain, code_offset;
     wire  [14:0] select_phase, select_b_phase, select_gain, select_b_gain;
     wire  [14:0] select_offset, select_b_offset;
@@ -26,7 +26,7 @@ module lms_tb;
 
     always #100 clk = ~clk;
 
-    wire [126:0] outputs_after_reset = {chop, chop_b, enable, cal_done, code_phase, code_gain,
+    wire [127:0] outputs_after_reset = {chop, chop_b, enable, settle, cal_done, code_phase, code_gain,
         code_offset, select_phase, select_b_phase, select_gain, select_b_gain, select_offset,
         select_b_offset};
 
@@ -184,8 +184,8 @@ module lms_tb;
             $display("unknown after reset: %b", outputs_after_reset);
         check(code_phase === 11'd1024 && code_gain === 11'd1024 && code_offset === 11'd1024,
               "reset to mid codes");
-        check(enable === 1'b0 && cal_done === 1'b0 && chop === 1'b0 && chop_b === 1'b1,
-              "reset state of chop, enable and cal_done");
+        check(enable === 1'b0 && cal_done === 1'b0 && chop === 1'b0 && chop_b === 1'b1
+              && settle === 1'b1, "reset state of chop, enable, settle and cal_done");
 
         // ---------------------------------------------------------------- convergence from both sides
         converge(1400.3, 700.6, 1100.2, 11'd1024, 11'd1024, 11'd1024, met);
@@ -229,7 +229,8 @@ module lms_tb;
         constant_signs = 1;
         constant_agree = 1;
         calibrate = 1'b1;
-        repeat (4) @(negedge clk);
+        // enable, the three settle edges, then the first usable decision
+        repeat (7) @(negedge clk);
         begin
             integer moves_up, moves_down, holds, toggles;
             logic [13:0] previous;
@@ -300,6 +301,30 @@ module lms_tb;
         @(negedge clk);
         @(negedge clk);
         check(enable === 1'b0, "enable falls with calibrate");
+
+        // ---------------------------------------------------------------- antialias settle
+        // settle falls three edges after the edge that raises enable, the
+        // accumulators hold until the edge after the first decision taken
+        // with the coupling released, and settle rises again with enable low
+        do_reset();
+        constant_signs = 1;
+        constant_agree = 1;
+        calibrate = 1'b1;
+        @(negedge clk);
+        check(enable === 1'b1 && settle === 1'b1, "settle held as enable rises");
+        repeat (2) @(negedge clk);
+        check(settle === 1'b1, "settle held two edges after enable");
+        @(negedge clk);
+        check(settle === 1'b0, "settle falls at the third edge after enable");
+        check(dut.acc_phase === 14'd8192 && dut.acc_gain === 14'd8192, "no update while settling");
+        repeat (2) @(negedge clk);
+        check(dut.acc_phase === 14'd8192, "no update from a decision taken at the release");
+        repeat (2) @(negedge clk);
+        check(dut.acc_phase !== 14'd8192, "updates once the coupling is released");
+        calibrate = 1'b0;
+        repeat (2) @(negedge clk);
+        check(enable === 1'b0 && settle === 1'b1, "settle rises with enable low");
+        constant_signs = 0;
 
         // ---------------------------------------------------------------- unknown signs
         do_reset();

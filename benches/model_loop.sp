@@ -24,12 +24,12 @@ vlow       low 0 0
 * ---------------------------------------------------------------- pilot envelopes
 * 211.1 MHz against LO2 at 205 MHz is +6.1 MHz. The pilot is on the image
 * side in negative sequence, Q leading I, so S_Q = +j S_I. The model applies
-* the Q path's first-IF error itself, so both envelopes are 20 mV, the
+* the Q path's first-IF error itself, so both envelopes are 30 mV, the
 * pilot's peak at each first-IF input.
-vi_re      i_re 0 dc 0 sin(0 20m 6.1e6 0 0 90)
-vi_im      i_im 0 dc 0 sin(0 20m 6.1e6 0 0 0)
-vq_re      q_re 0 dc 0 sin(0 20m 6.1e6 0 0 180)
-vq_im      q_im 0 dc 0 sin(0 20m 6.1e6 0 0 90)
+vi_re      i_re 0 dc 0 sin(0 30m 6.1e6 0 0 90)
+vi_im      i_im 0 dc 0 sin(0 30m 6.1e6 0 0 0)
+vq_re      q_re 0 dc 0 sin(0 30m 6.1e6 0 0 180)
+vq_im      q_im 0 dc 0 sin(0 30m 6.1e6 0 0 90)
 
 * ---------------------------------------------------------------- stage
 nstage     i_re i_im q_re q_im phase_level gain_level offset_level chop y e r1 r2 irr kolweave_model
@@ -65,7 +65,7 @@ asign      [ d_sign_error d_sign_x1 d_sign_x2 ] [ sign_error sign_x1 sign_x2 ] s
 * ---------------------------------------------------------------- engine
 xlogic vdd vss clk reset_n calibrate low low low low low low low low low low low low low low low low
 + low low low low low low low low low low low low low low low low low low sign_error sign_x1 sign_x2
-+ chop chop_b enable cal_done code_phase10 code_phase9 code_phase8 code_phase7 code_phase6
++ chop chop_b enable settle cal_done code_phase10 code_phase9 code_phase8 code_phase7 code_phase6
 + code_phase5 code_phase4 code_phase3 code_phase2 code_phase1 code_phase0 code_gain10 code_gain9
 + code_gain8 code_gain7 code_gain6 code_gain5 code_gain4 code_gain3 code_gain2 code_gain1 code_gain0
 + code_offset10 code_offset9 code_offset8 code_offset7 code_offset6 code_offset5 code_offset4

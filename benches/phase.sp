@@ -68,7 +68,7 @@ xmix_i      vdd 0 rf_i_p rf_i_n lo_i_p lo_i_n dac_mid dac_mid bb_p bb_n ib_mix_i
 * string top as at gain code 2047.
 xmix_q      vdd 0 rf_q_p rf_q_n 0 0 dac_top dac_mid bb_p bb_n ib_mix_q ifmix
 xload       vdd 0 bb_p bb_n bbload
-xaa         vdd 0 bb_p bb_n e_p e_n vcm_aa_e antialias
+xaa         vdd 0 bb_p bb_n e_p e_n vcm_aa_e 0 antialias
 
 .control
 save v(lo_i_p) v(lo_i_n) v(lo2_i_p) v(lo2_i_n) v(bb_p) v(bb_n)

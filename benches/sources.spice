@@ -50,13 +50,14 @@ rq_n  tq_n if_q_n 50
 .ends image_tone
 
 * ------------------------------------------------------------------ calibration pilot
-* 211.1 MHz in negative sequence at twice the tones' level, 20 mV peak at
-* each input
+* 211.1 MHz in negative sequence at three times the tones' level, 30 mV
+* peak at each input, so that each regressor comparator sees at least three
+* times its offset on every mismatch sample (row regressor_offset_ratio)
 .subckt pilot_tone if_i_p if_i_n if_q_p if_q_n
-vi_p  ti_p 0 dc 0 sin(0 10m     211.1e6 0 0 90)
-vi_n  ti_n 0 dc 0 sin(0 10m     211.1e6 0 0 270)
-vq_p  tq_p 0 dc 0 sin(0 10.593m 211.1e6 0 0 185)
-vq_n  tq_n 0 dc 0 sin(0 10.593m 211.1e6 0 0 5)
+vi_p  ti_p 0 dc 0 sin(0 15m     211.1e6 0 0 90)
+vi_n  ti_n 0 dc 0 sin(0 15m     211.1e6 0 0 270)
+vq_p  tq_p 0 dc 0 sin(0 15.889m 211.1e6 0 0 185)
+vq_n  tq_n 0 dc 0 sin(0 15.889m 211.1e6 0 0 5)
 ri_p  ti_p if_i_p 50
 ri_n  ti_n if_i_n 50
 rq_p  tq_p if_q_p 50

@@ -34,9 +34,12 @@ xreg_1    vdd vss rf_i_p rf_i_n lo_x_p lo_x_n chop chop_b enable x1_p x1_n ib_re
 xreg_2    vdd vss rf_q_p rf_q_n lo_x_p lo_x_n chop chop_b enable x2_p x2_n ib_reg_2 regmix
 
 * ------------------------------------------------------------------ antialias and comparators
-xaa_e     vdd vss bb_p bb_n e_p e_n vcm_aa_e antialias
-xaa_1     vdd vss x1_p x1_n r1_p r1_n vcm_aa_1 antialias
-xaa_2     vdd vss x2_p x2_n r2_p r2_n vcm_aa_2 antialias
+* The engine's settle holds the regressor paths' coupling while the
+* regressor mixers power up. The IF mixers never power down, so the error
+* path's coupling is settled from the operating point and its hold is off.
+xaa_e     vdd vss bb_p bb_n e_p e_n vcm_aa_e vss antialias
+xaa_1     vdd vss x1_p x1_n r1_p r1_n vcm_aa_1 settle antialias
+xaa_2     vdd vss x2_p x2_n r2_p r2_n vcm_aa_2 settle antialias
 xcmp_e    vdd vss clk e_p e_n dac_offset dac_offset_mid enable sign_error strongarm
 xcmp_1    vdd vss clk r1_p r1_n dac_offset_mid dac_offset_mid enable sign_x1 strongarm
 xcmp_2    vdd vss clk r2_p r2_n dac_offset_mid dac_offset_mid enable sign_x2 strongarm
@@ -79,7 +82,7 @@ xlogic vdd vss clk reset_n calibrate preset preset_phase10 preset_phase9 preset_
 + preset_gain10 preset_gain9 preset_gain8 preset_gain7 preset_gain6 preset_gain5 preset_gain4
 + preset_gain3 preset_gain2 preset_gain1 preset_gain0 preset_offset10 preset_offset9 preset_offset8
 + preset_offset7 preset_offset6 preset_offset5 preset_offset4 preset_offset3 preset_offset2
-+ preset_offset1 preset_offset0 sign_error sign_x1 sign_x2 chop chop_b enable cal_done code_phase10
++ preset_offset1 preset_offset0 sign_error sign_x1 sign_x2 chop chop_b enable settle cal_done code_phase10
 + code_phase9 code_phase8 code_phase7 code_phase6 code_phase5 code_phase4 code_phase3 code_phase2
 + code_phase1 code_phase0 code_gain10 code_gain9 code_gain8 code_gain7 code_gain6 code_gain5
 + code_gain4 code_gain3 code_gain2 code_gain1 code_gain0 code_offset10 code_offset9 code_offset8

@@ -93,11 +93,12 @@ schematic block runs that made the first cut.
        matched to bbload
    * - antialias
      - 3
-     - 0
-     - 9.8 pF coupling to the comparator common mode, two RC sections
+     - 2
+     - 9.8 pF coupling to the comparator common mode, two RC sections, NMOS
+       start-up hold of the coupled nodes (off in the error path)
    * - strongarm
      - 3
-     - 26
+     - 28
      - PMOS-input StrongARM with a PMOS trim pair, NOR latch, enable gating
        the clock
    * - dac11
@@ -111,7 +112,7 @@ schematic block runs that made the first cut.
      - mirrors from the 20 uA iref pin with a cascoded feed, replica gate
        common mode, comparator common mode, 25 uA DAC strings
 
-The stage holds 1057 MOSFETs, of which the three DACs take 759.
+The stage holds 1069 MOSFETs, of which the three DACs take 759.
 
 Drawn delay core
 ----------------
@@ -782,10 +783,11 @@ The table below gives the ports of the engine.
      - 1 each
      - in
      - outputs of CMP_E, CMP_X1 and CMP_X2
-   * - chop, chop_b, enable, cal_done
+   * - chop, chop_b, enable, settle, cal_done
      - 1 each
      - out
-     - regressor LO polarity, power-down, status
+     - regressor LO polarity, power-down, hold of the regressor paths'
+       antialias coupling, status
    * - code_phase, code_gain, code_offset
      - 11 each
      - out
@@ -845,6 +847,20 @@ and the DAC selects are decoded from these without further state.
      - 1
      - 0
      - enable at the edge before
+   * - settle
+     - 1
+     - 1
+     - holds the regressor paths' antialias coupling at its common mode,
+       falls SETTLE_CLOCKS edges after enable rises, rises when enable is low
+   * - settle_count
+     - 2
+     - 0
+     - edges of enable while settle is high
+   * - settle_last
+     - 1
+     - 1
+     - settle at the edge before; a decision taken while it was high is not
+       used
    * - cal_done
      - 1
      - 0
@@ -898,6 +914,10 @@ table below.
    * - CHOP_START
      - 0
      - reset value of the chop window counter
+   * - SETTLE_CLOCKS
+     - 3
+     - edges after enable rises for which settle holds the regressor paths'
+       antialias coupling (600 ns at 5 MHz)
 
 The calmode bench builds the engine with CHOP_START at 13, which makes the
 chop toggle at the fourth clock of its short run. Note that the chop window
@@ -915,13 +935,18 @@ as follows:
 #. While reset_n is low, the three accumulators hold 8192, which sets each
    DAC to the mid code 1024, and enable and cal_done are low.
 #. With calibrate high after reset, enable rises at the next clock edge. It
-   powers up MX1 and MX2 and lets the three comparators clock.
+   powers up MX1 and MX2 and lets the three comparators clock. settle,
+   high from reset, holds both coupled nodes of the regressor paths'
+   antialias cells at their common mode while MX1 and MX2 power up, and
+   falls at the third edge after enable rises. Without it the mixers'
+   power-up step and start-up drift would decay through the coupling's
+   1 us time constant into the regressor comparators.
 #. At each edge the sign registers take the three comparator signs, each
    decided at the edge before, together with the chop value in force when
    they were decided. The engine undoes the regressors' chop with that value.
 #. The chop toggles every 16 clocks. The first clock after each toggle is
-   skipped, as are the first clock after enable rises, a clock with an
-   unknown sign and a clock with preset high.
+   skipped, as are the clocks until the first decision taken after settle
+   has fallen, a clock with an unknown sign and a clock with preset high.
 #. Each usable sample steps the three accumulators up or down by the sign
    products and the polarities (see Update polarities below). The step
    starts at 64 counts and halves every 512 clocks down to 1 count.

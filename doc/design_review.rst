@@ -444,9 +444,14 @@ to R25, with what covers each.
        against 3.5 mV rms of comparator offset, which is 2.6 sigma. On the
        model the loop is lost from one regressor amplitude of offset.
      - Blocks calibration under mismatch
-     - The pilot is raised to 20 mV peak at each input. The ratio of the
-       regressor amplitude to the comparator and regressor-mixer offsets is
-       judged at each corner and sample.
+     - The pilot is raised to 30 mV peak at each input: at 20 mV the row
+       missed at two of three samples at tt (2.98 at the worst), because
+       a ratio of 3 on every sample asks for an amplitude near nine sigma
+       of the comparator's offset, not five. The engine's settle output
+       holds the regressor paths' antialias coupling while the regressor
+       mixers power up, so the burst reads their comparators about zero
+       input. The ratio of the regressor amplitude to the comparator and
+       regressor-mixer offsets is judged at each corner and sample.
      - ``regressor_offset_ratio`` (at least 3) and ``make offsets`` at the
        new amplitude, with sigma from the comparator bench's 30 samples.
    * - R21
@@ -535,7 +540,7 @@ the table below keeps the five cases found, P6 to P10.
        the other two comparators would need two more DACs (1563 MOSFETs
        against 1200), and more regressor-mixer gain costs headroom.
      - Margin risk under mismatch
-     - The pilot is 20 mV peak at each input, and the offset sigma comes
+     - The pilot is 30 mV peak at each input, and the offset sigma comes
        from at least 30 comparator samples.
      - ``regressor_offset_ratio`` and ``comparator_offset``.
    * - P9

@@ -408,17 +408,34 @@ dac11
   there. With inputs that all sit on one side of zero that value is not a
   bound of the offset, so at those samples the regressor comparators'
   offsets in the model and row regressor_offset_ratio are not
-  characterised. Not fixed yet: the burst needs its regressor inputs
-  centred, or their DC read and removed, first.
+  characterised. Cause, found on the next tree: the mixers' own DC at the
+  same sample was under 1 mV (mx1_chop_dc), so the DC at the comparators
+  was the antialias coupling still decaying from the regressor mixers'
+  power-up, a 0.4 V common-mode step at the enable that mismatch in the
+  coupling turns partly differential, with the mixers' 350 ns start-up
+  drift on top. Fix: the engine has a settle output, high from reset until
+  the third edge after enable, and each regressor path's antialias cell an
+  NMOS hold from both coupled nodes to vcm on it (the error path's hold is
+  tied off, as the IF mixers never power down). With it every bracket
+  closed at tt and ss_hot and their three samples (stage runs with
+  --samples 3 on the working tree that became the next commit, 20 mV
+  pilot).
 - In the same run the third mismatch sample put
   CMP_X1's offset at -9.0 to -9.3 mV at tt, ss_hot and ff (-6.4 mV at ss),
   read by the characterisation burst, against regressor amplitudes of about
   21 mV at the comparators with the 20 mV pilot, so row
   regressor_offset_ratio (3 min, at the bracket's far end) read 2.0 at
   ss_hot. The comparator bench reads a sigma of 3.3 mV, so such a sample
-  lies near 3 sigma. Not fixed yet: a larger input pair in the regressor
-  comparators, a trim of their offsets, or a larger regressor amplitude
-  would each raise the ratio.
+  lies near 3 sigma. With the brackets closed (above) the row still missed
+  at two of the three tt samples, 2.98 at the worst, and read 3.10 at the
+  worst ss_hot sample (the same runs, 20 mV pilot): a ratio of 3 on every
+  sample needs an amplitude near nine sigma of the comparator's offset,
+  while the plan's five sigma leaves a ratio of 3 only to offsets within
+  1.7 sigma. Fix: the pilot, the plan's lever, is raised from 20 to 30 mV
+  peak at each input, which scales the regressor amplitude by 1.5 and
+  leaves the offsets as they are. A larger comparator input pair would
+  have raised the kickback that trip_delta already misses on, and a larger
+  regressor-mixer load the quad's headroom at ss.
 - The same samples read D2 against D3 at the LO ports at 2.09 deg (tt),
   2.17 deg (ss) and 2.23 deg (ss_hot), against the 2 deg that row lo_skew
   holds at the nominal runs, now that the stage prints lo_skew at every

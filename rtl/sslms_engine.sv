@@ -21,7 +21,13 @@ module sslms_engine #(
     parameter int FIRST_STEP_LOG = 6,
     // reset value of the chop window counter; a short transistor run sets it
     // near the end of a window to see both chop states
-    parameter int CHOP_START     = 0
+    parameter int CHOP_START     = 0,
+    // Clocks after enable for which the regressor paths' antialias coupling
+    // is held at its common mode: the regressor mixers' power-up step and
+    // their 350 ns start-up drift would otherwise decay through the
+    // coupling's 1 us time constant into the regressor comparators. Three
+    // clocks are 600 ns at 5 MHz.
+    parameter int SETTLE_CLOCKS  = 3
 ) (
     input  logic        clk,
     input  logic        reset_n,
@@ -36,6 +42,7 @@ module sslms_engine #(
     output logic        chop,
     output logic        chop_b,
     output logic        enable,
+    output logic        settle,
     output logic        cal_done,
     output logic [10:0] code_phase,
     output logic [10:0] code_gain,
@@ -58,18 +65,21 @@ module sslms_engine #(
     logic [2:0]  step_log;
     logic        chop_last, chop_before;
     logic        enable_last;
+    logic [1:0]  settle_count;
+    logic        settle_last;
     logic        error_q, x1_q, x2_q, chop_q, usable_q;
 
     // ------------------------------------------------------------------ sample qualification
     // The signs seen at an edge were decided at the edge before, so they are
-    // usable when the comparators were clocked then and the chop had not
-    // toggled at the edge before that. An unknown sign makes the condition
+    // usable when the comparators were clocked then, with the antialias
+    // coupling already released, and the chop had not toggled at the edge
+    // before that. An unknown sign makes the condition
     // unknown, which an if statement takes as false.
     logic sample_known, sample_usable;
     assign sample_known  = ((sign_error ^ sign_error) == 1'b0)
                         && ((sign_x1 ^ sign_x1) == 1'b0)
                         && ((sign_x2 ^ sign_x2) == 1'b0);
-    assign sample_usable = enable && enable_last && (chop_last == chop_before);
+    assign sample_usable = enable && enable_last && !settle_last && (chop_last == chop_before);
 
     // ------------------------------------------------------------------ sign products
     logic up_phase, up_gain, up_offset;
@@ -101,6 +111,9 @@ module sslms_engine #(
             chop_before <= 1'b0;
             enable      <= 1'b0;
             enable_last <= 1'b0;
+            settle       <= 1'b1;
+            settle_count <= '0;
+            settle_last  <= 1'b1;
             cal_done    <= 1'b0;
             error_q     <= 1'b0;
             x1_q        <= 1'b0;
@@ -112,6 +125,18 @@ module sslms_engine #(
             chop_last   <= chop;
             enable_last <= enable;
             enable      <= calibrate && !cal_done;
+            settle_last <= settle;
+
+            // the coupling is held from reset until SETTLE_CLOCKS edges after
+            // enable, and again whenever enable falls
+            if (!enable) begin
+                settle       <= 1'b1;
+                settle_count <= '0;
+            end else if (settle) begin
+                settle_count <= settle_count + 2'd1;
+                if (settle_count == 2'(SETTLE_CLOCKS - 1))
+                    settle <= 1'b0;
+            end
 
             // sign registers
             error_q <= sign_error;

@@ -15,7 +15,7 @@ namespace eval codes {
     # by a fit of DC, cos and sin.
     variable pilot_frequency     211.1e6
     variable pilot_offset        6.1e6
-    variable pilot_envelope      20e-3
+    variable pilot_envelope      30e-3
     variable char_frequency      246e6
     variable residual_frequency  41e6
     variable sum_frequency       451e6
@@ -29,6 +29,9 @@ namespace eval codes {
     # 350 ns to settle after the engine enables them, while the gate of
     # their LO replica source charges, so the windows that need only bb come
     # first and the burst and the windows that read the regressors last.
+    # The engine's settle holds the regressor paths' antialias coupling at
+    # its common mode until the third edge after enable, the mid edge, so
+    # the mixers' power-up step does not reach the regressor comparators.
     variable enable_edge    27
     variable path_window    {35 116.967}
     variable char_i_on      117

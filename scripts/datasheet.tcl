@@ -117,9 +117,14 @@ lappend main_rows [concat [list "Calibrated codes (phase, gain)" "model with the
     }]]
 lappend main_rows [concat [list "Regressor amplitude at the comparators, pilot" "model with the engine, cal" ""] \
     [lmap corner $corners {fixed [logged cal $corner command.log regressor_mv] 2 mV}]]
-lappend main_rows [concat [list "Regressor amplitude over comparator and mixer offset, weaker regressor, offset at its bracket's far end" \
+# the row is judged on the mismatch samples; the nominal run's figure is
+# read from its log
+lappend main_rows [concat [list "Regressor amplitude over comparator and mixer offset, weaker regressor, offset at its bracket's far end: nominal run (worst of three mismatch samples)" \
     "transistors, stage" "3 min"] \
-    [lmap corner $corners {fixed [row_at regressor_offset_ratio $corner] 2}]]
+    [lmap corner $corners {
+        format "%s (%s)" [fixed [logged stage $corner command.log regressor_ratio_bound] 2] \
+            [fixed [samples_worst regressor_offset_ratio $corner min] 2]
+    }]]
 lappend main_rows [concat [list "CMP_E trip code with no input, trim step" "transistors, cal burst" ""] \
     [lmap corner $corners {
         format "%s, %s" [fixed [logged cal $corner command.log trip_code_burst] 1] \

@@ -9,11 +9,11 @@ namespace eval stimulus {
     # First-IF tones at each input pin: amplitude and phase in degrees. The Q
     # input carries the bench's first-IF error of +0.5 dB and +5 degrees, and
     # a positive sequence has Q lagging I by 90 degrees. The pilot is an image
-    # tone at twice the level.
+    # tone at three times the level.
     variable kinds {
         desired {if_i_p {5m 90}  if_i_n {5m 270}  if_q_p {5.296m 5}    if_q_n {5.296m 185}}
         image   {if_i_p {5m 90}  if_i_n {5m 270}  if_q_p {5.296m 185}  if_q_n {5.296m 5}}
-        pilot   {if_i_p {10m 90} if_i_n {10m 270} if_q_p {10.593m 185} if_q_n {10.593m 5}}
+        pilot   {if_i_p {15m 90} if_i_n {15m 270} if_q_p {15.889m 185} if_q_n {15.889m 5}}
     }
 }
 

@@ -79,9 +79,12 @@ test regressor_ratio_known {amplitude in the weaker chop state over both offsets
     set parameters {x1_low_re 0 x1_low_im 1.2 x1_high_re -1.0 x1_high_im 0 x2_low_re 0.6 x2_low_im 0.8
         x2_high_re 0 x2_high_im -2 cmp_x1_offset -1.5e-3 cmp_x2_offset 0.5e-3 mx1_chop_dc 5e-4 mx2_chop_dc -1e-3}
     set ratios [codes::regressor_ratios $parameters {x1 2e-3 x2 1e-3}]
+    # the pilot's envelope E at the I input, and 0.5 dB more at the Q input
+    set e $codes::pilot_envelope
+    set q [expr {$e * 10 ** 0.025}]
     near_list [concat [dict get $ratios x1] [dict get $ratios x2]] \
-        [list 0.02 2e-3 10.0 8.0 [expr {0.02 * 10 ** 0.025}] 1.5e-3 [expr {0.02 * 10 ** 0.025 / 1.5e-3}] \
-            [expr {10 * 10 ** 0.025}]] 1e-9
+        [list $e 2e-3 [expr {$e / 2e-3}] [expr {$e / 2.5e-3}] $q 1.5e-3 [expr {$q / 1.5e-3}] \
+            [expr {$q / 2e-3}]] 1e-9
 } -result ok
 
 # ------------------------------------------------------------------ plan

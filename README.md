@@ -375,7 +375,7 @@ the whole stage without failure at all eight.
 
 ## 2. Simulation time
 
-The stage holds 1063 MOSFETs against a budget of 1200, of which the three
+The stage holds 1069 MOSFETs against a budget of 1200, of which the three
 DACs take 759. One ngspice process runs each stage sample: ngspice's command
 pipe stops the transient at the end of each window, the bench reads the
 window's measures, runs the model's calibration where it needs codes,
