@@ -20,7 +20,7 @@ LAYOUT  := build/layout/vdelay.gds
 # every run of the whole stage simulates the drawn delay core
 STAGE_NEEDS := $(ENGINE) $(LAYOUT)
 
-.PHONY: typ stage bench reference window hold offsets trip reset_time engine lms flow views core cal loop datasheet test check crossed clean
+.PHONY: typ stage bench reference window hold offsets trip reset_time kickback engine lms flow views core cal loop datasheet test check crossed clean
 
 # ---------------------------------------------------------------- main job
 typ:
@@ -55,6 +55,12 @@ offsets: $(STAGE_NEEDS)
 # against the same search at 5 MHz, at typical, about 12 minutes
 trip: $(STAGE_NEEDS)
 	signoff sim scripts/records.toml trip_check --corner tt --samples 0 --out build/trip
+
+# one comparator on the antialias output's impedance at the burst's clock:
+# the differential residual that its decisions leave on the next one, at
+# the four corners, about a minute
+kickback:
+	signoff sim scripts/records.toml kickback --samples 0 --out build/kickback
 
 # the same search with each code held and only the reset phase before the
 # decision set to 12, 30 and 200 ns at the stage's step, then 30 and 200 ns

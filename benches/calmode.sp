@@ -4,8 +4,11 @@ kolweave calibration-mode bench
 * Whole stage calibrating on the pilot, supply power
 * ----------------------------------------------------------------------------
 * The engine is built with its chop window counter starting at 13, so the
-* chop toggles at the fourth clock and the run sees updates in both chop
-* states.
+* chop toggles at the fourth clock, between the two lo_skew windows. The
+* engine's settle holds the regressor paths' antialias coupling until the
+* fourth clock as well, and the signs registered up to the seventh were
+* decided before the release or across the toggle, so the codes step at
+* the eighth and ninth clocks, where the run ends.
 
 .include $ROOT/circuits/kolweave.spice
 .include $ROOT/rtl/sslms_logic.spice
@@ -90,7 +93,7 @@ set xtrtol=7
 * is a transient of 10 us from rest alone.
 optran 0 0 0 100n 10u 0
 save v(vdd) i(vdd) v(xdut.chop) v(xdut.lo_q_p) v(xdut.lo_q_n) v(xdut.lo_x_p) v(xdut.lo_x_n) v(code_phase10) v(code_phase9) v(code_phase8) v(code_phase7) v(code_phase6) v(code_phase5) v(code_phase4) v(code_phase3) v(code_phase2) v(code_phase1) v(code_phase0) v(code_gain10) v(code_gain9) v(code_gain8) v(code_gain7) v(code_gain6) v(code_gain5) v(code_gain4) v(code_gain3) v(code_gain2) v(code_gain1) v(code_gain0) v(code_offset10) v(code_offset9) v(code_offset8) v(code_offset7) v(code_offset6) v(code_offset5) v(code_offset4) v(code_offset3) v(code_offset2) v(code_offset1) v(code_offset0)
-tran 0.05n 1250n 0 0.2n
+tran 0.05n 1850n 0 0.2n
 
 * power over five whole clocks
 let supply_power_wave = -v(vdd) * i(vdd)
@@ -102,7 +105,7 @@ let vdd_half = supply_level / 2
 let phase_code = 1024*(v(code_phase10) gt vdd_half) + 512*(v(code_phase9) gt vdd_half) + 256*(v(code_phase8) gt vdd_half) + 128*(v(code_phase7) gt vdd_half) + 64*(v(code_phase6) gt vdd_half) + 32*(v(code_phase5) gt vdd_half) + 16*(v(code_phase4) gt vdd_half) + 8*(v(code_phase3) gt vdd_half) + 4*(v(code_phase2) gt vdd_half) + 2*(v(code_phase1) gt vdd_half) + 1*(v(code_phase0) gt vdd_half)
 let gain_code = 1024*(v(code_gain10) gt vdd_half) + 512*(v(code_gain9) gt vdd_half) + 256*(v(code_gain8) gt vdd_half) + 128*(v(code_gain7) gt vdd_half) + 64*(v(code_gain6) gt vdd_half) + 32*(v(code_gain5) gt vdd_half) + 16*(v(code_gain4) gt vdd_half) + 8*(v(code_gain3) gt vdd_half) + 4*(v(code_gain2) gt vdd_half) + 2*(v(code_gain1) gt vdd_half) + 1*(v(code_gain0) gt vdd_half)
 let offset_code = 1024*(v(code_offset10) gt vdd_half) + 512*(v(code_offset9) gt vdd_half) + 256*(v(code_offset8) gt vdd_half) + 128*(v(code_offset7) gt vdd_half) + 64*(v(code_offset6) gt vdd_half) + 32*(v(code_offset5) gt vdd_half) + 16*(v(code_offset4) gt vdd_half) + 8*(v(code_offset3) gt vdd_half) + 4*(v(code_offset2) gt vdd_half) + 2*(v(code_offset1) gt vdd_half) + 1*(v(code_offset0) gt vdd_half)
-foreach at 199.5n 399.5n 599.5n 799.5n 999.5n 1199.5n
+foreach at 199.5n 399.5n 599.5n 799.5n 999.5n 1199.5n 1399.5n 1599.5n 1799.5n
   meas tran phase_now find phase_code at=$at
   meas tran gain_now find gain_code at=$at
   meas tran offset_now find offset_code at=$at

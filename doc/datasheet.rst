@@ -27,7 +27,8 @@ calibration path down.
 
 In normal operation the stage is reset and then calibrates with calibrate
 asserted, while the first-IF inputs carry a negative-sequence pilot at
-211.1 MHz. The pilot sits on the image side and lands at 6.1 MHz at bb. The
+211.1 MHz, 30 mV peak at each input. The pilot sits on the image side and
+lands at 6.1 MHz at bb. The
 regressor mixers MX1 and MX2 take their LO from D3, a third delay cell
 controlled as D2, and three StrongARM comparators behind antialias cells
 pass the signs of the error and the two regressors to the engine. After
@@ -1018,7 +1019,8 @@ find the same codes. The table below lists its steps.
      - tone on both inputs, phase and gain lever arms (+64 and -512 codes)
      - residual at bb, DAC_O's step at the trim gates
    * - 319 to 384
-     - mid codes, regressor mixers settled
+     - mid codes, regressor mixers settled; settle falls at 319 ns and
+       releases the regressor paths' antialias coupling
      - residual at bb, 451 MHz sum product at CMP_E, MX1 and MX2 at their
        comparators, D2 against D3 at the LO ports, regressor mixer DC
    * - 384 to 513

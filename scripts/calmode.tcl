@@ -7,7 +7,7 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval calmode {
-    variable clocks 6
+    variable clocks 9
     # LO windows of the deck, 41 cycles of 205 MHz each
     variable windows {early {440n 640n} late {1000n 1200n}}
 }

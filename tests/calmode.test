@@ -9,13 +9,18 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts calmode.tcl]
 
 set power "supply_power        =  9.530000e-03 from=  2.495000e-07 to=  1.249500e-06"
+# the codes hold while settle is high and the first usable sign is taken,
+# then step from the seventh clock
 set readings {
     {199.5n 1024 1024 1024}
-    {399.5n 1032 1008 1016}
-    {599.5n 1048 992 1008}
-    {799.5n 1048 1000 1000}
-    {999.5n 1040 1000 1000}
-    {1199.5n 1040 1000 1000}
+    {399.5n 1024 1024 1024}
+    {599.5n 1024 1024 1024}
+    {799.5n 1024 1024 1024}
+    {999.5n 1024 1024 1024}
+    {1199.5n 1024 1024 1024}
+    {1399.5n 1032 1008 1016}
+    {1599.5n 1048 992 1008}
+    {1799.5n 1040 1000 1000}
 }
 
 # LO tones: D2 at 0 degrees in both windows, D3 1.5 degrees late before the
@@ -47,16 +52,16 @@ test figures_known {power, moves and change of each code} -body {
 
 test codes_any_order {readings are put in time order} -body {
     dict get [calmode::codes [log_of [lreverse $readings]]] phase
-} -result {1024 1032 1048 1048 1040 1040}
+} -result {1024 1024 1024 1024 1024 1024 1032 1048 1040}
 
 test change_sign {a code that only falls gives a negative change} -body {
     set falling [lmap row $readings {lreplace $row 1 1 [expr {2048 - [lindex $row 1]}]}]
     dict get [calmode::figures [log_of $falling]] phase_change
 } -output * -match glob -result -16
 
-test reading_missing {five readings instead of six fail} -body {
+test reading_missing {eight readings instead of nine fail} -body {
     calmode::codes [log_of [lrange $readings 1 end]]
-} -returnCodes error -result {5 code readings, not 6}
+} -returnCodes error -result {8 code readings, not 9}
 
 test reading_garbled {a code that is no DAC code fails} -body {
     calmode::codes [log_of [lreplace $readings 2 2 {599.5n 1048.5 992 1008}]]

@@ -115,13 +115,16 @@ the quad commutes near the LO's zero crossings and those move about three
 times as far as the fundamental when the mix of fast and slow paths changes.
 
 In calmode the engine calibrates on the pilot from mid codes, at tt only
-since lo_skew is read by the stage. Over six clocks, with the chop toggling
-at the fourth, the codes moved as follows: phase 1024, 1024, 1024, 1016,
-1024, 1032; gain 1024, 1024, 1024, 1016, 1024, 1016; offset 1024, 1024,
-1024, 1016, 1024, 1032. The first two clocks load the preset and fill the
-sign registers. Six clocks are too few to show the update polarities; the
-model's calibration with the regressors read from the transistors (cal)
-shows them. Supply power in calibration mode reads 10.03 mW at tt.
+since lo_skew is read by the stage. The engine's settle output holds the
+regressor paths' antialias coupling until the fourth clock, and the chop
+toggles at the same clock, so the first sign that the engine may use is
+registered at the seventh and the codes step at the eighth and ninth. Over
+nine clocks the codes read 1024 seven times, then 1032 and 1040 (phase),
+1032 and 1040 (gain) and 1016 and 1024 (offset) (calmode, tt, the working
+tree that became the commit after 2f97a18). Two steps are too few to show
+the update polarities; the model's calibration with the regressors read
+from the transistors (cal) shows them. Supply power in calibration mode
+reads 10.03 mW at tt (the same run).
 
 The block figures below come from the phase, gain, dac and calmode benches
 of the same CI run, unless the last column names another run.
@@ -183,10 +186,10 @@ input is the I path's gain at the pilot times the antialias response there,
 with the pilot's aliased sum product, CMP_E's offset and DAC_O's trim step.
 MX1 and MX2 have a complex gain in each chop state and a part of their
 offset that moves with the chop. benches/model_loop.sp runs the model on a
-20 mV pilot with three clocked XSPICE comparators and the engine in d_cosim
+30 mV pilot with three clocked XSPICE comparators and the engine in d_cosim
 for the whole calibration (6000 clocks, 1.25 ms). The engine's view there
 (rtl/sslms_codes.spice, generated beside rtl/sslms_logic.spice) bridges only
-the code readback, chop, enable and cal_done, and a calibration takes about
+the code readback, chop, enable, settle and cal_done, and a calibration takes about
 25 s on one thread.
 
 Every model parameter comes from the transistors in the same run, at the
@@ -400,10 +403,10 @@ below counts the whole-stage microseconds of CI against the plan's budget of
 |---|---|---|
 | stage | 4 corners and 12 samples | 18.1 |
 | stage, extra runs at tt | 1 | 4.2 |
-| calmode (power_cal, tt) | 1 | 1.3 |
+| calmode (power_cal, tt) | 1 | 1.9 |
 | cal | 4 | 2.3 |
 | cal under the planted antialias fault | 4 | 2.3 |
-| total | | 28.2 |
+| total | | 28.8 |
 
 The stage bench at tt without samples was timed beside the first cut's
 (commit 5f67927), both started together on one machine with other runs
