@@ -396,7 +396,12 @@ to R25, with what covers each.
        ``comparator_offset``, 3.33 mV sigma over 30 mismatch samples at tt
        against 3.5 mV in the CI run of c23885a, with the low-Vt latch)
        cover the comparator. ``make trip`` missed, 13 codes (``trip_delta``
-       in ``signoff/pending``).
+       in ``signoff/pending`` after three attempts). ``make kickback`` reads
+       the kickback that the antialias output holds between the burst's
+       decisions; with it cancelled the search still read 10 codes apart,
+       so most of the miss is most likely DAC_O settling from a code loaded
+       8 ns before the decision, which the burst's reading against DAC_O's
+       level at the trim gates allows for.
    * - R17
      - The model's comparator offsets (3.5 mV with hand-picked signs),
        CMP_E's trim step (21 uV a code), D3's skew (0), the antialias pole
@@ -451,7 +456,11 @@ to R25, with what covers each.
        holds the regressor paths' antialias coupling while the regressor
        mixers power up, so the burst reads their comparators about zero
        input. The ratio of the regressor amplitude to the comparator and
-       regressor-mixer offsets is judged at each corner and sample.
+       regressor-mixer offsets is judged at each corner and sample. It
+       still misses at the draw of sample 1, whose CMP_X2 offset lies
+       beyond the burst's sweep (a larger burst put it at -14.3 mV, 4.3
+       sigma), and at ff sample 2, so the row stands in
+       ``signoff/pending``.
      - ``regressor_offset_ratio`` (at least 3) and ``make offsets`` at the
        new amplitude, with sigma from the comparator bench's 30 samples.
    * - R21

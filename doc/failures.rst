@@ -371,6 +371,28 @@ dac11
   reset switches cannot remove a memory that sits outside the comparator.
   The burst keeps the 8 ns clock within the stage run's budget, and its
   CMP_E figures carry this error.
+  Third attempt, which shows that the kickback is the smaller part. A
+  bench of one comparator on the antialias output's impedance (``make
+  kickback``, commit a68d7f2) reads the differential residual that 16
+  decisions on 0.5 mV leave 0.6 ns before the next edge: 275, 573, 389
+  and 208 uV against the decision at tt, ss, ss_hot and ff, with a common
+  kick of 55 to 79 mV. A PMOS of the input device's type, 6/1 um with
+  source and drain on the opposite integration node, cancelled the
+  residual to 10, 369, 21 and 10 uV (the same bench on that working
+  tree), but ``make trip`` at tt then still read 985 against 975, 10 codes
+  apart (working tree of a68d7f2 with the neutraliser), and the
+  comparator bench's offset sigma rose from 3.33 to 7.43 mV over 30
+  samples, because the neutraliser's own threshold mismatch moves its
+  channel charge. An 18 fF MIM capacitor in its place left no offset but
+  cancelled only near its nominal value: 213 uV at ss_hot, where the MIM
+  corner is high. Neither was kept. The kickback therefore accounts for
+  about 3 of the 13 codes; the rest lies with the fast search loading each
+  DAC_O code 8 ns before the decision, which the held searches of ``make
+  reset_time`` (codes held 205 ns: 968 to 971 against 974) point to, DAC_O
+  settling with a time constant near 17 ns. That was not run as its own
+  search. trip_delta stays unmet after three attempts; the burst's
+  decisions are read against DAC_O's level at the trim gates, so the model
+  does not take this error from the code.
 - Regressor gains read at 41 MHz as a ratio to the I path at CMP_E's input
   differ from the same ratio at the pilot by a factor of about 0.64 at tt,
   because the regressor mixer's load and the antialias cell's loading of it
@@ -436,6 +458,27 @@ dac11
   leaves the offsets as they are. A larger comparator input pair would
   have raised the kickback that trip_delta already misses on, and a larger
   regressor-mixer load the quad's headroom at ss.
+  In the clean-clone CI run of a68d7f2 the row still missed: CMP_X2's
+  bracket stayed open at sample 1 (tt, ss_hot and ff) and at ff sample 2,
+  with no decision high up to the burst's largest input of about 9.3 mV,
+  and the report then took that input as the bracket's far end, which does
+  not bound the offset. An open bracket now has no far end, so its ratio
+  bound reads 0 and the row fails there; the model still takes the largest
+  input swept. A burst 1.7 times as large (6 and 4.8 mV at the I and Q
+  inputs) closed the bracket at tt sample 1 at -14.3 mV, 4.3 sigma of the
+  comparator bench's 3.33 mV, for a ratio of 2.78 at the bracket's far
+  end, and doubled the spread of CMP_E's trim step (32 uV on steps of 24
+  to 29 uV), so it was not kept. Not fixed: that draw misses the row on a
+  closed bracket too. The in-burst offset of sample 1 was not compared
+  with the same comparator's offset at 5 MHz.
+- The same CI run read irr_cal_codes at 48.70 dB at ff, against 50, at the
+  model's codes 1068, 761 (model 65.89 dB, code error 3.77 phase and
+  -21.70 gain LSB). With the 20 mV pilot the model's codes there were
+  1069, 753 and the transistors read 51.17 dB (CI run of c23885a). The
+  larger pilot moved the model's gain code 8 LSB further from the
+  transistors' null; the model's gain law, not the pilot, sets the code
+  error, which reached 16 to 22 LSB at tt and ff in both runs. Not fixed:
+  irr_cal_codes stands in signoff/pending (first attempt).
 - The same samples read D2 against D3 at the LO ports at 2.09 deg (tt),
   2.17 deg (ss) and 2.23 deg (ss_hot), against the 2 deg that row lo_skew
   holds at the nominal runs, now that the stage prints lo_skew at every

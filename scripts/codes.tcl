@@ -595,7 +595,8 @@ proc codes::run {root dir options} {
 
     # A regressor comparator's offset is the middle of its bracket, and its
     # far end bounds the offset for the regressor ratio. A bracket left open
-    # puts the offset beyond the largest input swept, the bound.
+    # puts the offset beyond the largest input swept, which the model takes;
+    # such a bracket has no far end, so the ratio's bound is zero.
     foreach name {x1 x2} {
         set bracket [dict get $burst $name]
         set column [expr {$name eq "x1" ? 3 : 5}]
@@ -609,10 +610,10 @@ proc codes::run {root dir options} {
             set far [expr {abs($offset) + [dict get $bracket width] / 2.0}]
         } elseif {[dict get $bracket low] ne ""} {
             set offset [expr {max([dict get $bracket low], $swept)}]
-            set far $offset
+            set far Inf
         } elseif {[dict get $bracket high] ne ""} {
             set offset [expr {min([dict get $bracket high], -$swept)}]
-            set far [expr {-$offset}]
+            set far Inf
         } else {
             error "CMP_[string toupper $name] made no decision in the burst"
         }

@@ -87,6 +87,13 @@ test regressor_ratio_known {amplitude in the weaker chop state over both offsets
             [expr {$q / 2e-3}]] 1e-9
 } -result ok
 
+test regressor_ratio_open_bracket {an open bracket has no far end, so its bound is zero} -body {
+    set parameters {x1_low_re 0 x1_low_im 1.2 x1_high_re -1.0 x1_high_im 0 x2_low_re 0.6 x2_low_im 0.8
+        x2_high_re 0 x2_high_im -2 cmp_x1_offset -1.5e-3 cmp_x2_offset 9e-3 mx1_chop_dc 5e-4 mx2_chop_dc -1e-3}
+    set ratios [codes::regressor_ratios $parameters {x1 2e-3 x2 Inf}]
+    list [expr {[lindex [dict get $ratios x1] 3] > 0}] [lindex [dict get $ratios x2] 3]
+} -result {1 0.0}
+
 # ------------------------------------------------------------------ plan
 test dac_code_range {} -body {
     list [codes::dac_code -3.2] [codes::dac_code 1023.5] [codes::dac_code 2050]

@@ -278,8 +278,11 @@ scripts and circuits it ran, or the working tree that became it.
 
 | Run | Figure |
 |---|---|
-| `make offsets`, ss_hot (working tree of 7288345, sweep to 1.5 amplitudes) | regressor amplitude 22.70 mV; IRR after calibration 61.63 dB with no offset, and 60.07 to 69.32 dB with offsets of 0.5 to 1.5 amplitudes, codes 1058 to 1059 and 784 to 787; no offset up to 1.5 took IRR below 50 dB, so row blind_ratio had no value |
+| `make offsets`, ss_hot (commit 2f97a18, 30 mV pilot, sweep to 3 amplitudes) | regressor amplitude 34.21 mV; IRR after calibration 82.86 dB with no offset, 58.14 to 82.86 dB with offsets of 0.5 to 1.5 amplitudes (codes 1058 to 1059 and 785 to 790), and 20.16 dB from 2.0 amplitudes with both codes at 1155 (row blind_ratio: 2.0, at least 0.34) |
+| `make offsets`, ss_hot (working tree of 7288345, 20 mV pilot, sweep to 1.5 amplitudes) | regressor amplitude 22.70 mV; IRR after calibration 61.63 dB with no offset, and 60.07 to 69.32 dB with offsets of 0.5 to 1.5 amplitudes; no offset up to 1.5 took IRR below 50 dB, so row blind_ratio had no value |
 | `make trip`, tt (working tree of 7288345) | trip code 987 with 8 ns from load to decision and 5 ns pulses, against 974 with 200 ns and 100 ns pulses, 13 codes apart (row trip_delta missed, in signoff/pending) |
+| `make trip`, tt (working tree of a68d7f2 with a PMOS kickback neutraliser, not kept) | 985 against 975, 10 codes apart; the same comparator read an offset sigma of 7.43 mV over 30 samples |
+| `make kickback`, four corners (commit a68d7f2) | differential residual that 16 decisions on 0.5 mV at 8 ns leave on the next one: 275, 573, 389 and 208 uV at tt, ss, ss_hot and ff, against the decision; common kick 55 to 79 mV |
 | `make reset_time`, tt (working tree of 7288345, reset switches, latch before it was made low-Vt) | at a 0.2 ns step 1049, 968 and 1057 for 12, 30 and 200 ns of reset; at 0.05 ns 971 and 968 for 30 and 200 ns (the comparator before the reset switches read 1041, about 960 and 1028 at 0.2 ns) |
 | comparator bench, tt, 30 mismatch samples (CI run of c23885a) | input offset sigma 3.33 mV (row comparator_offset, 3.5 mV max) |
 | `make hold`, tt (commit 0c5f548, before the shared procedure) | model codes 1066, 756; over 128 clocks on the transistors at one count a clock the phase code stayed within 1064 to 1067, the gain code within 755 to 757 and the offset code within 1022 to 1024 (row hold_drift, 2 LSB); 26.4 us of the whole stage, 52.5 minutes. Not run again since the procedure and the comparator changed |
@@ -304,9 +307,14 @@ dependence on the one before it (52 codes at 30 ns before them), and that
 at a 0.2 ns step the latch's regeneration is not resolved: the spread of
 the 0.2 ns runs (968 to 1057) closes to 3 codes at 0.05 ns, and the
 procedure's clock now carries a point every 50 ps over each rising edge.
-The 13 codes that stay in `make trip` come from the last decision's
-kickback held by the antialias output section (doc/failures.rst), outside
-the comparator, and the burst's CMP_E figures carry that error.
+Of the 13 codes that stay in `make trip`, the last decision's kickback
+held by the antialias output section accounts for about 3: with the
+kickback cancelled by a neutraliser (10 uV left at tt in `make kickback`)
+the search still read 10 codes apart. The rest most likely comes from
+DAC_O settling from a code loaded 8 ns before the decision
+(doc/failures.rst); that was not run as its own search. The burst reads
+each decision against DAC_O's level at the trim gates, so the model does
+not take this error from the code.
 
 ### Crossed corners
 
@@ -521,6 +529,7 @@ source.
 | `make datasheet` | the characteristics tables of `doc/datasheet.rst` and its plots, from the last `signoff run` (`make check`), with gnuplot |
 | `make offsets` | the model's calibration at ss_hot with regressor comparator offsets of 0.5 to 3 regressor amplitudes (D5), about 20 minutes |
 | `make trip` | CMP_E's trip code by a binary search with 8 ns from load to decision against the same search at 5 MHz, at tt (row trip_delta), about 12 minutes |
+| `make kickback` | one comparator on the antialias output's impedance at the burst's clock: the differential residual that its decisions leave on the next one, at the four corners, about a minute |
 | `make reset_time` | the fast trip search with 12, 30 and 200 ns of reset at a 0.2 ns step and with 30 and 200 ns at 0.05 ns, at tt |
 | `make hold` | the model's codes at tt held on the transistors in calibration for 128 clocks (D1), about 45 minutes |
 | `make loop` | the behavioural model alone calibrating on its hand-set typical figures |
