@@ -26,27 +26,24 @@ that the image-rejection ratio (IRR) holds at every corner.
 The delay cells are simulated as drawn and extracted (C only), and every
 other block as schematic, in ngspice 45 with the sky130A models. Unless a
 row says otherwise the figures come from the clean-clone CI run of commit
-c23885a (`.ci/run` with an empty HOME, which runs `signoff run` on both
+a68d7f2 (`.ci/run` with an empty HOME, which runs `signoff run` on both
 configurations): the stage bench at every corner and sample, the cal,
 phase, gain, dac, calmode and comparator benches at every corner they run
-at. In that run eight of the twelve mismatch samples stopped after their
-simulation, in the report of a regressor comparator's bracket that the
-burst had left open, so the stage configuration ended with rows
-irr_mismatch, same_draw, regressor_offset_ratio and stage_time unread there
-(`SIGNOFF FAIL`). Commit c80e617 reports such a bracket as the value that
-the model takes (doc/failures.rst says why that value is not a bound of the
-offset when the regressor's inputs sit on one side of zero); the eight
-samples were then run again on that commit, on
-the same netlists and draws, outside CI, and their figures below come from
-those runs. Every other row of the stage configuration was met in the CI
-run, and its figures are in the datasheet.
+at. That run ended `SIGNOFF FAIL` on the stage configuration with one row
+missed, irr_cal_codes at ff. Commit 441f449 lists it in signoff/pending and
+reports an open regressor comparator bracket as a ratio bound of 0, and
+changes nothing that a simulation sees: its clean-clone CI run gave the
+same figures, read regressor_offset_ratio at 0 at the four samples with an
+open bracket, and ended `SIGNOFF OPEN` and "192 passed, 0 failed".
 
 The codes of the stage rows are those of the model's calibration at the
 same corner and seed. The stage and cal benches run the same procedure
 (scripts/codes.tcl, described under the behavioural model below): the
 characterisation windows, a burst of comparator decisions, a first model
 calibration, a window at its codes, and a second model calibration from
-mid codes whose codes the IRR window holds on the transistors.
+mid codes whose codes the IRR window holds on the transistors. The pilot
+is 30 mV peak at each input, and the engine's settle output holds the
+regressor paths' antialias coupling until the third clock after enable.
 
 The table below gives the stage's figures at each corner's nominal run. In
 both tables the bound of a named row is the specification's limit, and every
@@ -54,58 +51,64 @@ other bound is a design target of the plan.
 
 | Row or figure | Bound | tt | ss | ss_hot | ff |
 |---|---|---|---|---|---|
-| irr_typ, irr_corners and irr_cal_codes: IRR at the calibration's codes, 0.1 ns step | 45 dB (tt), 40 dB min; 50 dB min | 50.37 dB | 55.88 dB | 53.89 dB | 51.17 dB |
-| IRR at the same codes on the model | printed | 60.46 dB | 62.42 dB | 61.63 dB | 62.65 dB |
-| codes (phase, gain, offset), the model's second calibration | | 1061, 784, 960 | 1050, 818, 1120 | 1058, 787, 967 | 1069, 753, 1000 |
-| codes of the model's first calibration (phase, gain) | | 1065, 765 | 1053, 796 | 1062, 787 | 1072, 753 |
-| model's code error at those codes (phase, gain) | printed | 2.63, -15.91 LSB | 0.95, -7.16 LSB | 0.38, 14.89 LSB | 2.64, -16.40 LSB |
-| IRR before calibration, mid codes | printed | 25.91 dB | | | |
-| IRR with DAC_P one LSB up and down (D8) | printed | 49.13 and 44.80 dB | | | |
-| model_agree: model against transistors, five code sets | 3 dB max | 0.98 dB | | | |
-| alias: 416 MHz at CMP_E against 4 MHz at bb (D1) | -60 dB max | -68.28 dB | -69.02 dB | -68.39 dB | -65.29 dB |
-| lo_skew: D2 against D3 at the LO ports, regressors running, worse chop state (R6) | 2 deg max | 0.72 deg | 0.56 deg | 0.79 deg | 0.54 deg |
-| regressor_offset_ratio: weaker regressor over its offset, far end of the bracket (D5) | 3 min | 7.52 | 7.27 | 6.64 | 12.42 |
-| phase sensitivity, the model's law at the codes, a code | printed | 0.155 deg | 0.213 deg | 0.168 deg | 0.130 deg |
-| gain sensitivity, the model's law at the codes, a code | printed | 0.00266 dB | 0.00336 dB | 0.00242 dB | 0.00231 dB |
+| irr_typ, irr_corners and irr_cal_codes: IRR at the calibration's codes, 0.1 ns step | 45 dB (tt), 40 dB min; 50 dB min | 51.07 dB | 57.96 dB | 57.40 dB | 48.70 dB (irr_cal_codes unmet) |
+| IRR at the same codes on the model | printed | 69.84 dB | 57.14 dB | 82.86 dB | 65.89 dB |
+| codes (phase, gain, offset), the model's second calibration | | 1061, 786, 972 | 1050, 815, 1124 | 1059, 788, 968 | 1068, 761, 999 |
+| codes of the model's first calibration (phase, gain) | | 1065, 767 | 1052, 801 | 1062, 787 | 1072, 752 |
+| model's code error at those codes (phase, gain) | printed | 2.08, -17.27 LSB | 0.85, -3.80 LSB | -0.06, 10.47 LSB | 3.77, -21.70 LSB |
+| IRR before calibration, mid codes | printed | 25.92 dB | | | |
+| IRR with DAC_P one LSB up and down (D8) | printed | 47.62 and 44.45 dB | | | |
+| model_agree: model against transistors, five code sets | 3 dB max | 1.04 dB | | | |
+| alias: 416 MHz at CMP_E against 4 MHz at bb (D1) | -60 dB max | -68.52 dB | -69.09 dB | -68.30 dB | -65.27 dB |
+| lo_skew: D2 against D3 at the LO ports, regressors running, worse chop state (R6) | 2 deg max | 0.73 deg | 0.56 deg | 0.79 deg | 0.54 deg |
+| regressor_offset_ratio: weaker regressor over its offset, far end of the bracket (D5), nominal run | 3 min | 11.63 | 10.99 | 10.11 | 19.00 |
+| phase sensitivity, the model's law at the codes, a code | printed | 0.159 deg | 0.201 deg | 0.164 deg | 0.140 deg |
+| gain sensitivity, the model's law at the codes, a code | printed | 0.00270 dB | 0.00324 dB | 0.00243 dB | 0.00245 dB |
 | stage_time: whole-stage time of the run | 1.2 us max | 1.129 us | 1.129 us | 1.129 us | 1.129 us |
 
 The model's code error is a step on the transistors' residual at the held
 codes, in LSB of the model's law: where the model's zero-image point lies
-from the transistors'. Its gain part reaches 16 codes at tt and ff, about
-0.04 dB, which is what holds irr_cal_codes to 50.4 dB at tt against the
-model's 60.5 dB. The model reads its law from lever arms of 64 phase and
-512 gain codes and one window at the first codes; a third window at the
-final codes would move the law once more, and was not tried (it would take
-the stage run to about 1.19 us against the 1.2 us of stage_time). IRR figures near 50 dB and
-above also carry a few dB of numerical error (section 2, the reference
-runs), and one phase code moves the phase by 0.13 to 0.21 degree, so the
-nominal figures say as much about the last LSB as about the stage.
+from the transistors'. Its gain part reaches 17 and 22 codes at tt and ff,
+about 0.05 dB, which holds irr_cal_codes to 51.07 dB at tt and 48.70 dB at
+ff against the model's 69.84 and 65.89 dB. With the 20 mV pilot the same
+row read 50.37 and 51.17 dB there (CI run of c23885a, codes 1061, 784 and
+1069, 753). The model reads its law from lever arms of 64 phase and 512
+gain codes and one window at the first codes; a third window at the final
+codes would move the law once more, and was not tried (it would take the
+stage run to about 1.19 us against the 1.2 us of stage_time). IRR figures
+near 50 dB and above also carry a few dB of numerical error (section 2, the
+reference runs), and one phase code moves the phase by 0.14 to 0.20 degree,
+so the nominal figures say as much about the last LSB as about the stage.
 
 Each corner also runs three fixed-seed mismatch samples at a 0.2 ns step.
-The table below gives the IRR of each (row irr_mismatch, 40 dB min) and the
-regressor ratio (row regressor_offset_ratio, 3 min).
+The table below gives the IRR of each (row irr_mismatch, 40 dB min), the
+regressor ratio (row regressor_offset_ratio, 3 min) and lo_skew.
 
 | Corner | IRR, samples 1, 2, 3 | regressor ratio, samples 1, 2, 3 | lo_skew, samples 1, 2, 3 |
 |---|---|---|---|
-| tt | 46.51, 53.29, 59.36 dB | 0.93, 5.66, 1.89 | 0.19, 0.24, 2.09 deg |
-| ss | 43.80, 52.44, 48.71 dB | 0.89, 1.55, 3.31 | 0.15, 0.57, 2.17 deg |
-| ss_hot | 45.61, 52.86, 47.86 dB | 0.76, 1.46, 2.00 | 0.21, 0.34, 2.23 deg |
-| ff | 57.51, 50.27, 48.65 dB | 1.12, 5.00, 2.22 | 0.37, 0.24, 1.86 deg |
+| tt | 49.32, 58.25, 57.67 dB | open (4.46), 8.55, 4.48 | 0.11, 0.23, 2.15 deg |
+| ss | 44.41, 54.73, 50.03 dB | 5.90, 9.81, 10.24 | 0.24, 0.56, 2.25 deg |
+| ss_hot | 48.50, 48.28, 55.33 dB | open (4.65), 9.18, 9.04 | 0.21, 0.34, 2.30 deg |
+| ff | 54.93, 49.50, 47.60 dB | open (4.27), open (4.31), 4.38 | 0.31, 0.22, 1.92 deg |
 
-Samples 1 at every corner, 2 at ss and ss_hot, and 3 at tt and ff (the
-runs again on c80e617) left at least one regressor comparator's bracket
-open, and the ratios there are taken at the value that the model takes,
-which is not a bound of the offset (doc/failures.rst); sample 3 at ss and
-ss_hot closed both brackets and read CMP_X1's offset at -6.40 and -9.17 mV.
-regressor_offset_ratio is unmet at nine of the twelve samples and stands in
-signoff/pending. irr_mismatch holds at every sample, and so do same_draw
-(0 uV) and alias (-65.45 dB or lower). lo_skew is a row of the nominal
-runs; under mismatch the third sample reads up to 2.23 deg (ss_hot).
+At sample 1 of tt, ss_hot and ff and at ff sample 2 CMP_X2's bracket stayed
+open: no decision went high up to the burst's largest input, about
+9.3 mV. The figure in brackets is the regressor amplitude over that input,
+which does not bound the ratio; from commit 441f449 such a sample reads a
+bound of 0 (its CI run), so regressor_offset_ratio is unmet at four of the twelve samples
+and stands in signoff/pending. A burst 1.7 times as large closed the
+bracket at tt sample 1 at -14.3 mV, a ratio of 2.78 (doc/failures.rst).
+Every other sample and every nominal run holds the ratio at 4.38 or more,
+with the settle hold and the 30 mV pilot (before them the CI run of
+c23885a read 0.76 to 5.66 at the samples). irr_mismatch holds at every
+sample, and so do same_draw (0 uV) and alias (-65.27 dB or lower). lo_skew
+is a row of the nominal runs; under mismatch the third sample reads up to
+2.30 deg (ss_hot).
 
-The phase sensitivity of the model's law at the calibrated codes reads 13 to
-18 % above the phase bench's mixer_step_deg (0.134, 0.188, 0.142 and
-0.115 degree a code at tt, ss, ss_hot and ff), and the gain sensitivity 3 to
-18 % above the gain bench's average over 1024 codes (0.00227, 0.00285,
+The phase sensitivity of the model's law at the calibrated codes reads 7 to
+22 % above the phase bench's mixer_step_deg (0.134, 0.188, 0.142 and
+0.115 degree a code at tt, ss, ss_hot and ff), and the gain sensitivity 5 to
+19 % above the gain bench's average over 1024 codes (0.00227, 0.00285,
 0.00232 and 0.00225 dB): the law's slope at the codes carries the curvature
 that the window at the first codes adds, while the benches give chords about
 mid code, and the two were not compared at the same codes. The phase
@@ -250,28 +253,30 @@ reports and the stage holds.
 The cal bench at each corner gave the figures below in the same CI run. The
 comparator offsets are the centres of the brackets that the burst's
 decisions leave, and the regressor amplitude is the model's, at the
-comparators with the 20 mV pilot, weaker regressor, chop low.
+comparators with the 30 mV pilot, weaker regressor, chop low.
 
 | Figure | tt | ss | ss_hot | ff |
 |---|---|---|---|---|
-| irr_cal: IRR after calibration (50 dB min, 57 dB stretch) | 60.46 dB | 62.42 dB | 61.63 dB | 62.65 dB |
-| IRR before calibration, mid codes | 25.48 dB | 25.43 dB | 25.37 dB | 25.44 dB |
-| converge_stretch: every code within 2 LSB (1.2 ms stretch) | 0.536 ms | 0.458 ms | 0.495 ms | 0.486 ms |
-| codes (phase, gain, offset) | 1061, 784, 960 | 1050, 818, 1120 | 1058, 787, 967 | 1069, 753, 1000 |
-| CMP_E offset and trim step | 2.15 mV, 33.4 uV | -2.65 mV, 27.6 uV | 2.04 mV, 36.1 uV | 0.46 mV, 18.3 uV |
-| CMP_X1 and CMP_X2 offsets (bracket widths) | 0.56 (3.69), -0.07 (2.82) mV | 1.12 (3.08), 0.60 (3.38) mV | 0.66 (3.10), -0.17 (2.55) mV | 0.22 (2.85), 0.09 (3.04) mV |
-| regressor amplitude at the comparators (model, pilot) | 26.59 mV | 28.77 mV | 22.70 mV | 30.13 mV |
+| irr_cal: IRR after calibration (50 dB min, 57 dB stretch) | 69.84 dB | 57.14 dB | 82.86 dB | 65.89 dB |
+| IRR before calibration, mid codes | 25.43 dB | 25.60 dB | 25.46 dB | 25.51 dB |
+| converge_stretch: every code within 2 LSB (1.2 ms stretch) | 0.483 ms | 0.506 ms | 0.495 ms | 0.492 ms |
+| codes (phase, gain, offset) | 1061, 786, 972 | 1050, 815, 1124 | 1059, 788, 968 | 1068, 761, 999 |
+| CMP_E offset and trim step | 1.77 mV, 34.8 uV | -2.74 mV, 27.7 uV | 2.05 mV, 36.3 uV | 0.44 mV, 17.6 uV |
+| CMP_X1 and CMP_X2 offsets (bracket widths) | 0.45 (3.65), 0.53 (2.20) mV | 0.97 (3.22), -0.95 (3.31) mV | 0.66 (3.03), 0.63 (1.68) mV | 0.18 (2.83), 0.43 (2.75) mV |
+| regressor amplitude at the comparators (model, pilot) | 40.30 mV | 43.26 mV | 34.21 mV | 45.29 mV |
 
 The gain code settles last at every corner, and every code is within 2 LSB
-from 0.46 to 0.54 ms. The trim step is poorly determined by 15 decisions:
-the burst's bracket leaves it a spread as wide as the step itself (14 to
-35 uV on steps of 18 to 36 uV, trim_step_spread_uv in each run's log), and CMP_E's trip code from the burst (960 at tt) lies 14
-codes below the slow search of `make trip` (974). The offset code lands
-where the model's CMP_E offset puts it, so the offset code that the stage
-holds is the model's and not the transistors'; the IRR rows do not depend on
-it. Under the planted antialias fault the same run read IRR after
-calibration of 21.26, 22.50, 23.28 and 19.09 dB at tt, ss, ss_hot and ff,
-so irr_cal failed at every corner and the fault was caught.
+from 0.48 to 0.51 ms. The trim step is poorly determined by 15 decisions:
+the burst's bracket leaves it a spread of 0.4 to 1.3 times the step
+(13.6 to 34.7 uV on steps of 17.6 to 36.3 uV, trim_step_spread_uv in each
+run's log), and CMP_E's trip code from
+the burst (973 at tt) lies 2 codes below the slow search of `make trip`
+(975). The offset code lands where the model's CMP_E offset puts it, so the
+offset code that the stage holds is the model's and not the transistors';
+the IRR rows do not depend on it. Under the planted antialias fault the same
+run read IRR after calibration of 21.26, 22.54, 23.31 and 19.11 dB at tt,
+ss, ss_hot and ff, so irr_cal failed at every corner and the fault was
+caught.
 
 The recorded runs gave the figures below. Each names the commit whose
 scripts and circuits it ran, or the working tree that became it.
@@ -288,18 +293,22 @@ scripts and circuits it ran, or the working tree that became it.
 | `make hold`, tt (commit 0c5f548, before the shared procedure) | model codes 1066, 756; over 128 clocks on the transistors at one count a clock the phase code stayed within 1064 to 1067, the gain code within 755 to 757 and the offset code within 1022 to 1024 (row hold_drift, 2 LSB); 26.4 us of the whole stage, 52.5 minutes. Not run again since the procedure and the comparator changed |
 | `make loop` (commit 0c5f548) | IRR 24.39 dB at mid codes, 76.84 dB after, codes 1064, 749, 858, every code within 2 LSB from 0.592 ms |
 
-The offsets run says less about D5 than it reads. The regressors' gains
-differ between the chop states (MX1 36.4 mV chop low against 21.0 mV chop
-high, MX2 22.7 against 28.0 mV, that run's parameters with the 20 mV
-pilot), so at 1.5 amplitudes CMP_X1 still sees crossings in chop low, while
+The earlier offsets run (20 mV pilot) said less about D5 than it read. The
+regressors' gains differ between the chop states (MX1 36.4 mV chop low
+against 21.0 mV chop high, MX2 22.7 against 28.0 mV, that run's parameters
+with the 20 mV pilot), so at 1.5 amplitudes CMP_X1 still saw crossings in
+chop low, while
 CMP_X2's input stayed between 11 and 57 mV, never crossing zero. A probe of
 the same model with CMP_X2's offset at 1 V still reached 66.95 dB with gain
 code 785, while both offsets at 1 V ran the codes to 926 and 926
 (12.55 dB). The model's gain code therefore converges with its own
 regressor comparator stuck; how the gradient reaches it then (through the
 phase loop, or through the error's correlation with the chop) was not
-isolated. The sweep now runs to 3 amplitudes, and was not run again after
-that change. Row regressor_offset_ratio judges the transistors' offsets
+isolated. With the sweep to 3 amplitudes and the 30 mV pilot the loop
+held above 58 dB up to 1.5 amplitudes and fell to 20.16 dB from 2.0
+(blind_ratio 2.0, commit 2f97a18); the same chop-state imbalance applies,
+so the loop's limit lies between 1.5 and 2.0 of the weaker state's
+amplitude. Row regressor_offset_ratio judges the transistors' offsets
 against the regressor amplitude directly.
 
 The trip runs show that the reset switches removed most of the decision's
@@ -476,18 +485,21 @@ every point fell back to gmin stepping and it saved nothing, so the bench
 keeps one operating point a code.
 
 CI prints its own CPU time before its last line. The clean-clone `.ci/run`
-of commit c23885a (empty HOME, eight cores, with the eight crashed samples'
-reruns beside it for 13 minutes of it) took 58.3 minutes and 297.8 core-minutes of CPU and ended
-"189 passed, 2 failed" (the stage configuration's sign-off and the
-datasheet). All four planted faults of the stage configuration were caught
-and the drawn core's configuration ended `SIGNOFF PASS`; its stage configuration ended `SIGNOFF FAIL` on the eight crashed
-samples (section 1), and `make datasheet` could not run, so the datasheet's
-generated tables still give the run of b6638f8. The sign-off of the stage
-configuration alone took 35.3 minutes before its planted faults: the
+of commit 441f449 (empty HOME, eight cores; its first 10 minutes ran beside
+the end of the CI run of a68d7f2) took 70.1 minutes and 370.0 core-minutes
+of CPU and ended "192 passed, 0 failed". The stage configuration ended
+`SIGNOFF OPEN` with irr_cal_codes and regressor_offset_ratio failing, both
+in `signoff/pending`, all four planted faults caught, and the drawn core's
+configuration `SIGNOFF PASS`; `make datasheet` wrote the datasheet's
+generated tables from it. The sign-off of the stage configuration took 48.2
+minutes before its planted faults and 18.4 minutes for them: the
 procedure's nominal runs take a 0.1 ns step, and the cal bench, also under
-the planted antialias fault, runs the whole procedure. CI therefore misses
-its aim of 30 minutes and its budget of 200 core-minutes, and ci_time stands
-in `signoff/pending`.
+the planted antialias fault, runs the whole procedure. The CI run of
+a68d7f2 before it, with other runs beside it, took 84.5 minutes and 395.8
+core-minutes and ended "190 passed, 1 failed" on irr_cal_codes at ff. The
+clean-clone run of c23885a took 58.3 minutes and 297.8 core-minutes. CI
+therefore misses its aim of 30 minutes and its budget of 200 core-minutes,
+and ci_time stands in `signoff/pending`.
 
 Before it, the clean-clone `.ci/run`
 of commit b6638f8 (empty HOME, eight cores, nothing else running) took
