@@ -450,7 +450,8 @@ to R25, with what covers each.
        model the loop is lost from one regressor amplitude of offset.
      - Blocks calibration under mismatch
      - The pilot is raised to 30 mV peak at each input: at 20 mV the row
-       missed at two of three samples at tt (2.98 at the worst), because
+       missed at two of three samples at tt (2.99 on a closed bracket at
+       sample 3, and sample 1's bracket open), because
        a ratio of 3 on every sample asks for an amplitude near nine sigma
        of the comparator's offset, not five. The engine's settle output
        holds the regressor paths' antialias coupling while the regressor

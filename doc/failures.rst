@@ -438,19 +438,21 @@ dac11
   drift on top. Fix: the engine has a settle output, high from reset until
   the third edge after enable, and each regressor path's antialias cell an
   NMOS hold from both coupled nodes to vcm on it (the error path's hold is
-  tied off, as the IF mixers never power down). With it every bracket
-  closed at tt and ss_hot and their three samples (stage runs with
-  --samples 3 on the working tree that became the next commit, 20 mV
-  pilot).
+  tied off, as the IF mixers never power down). With it the burst's
+  regressor inputs sat about zero at tt and ss_hot and their three samples
+  (stage runs with --samples 3 on the working tree that became the next
+  commit, 20 mV pilot), and every bracket closed but CMP_X2's at sample 1,
+  whose offset lies beyond the burst's sweep (below).
 - In the same run the third mismatch sample put
   CMP_X1's offset at -9.0 to -9.3 mV at tt, ss_hot and ff (-6.4 mV at ss),
   read by the characterisation burst, against regressor amplitudes of about
   21 mV at the comparators with the 20 mV pilot, so row
   regressor_offset_ratio (3 min, at the bracket's far end) read 2.0 at
   ss_hot. The comparator bench reads a sigma of 3.3 mV, so such a sample
-  lies near 3 sigma. With the brackets closed (above) the row still missed
-  at two of the three tt samples, 2.98 at the worst, and read 3.10 at the
-  worst ss_hot sample (the same runs, 20 mV pilot): a ratio of 3 on every
+  lies near 3 sigma. With the inputs centred (above) the row still missed
+  at two of the three tt samples, 2.99 at sample 3 on a closed bracket and
+  2.98 at sample 1 on CMP_X2's open one, and read 3.10 at ss_hot sample 1,
+  open as well (the same runs, 20 mV pilot): a ratio of 3 on every
   sample needs an amplitude near nine sigma of the comparator's offset,
   while the plan's five sigma leaves a ratio of 3 only to offsets within
   1.7 sigma. Fix: the pilot, the plan's lever, is raised from 20 to 30 mV
