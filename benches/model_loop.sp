@@ -26,10 +26,11 @@ vlow       low 0 0
 * side in negative sequence, Q leading I, so S_Q = +j S_I. The model applies
 * the Q path's first-IF error itself, so both envelopes are 30 mV, the
 * pilot's peak at each first-IF input.
-vi_re      i_re 0 dc 0 sin(0 30m 6.1e6 0 0 90)
-vi_im      i_im 0 dc 0 sin(0 30m 6.1e6 0 0 0)
-vq_re      q_re 0 dc 0 sin(0 30m 6.1e6 0 0 180)
-vq_im      q_im 0 dc 0 sin(0 30m 6.1e6 0 0 90)
+.param pilot=30m
+vi_re      i_re 0 dc 0 sin(0 {pilot} 6.1e6 0 0 90)
+vi_im      i_im 0 dc 0 sin(0 {pilot} 6.1e6 0 0 0)
+vq_re      q_re 0 dc 0 sin(0 {pilot} 6.1e6 0 0 180)
+vq_im      q_im 0 dc 0 sin(0 {pilot} 6.1e6 0 0 90)
 
 * ---------------------------------------------------------------- stage
 nstage     i_re i_im q_re q_im phase_level gain_level offset_level chop y e r1 r2 irr kolweave_model

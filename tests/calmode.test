@@ -9,8 +9,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts calmode.tcl]
 
 set power "supply_power        =  9.530000e-03 from=  2.495000e-07 to=  1.249500e-06"
-# the codes hold while settle is high and the first usable sign is taken,
-# then step from the seventh clock
+# readings in the shape of a run: codes held over the first clocks, then
+# stepping (the values are made up)
 set readings {
     {199.5n 1024 1024 1024}
     {399.5n 1024 1024 1024}
