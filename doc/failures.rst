@@ -380,7 +380,7 @@ dac11
   source and drain on the opposite integration node, cancelled the
   residual to 10, 369, 21 and 10 uV (the same bench on that working
   tree), but ``make trip`` at tt then still read 985 against 975, 10 codes
-  apart (working tree of a68d7f2 with the neutraliser), and the
+  apart (the working tree that became a68d7f2, with the neutraliser), and the
   comparator bench's offset sigma rose from 3.33 to 7.43 mV over 30
   samples, because the neutraliser's own threshold mismatch moves its
   channel charge. An 18 fF MIM capacitor in its place left no offset but
@@ -485,3 +485,14 @@ dac11
   2.17 deg (ss) and 2.23 deg (ss_hot), against the 2 deg that row lo_skew
   holds at the nominal runs, now that the stage prints lo_skew at every
   sample. Not fixed yet.
+- With the settle hold, calmode's 1.25 us run (six clocks) ended before
+  the engine's first update: settle falls at the fourth clock, the chop
+  toggles at the same edge, and the first usable sign is registered at the
+  seventh. The codes read 1024 at every clock (calmode, tt, the working
+  tree that became a68d7f2). Fix: the run goes on to the ninth clock
+  (1.85 us), and the codes step at the eighth and ninth.
+- make datasheet failed in the CI run of 5367106 with "row
+  regressor_offset_ratio has no value at tt": the row has samples, so the
+  sign-off judges it on the mismatch samples only and writes no nominal
+  value. Fix: the datasheet takes the nominal run's figure from the stage
+  bench's log and the row's worst sample beside it.

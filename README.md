@@ -286,7 +286,7 @@ scripts and circuits it ran, or the working tree that became it.
 | `make offsets`, ss_hot (commit 2f97a18, 30 mV pilot, sweep to 3 amplitudes) | regressor amplitude 34.21 mV; IRR after calibration 82.86 dB with no offset, 58.14 to 82.86 dB with offsets of 0.5 to 1.5 amplitudes (codes 1058 to 1059 and 785 to 790), and 20.16 dB from 2.0 amplitudes with both codes at 1155 (row blind_ratio: 2.0, at least 0.34) |
 | `make offsets`, ss_hot (working tree of 7288345, 20 mV pilot, sweep to 1.5 amplitudes) | regressor amplitude 22.70 mV; IRR after calibration 61.63 dB with no offset, and 60.07 to 69.32 dB with offsets of 0.5 to 1.5 amplitudes; no offset up to 1.5 took IRR below 50 dB, so row blind_ratio had no value |
 | `make trip`, tt (working tree of 7288345) | trip code 987 with 8 ns from load to decision and 5 ns pulses, against 974 with 200 ns and 100 ns pulses, 13 codes apart (row trip_delta missed, in signoff/pending) |
-| `make trip`, tt (working tree of a68d7f2 with a PMOS kickback neutraliser, not kept) | 985 against 975, 10 codes apart; the same comparator read an offset sigma of 7.43 mV over 30 samples |
+| `make trip`, tt (working tree that became a68d7f2, with a PMOS kickback neutraliser, not kept) | 985 against 975, 10 codes apart; the same comparator read an offset sigma of 7.43 mV over 30 samples |
 | `make kickback`, four corners (commit a68d7f2) | differential residual that 16 decisions on 0.5 mV at 8 ns leave on the next one: 275, 573, 389 and 208 uV at tt, ss, ss_hot and ff, against the decision; common kick 55 to 79 mV |
 | `make reset_time`, tt (working tree of 7288345, reset switches, latch before it was made low-Vt) | at a 0.2 ns step 1049, 968 and 1057 for 12, 30 and 200 ns of reset; at 0.05 ns 971 and 968 for 30 and 200 ns (the comparator before the reset switches read 1041, about 960 and 1028 at 0.2 ns) |
 | comparator bench, tt, 30 mismatch samples (CI run of c23885a) | input offset sigma 3.33 mV (row comparator_offset, 3.5 mV max) |
