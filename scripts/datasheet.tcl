@@ -99,6 +99,23 @@ set commit [string trim [exec git -C $root rev-parse --short HEAD]]
 set dirty [expr {[string trim [exec git -C $root status --porcelain -- circuits rtl model benches scripts signoff layout]] ne ""}]
 set source_note "the sign-off run in build/signoff/kolweave of the tree at commit $commit[expr {$dirty ? ", with uncommitted changes" : ""}]"
 
+# The stage's IRR windows run at reltol 1e-3. At that reltol and a 0.2 ns
+# step, stage_accuracy puts the image phasor 6.75e-4 and 9.2e-4 of the
+# desired tone from the reference runs at tt and ss_hot, against an image of
+# 3.2e-3 of it at 50 dB, so a transistor IRR at or above that limit is not
+# resolved and is printed as such. A figure below the limit is printed,
+# because it is the row's miss.
+set unresolved_from_db 50.0
+set unresolved "not resolved at reltol 1e-3"
+
+proc transistor_irr {value} {
+    global unresolved_from_db unresolved
+    if {[fixed $value 2] >= $unresolved_from_db} {
+        return $unresolved
+    }
+    return [fixed $value 2 dB]
+}
+
 set header [concat [list Characteristic Source Limit] $corners]
 set main_rows {}
 
@@ -140,7 +157,7 @@ lappend main_rows [concat [list "CMP_X1 and CMP_X2 offsets (bracket widths)" "tr
 lappend main_rows [concat [list "IRR at the calibration's own codes, the model's beside it" \
     "transistors, extracted delay core, stage, 0.1 ns step" "50 dB min"] \
     [lmap corner $corners {
-        format "%s (model %s)" [fixed [row_at irr_cal_codes $corner] 2 dB] \
+        format "%s (model %s)" [transistor_irr [row_at irr_cal_codes $corner]] \
             [fixed [logged stage $corner command.log model_irr_at_codes_db] 2 dB]
     }]]
 lappend main_rows [concat [list "Model's code error at those codes (phase, gain)" "transistors, stage" ""] \
@@ -182,10 +199,12 @@ foreach line [split $stage_log \n] {
 if {[llength $agree_rows] != 5} {
     fail "the stage run at tt printed [llength $agree_rows] of the five model_agree code sets"
 }
+set calibrated_irr [row_at irr_typ tt]
+set calibrated_delta [logged stage tt command.log model_delta_calibrated_db]
 lappend agree_rows [list "calibrated codes" \
-    [fixed [expr {[row_at irr_typ tt] + [logged stage tt command.log model_delta_calibrated_db]}] 2 dB] \
-    [fixed [row_at irr_typ tt] 2 dB] \
-    [format "%+.2f dB" [logged stage tt command.log model_delta_calibrated_db]]]
+    [fixed [expr {$calibrated_irr + $calibrated_delta}] 2 dB] \
+    [transistor_irr $calibrated_irr] \
+    [expr {[transistor_irr $calibrated_irr] eq $unresolved ? $unresolved : [format "%+.2f dB" $calibrated_delta]}]]
 
 set block [join [list \
     $begin_marker \

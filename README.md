@@ -51,7 +51,7 @@ other bound is a design target of the plan.
 
 | Row or figure | Bound | tt | ss | ss_hot | ff |
 |---|---|---|---|---|---|
-| irr_typ, irr_corners and irr_cal_codes: IRR at the calibration's codes, 0.1 ns step | 45 dB (tt), 40 dB min; 50 dB min | 51.07 dB | 57.96 dB | 57.40 dB | 48.70 dB (irr_cal_codes unmet) |
+| irr_typ, irr_corners and irr_cal_codes: IRR at the calibration's codes, 0.1 ns step | 45 dB (tt), 40 dB min; 50 dB min | not resolved at reltol 1e-3 | not resolved at reltol 1e-3 | not resolved at reltol 1e-3 | 48.70 dB (irr_cal_codes unmet) |
 | IRR at the same codes on the model | printed | 69.84 dB | 57.14 dB | 82.86 dB | 65.89 dB |
 | codes (phase, gain, offset), the model's second calibration | | 1061, 786, 972 | 1050, 815, 1124 | 1059, 788, 968 | 1068, 761, 999 |
 | codes of the model's first calibration (phase, gain) | | 1065, 767 | 1052, 801 | 1062, 787 | 1072, 752 |
@@ -69,16 +69,20 @@ other bound is a design target of the plan.
 The model's code error is a step on the transistors' residual at the held
 codes, in LSB of the model's law: where the model's zero-image point lies
 from the transistors'. Its gain part reaches 17 and 22 codes at tt and ff,
-about 0.05 dB, which holds irr_cal_codes to 51.07 dB at tt and 48.70 dB at
-ff against the model's 69.84 and 65.89 dB. With the 20 mV pilot the same
-row read 50.37 and 51.17 dB there (CI run of c23885a, codes 1061, 784 and
-1069, 753). The model reads its law from lever arms of 64 phase and 512
-gain codes and one window at the first codes; a third window at the final
-codes would move the law once more, and was not tried (it would take the
-stage run to about 1.19 us against the 1.2 us of stage_time). IRR figures
-near 50 dB and above also carry a few dB of numerical error (section 2, the
-reference runs), and one phase code moves the phase by 0.14 to 0.20 degree,
-so the nominal figures say as much about the last LSB as about the stage.
+about 0.05 dB, which holds irr_cal_codes to 48.70 dB at ff against the
+model's 65.89 dB. With the 20 mV pilot the same row read 50.37 and 51.17 dB
+at tt and ff (CI run of c23885a, codes 1061, 784 and 1069, 753). The model
+reads its law from lever arms of 64 phase and 512 gain codes and one window
+at the first codes; a third window at the final codes would move the law
+once more, and was not tried (it would take the stage run to about 1.19 us
+against the 1.2 us of stage_time). At 50 dB the image is 3.2e-3 of the
+desired tone, and stage_accuracy puts the stage's image phasor at reltol
+1e-3 and a 0.2 ns step 6.75e-4 and 9.2e-4 of the desired tone from the
+reference runs at tt and ss_hot (section 2, the reference runs), a fifth to
+nearly a third of that image, so one window at reltol 1e-3 does not resolve
+an IRR near 50 dB and above. One phase code moves the phase by 0.14 to 0.20
+degree, so the nominal figures say as much about the last LSB as about the
+stage.
 
 Each corner also runs three fixed-seed mismatch samples at a 0.2 ns step.
 The table below gives the IRR of each (row irr_mismatch, 40 dB min), the
