@@ -99,12 +99,11 @@ set commit [string trim [exec git -C $root rev-parse --short HEAD]]
 set dirty [expr {[string trim [exec git -C $root status --porcelain -- circuits rtl model benches scripts signoff layout]] ne ""}]
 set source_note "the sign-off run in build/signoff/kolweave of the tree at commit $commit[expr {$dirty ? ", with uncommitted changes" : ""}]"
 
-# The stage's IRR windows run at reltol 1e-3. At that reltol and a 0.2 ns
-# step, stage_accuracy puts the image phasor 6.75e-4 and 9.2e-4 of the
-# desired tone from the reference runs at tt and ss_hot, against an image of
-# 3.2e-3 of it at 50 dB, so a transistor IRR at or above that limit is not
-# resolved and is printed as such. A figure below the limit is printed,
-# because it is the row's miss.
+# The stage's IRR windows run at reltol 1e-3, whose image error (the
+# stage_accuracy entry of the pending list) is a fifth to a third of the
+# image at 50 dB, so a transistor IRR at or above that limit is printed as
+# not resolved. A figure below the limit is printed, because it is the
+# row's miss.
 set unresolved_from_db 50.0
 set unresolved "not resolved at reltol 1e-3"
 
@@ -201,10 +200,10 @@ if {[llength $agree_rows] != 5} {
 }
 set calibrated_irr [row_at irr_typ tt]
 set calibrated_delta [logged stage tt command.log model_delta_calibrated_db]
+set calibrated_shown [transistor_irr $calibrated_irr]
 lappend agree_rows [list "calibrated codes" \
-    [fixed [expr {$calibrated_irr + $calibrated_delta}] 2 dB] \
-    [transistor_irr $calibrated_irr] \
-    [expr {[transistor_irr $calibrated_irr] eq $unresolved ? $unresolved : [format "%+.2f dB" $calibrated_delta]}]]
+    [fixed [expr {$calibrated_irr + $calibrated_delta}] 2 dB] $calibrated_shown \
+    [expr {$calibrated_shown eq $unresolved ? $unresolved : [format "%+.2f dB" $calibrated_delta]}]]
 
 set block [join [list \
     $begin_marker \
